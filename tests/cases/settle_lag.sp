@@ -1,0 +1,19 @@
+* Test stub for benches/settle.sp (a test input, not the IP; ideal elements on purpose).
+* zebin: OUT follows pin 0 through a first-order lag whose time constant is tau1 before tw1, tau2
+* from tw1 to tw2, tau3 after tw2 (global parameters set by tests/run_tests.py). The windows change
+* between the bench's steps, 1.5 us after a return step, so each measured step settles with one tau:
+* for a step A with a linear edge T, the error after the edge is (A tau/T)(1 - exp(-T/tau)) exp(-t/tau),
+* and the last 0.5 mV crossing, from the edge's start, is T + tau ln((A tau/T)(1 - exp(-T/tau))/0.5 mV).
+* Pin 0 draws no current, so PAD0 is the bench source. XB.VBN (the probed reference node) is {vref}:
+* 0.9 V is a started reference, 0 V one that never started.
+.subckt zebin PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD VSS VCORE
+XB PAD0 OUT OUT VDD VSS settle_lag_buf
+.ends zebin
+.subckt settle_lag_buf INP INM OUT VDD VSS
+VVBN VBN VSS {vref}
+* Lag state Y on a 1 nF normalised capacitor: C dY/dt = C (INP - Y)/tau(time).
+CY Y VSS 1n
+BY VSS Y I = 1n*(v(INP) - v(Y))/((time < {tw1}) ? {tau1} : ((time < {tw2}) ? {tau2} : {tau3}))
+* Ideal output: the 5 pF load does not change the lag.
+EOUT OUT VSS Y VSS 1
+.ends settle_lag_buf
