@@ -16,7 +16,6 @@ ZEBIN vcore_off: pin currents while VDD is up and VCORE absent, then after VCORE
 *   absent_na, present_na = the same over each window alone, nA.
 *   on_max_v = highest T-switch gate v(x1.onK) over the whole run, ramps included, V (beside the
 *              figure: a gate that rose during a ramp would show here).
-.csparam vtop={vdd}
 
 * ---- supplies and logic inputs --------------------------------------------------------------
 Vvdd VDD 0 PWL(0 0 20u {vdd})
