@@ -29,6 +29,7 @@ lint-rtl:
 	sh scripts/lint_rtl.sh
 
 own-tests: lint-rtl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) tests/run_tests.py
 
 # signoff's verdict is the last line of its output: only SIGNOFF PASS is signed off. The pending
@@ -37,6 +38,7 @@ test: rtl own-tests
 	@start=$$(date +%s); \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+	$(PYTHON) scripts/bench_times.py build/signoff/zebin || status=1; \
 	echo "---- signoff/pending: rows not met and parts not built yet ----"; \
 	cat signoff/pending; \
 	exit $$status
