@@ -46,7 +46,34 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the **schematic** (transistors, estimated wire loads; nothing is drawn yet), made
+by one CI run, `make test` (`signoff run signoff/zebin.toml`) on a clean clone on 2026-12-23, verdict
+SIGNOFF OPEN: every locked transistor row is met at every corner; what is open is on the pending list.
+Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
+
+| Row | Limit | Worst value | Where (corner) | Range over corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.51 mV | tt, cm = VDD-0.2 | 1.28 to 1.51 | schematic | met |
+| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 9.8 % | ff | 3.1 (tt) to 9.8 | schematic | met |
+| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 317 ns | ss | 247 to 317 | schematic | met |
+| Phase margin into 5 pF, three cm | >= 55 deg | 63.2 deg | ff, cm = VDD-0.2 | 63.2 to 72.8 | schematic | met |
+| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.40 nA | ff | 0.18 to 2.40 | schematic | met |
+| Supply current at typical, worst cm | <= 250 uA | 224 uA | tt | (tt only) | schematic | met |
+| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | schematic | met |
+| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | schematic | met |
+| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.005 mV | tt | - | schematic | met |
+| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.071 mV | ff | 0.003 to 0.071 | schematic | met |
+| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 0.86 us | ss, 1 us ramp | 0.02 to 0.86 | schematic | met |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -166 dB | ss | -167.5 to -166.4 | schematic (capacitive paths only) | met |
+| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.5 ns | ss | 17.5 to 18.3 | schematic | met |
+| Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | schematic | met |
+| Project: scan with rail pins at ss, -40 C, 3.6 V (second review, case 1) | <= 0.8 mV | 0.006 mV | ss at 3.6 V | - | schematic | met |
+| Model against transistors, settling | <= 15 % | - | - | - | model | not built (pending) |
+| Stretch: THD, 2 Vpp 10 kHz, from the model | <= -60 dB | - | - | - | model | not built (pending) |
+| Logic: self-checking bench; reset test; flow violations and slack | 0; 0; 0; >= 0 | - | - | - | - | not built (pending) |
+
+Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 3.9 to
+5.8 MHz; input-stage gm 125 uS mean at tt; bench times in the CI log (whole sign-off 372 s on 8 cores).
 
 ## Commands
 
