@@ -12,9 +12,9 @@
 * gm.max_us, gm.vid_max_mv (largest |INP - INM| the servo needed: small against n UT, R3).
 .param cmv=1.65
 VDD vdd 0 {vdd}
-XBIAS vdd 0 vbn vbnc vbp vbpc vbnf zebin_bias
+XBIAS vdd 0 vbn vbnc vbp vbpc vbnf vbnp zebin_bias
 VINP inp 0 dc {cmv} ac 1
-XCORE inp inm iac ibc vdd 0 vbn vbnc vbp vbpc zebin_core
+XCORE inp inm iac ibc vdd 0 vbn vbnc vbp vbpc vbnp zebin_core
 VPA iac iaf 0
 VPB ibc ibf 0
 XFOLD iaf ibf x vdd 0 vbnf vbpc zebin_fold

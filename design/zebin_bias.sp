@@ -10,7 +10,7 @@
 *         so the selection's output devices keep Vds = their own Vgs, well in saturation
 * Budget (architecture, supply current): bias 20 uA; this block draws 5 x 5 uA + the start-up's
 * sub-uA bleed.
-.subckt zebin_bias VDD VSS VBN VBNC VBP VBPC VBNF
+.subckt zebin_bias VDD VSS VBN VBNC VBP VBPC VBNF VBNP
 * Beta multiplier. MN1:MN2 = 1:4 in moderate inversion; RB sets IREF = 5 uA (about 16 kOhm).
 * PMOS side 1:1 in unit devices, so VBP is the unit source gate directly.
 XP1 VBP VBP VDD VDD sg13_hv_pmos w=10u l=5u
@@ -40,4 +40,7 @@ XP5 VBPC VBPC VDD VDD sg13_hv_pmos w=10u l=20u
 XP6 VBNF VBP VDD VDD sg13_hv_pmos w=10u l=5u
 XN6 VBNF VBNF NF1 VSS sg13_hv_nmos w=6.7u l=1u
 XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=2u l=8u
+* VBNP: gate of the fold cascodes at the p pair's drains (first cut: the VBNC generator, copied).
+XP7 VBNP VBP VDD VDD sg13_hv_pmos w=10u l=5u
+XN8 VBNP VBNP VSS VSS sg13_hv_nmos w=5u l=20u
 .ends zebin_bias

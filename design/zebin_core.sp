@@ -9,7 +9,7 @@
 * minimum). IA and IB leave as sinks (drains of XWA5, XWB5) into zebin_fold.
 * Budget (architecture): tails 2 x 15 uA; selection with its mirrors 45 uA (here 2 x 15 uA unfold,
 * 15 uA n-side mirror copies, 2 x 5 uA follower bias; IA + IB are drawn through zebin_fold).
-.subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC
+.subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC VBNP
 *
 * ---- n pair and its tail ----
 * Tail: 3 unit sinks (15 uA) under a cascode, so the tail holds within ~1% while the pair's source
@@ -39,9 +39,9 @@ XP2 DPM INM TP TP sg13_hv_pmos w=80u l=1u ng=8
 * Fold: each drain sits on a 15 uA unit sink at ~0.45 V, so the p pair stays saturated at
 * cm = 0.1 V (its drain may rise to cm + |Vtp| ~ 0.7 V). The cascode passes 15 uA - Ip upward.
 XFA1 DPM VBN VSS VSS sg13_hv_nmos w=15u l=5u ng=3
-XFA2 DAP VBNC DPM VSS sg13_hv_nmos w=15u l=1u ng=3
+XFA2 DAP VBNP DPM VSS sg13_hv_nmos w=15u l=1u ng=3
 XFB1 DPP VBN VSS VSS sg13_hv_nmos w=15u l=5u ng=3
-XFB2 DBP VBNC DPP VSS sg13_hv_nmos w=15u l=1u ng=3
+XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 * Unfold: a matched 15 uA unit source into the cascode's drain; what the cascode does not take,
 * 15 uA - (15 uA - Ip) = Ip, enters the cell. Ip(INM) goes to branch A, Ip(INP) to branch B.
 XUA DAP VBP VDD VDD sg13_hv_pmos w=30u l=5u ng=3

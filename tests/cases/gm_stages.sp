@@ -6,7 +6,7 @@
 * vos L/(1 + L), with the servo's loop gain L = 1 kOhm x gm x rx x gout (1e5 at gm = 100 uS).
 
 * Core: IA = I0 + gm/2 (INP - INM + vos) out of the core into IA, IB = I0 - gm/2 (...), I0 = 10 uA.
-.subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC
+.subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC VBNP
 BIA VDD IA I = 10u + 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(v(INP) - v(INM) + {vos})
 BIB VDD IB I = 10u - 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(v(INP) - v(INM) + {vos})
 .ends zebin_core
