@@ -23,24 +23,25 @@ XRB NS VSS VSS rppd w=1u l=60u
 * XS3 pulls VBP down, which starts current in both branches. Once IREF flows, XS2 (a unit sink,
 * 5 uA) holds SU near VSS and XS3 is off.
 XS1 SU VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
-XS2 SU VBN VSS VSS sg13_hv_nmos w=5u l=5u
+XS2 SU VBN VSS VSS sg13_hv_nmos w=10u l=5u
 XS3 VBP SU VSS VSS sg13_hv_nmos w=1u l=2u
 * VBN: a unit NMOS diode fed by a unit PMOS copy of IREF.
 XP3 VBN VBP VDD VDD sg13_hv_pmos w=10u l=5u
-XN3 VBN VBN VSS VSS sg13_hv_nmos w=5u l=5u
+XN3 VBN VBN VSS VSS sg13_hv_nmos w=10u l=5u
 * VBNC: 5 uA into a diode of a quarter of the unit's W/L (5u/20u): Vgs = Vth + 2 Vov, so a unit
 * under a 5u/1u cascode keeps about Vov + 0.1 V across it.
-XP4 VBNC VBP VDD VDD sg13_hv_pmos w=10u l=5u
+XP4 VBNC VBP VDD VDD sg13_hv_pmos w=5u l=5u
 XN4 VBNC VBNC VSS VSS sg13_hv_nmos w=5u l=20u
 * VBPC: the PMOS mirror image, a 10u/20u diode fed by a unit NMOS sink.
 XN5 VBPC VBN VSS VSS sg13_hv_nmos w=5u l=5u
-XP5 VBPC VBPC VDD VDD sg13_hv_pmos w=10u l=20u
+XP5 VBPC VBPC VDD VDD sg13_hv_pmos w=5u l=20u
 * VBNF: 5 uA through a replica of the selection's output device (3u/8u at 7.5 uA scaled to 2u/8u
 * at 5 uA) under a replica of the summing stage's cascode (10u/1u at 7.5 uA scaled to 6.7u/1u).
-XP6 VBNF VBP VDD VDD sg13_hv_pmos w=10u l=5u
-XN6 VBNF VBNF NF1 VSS sg13_hv_nmos w=6.7u l=1u
-XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=2u l=8u
+XP6 VBNF VBP VDD VDD sg13_hv_pmos w=5u l=5u
+XN6 VBNF VBNF NF1 VSS sg13_hv_nmos w=3.4u l=1u
+XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=1u l=8u
 * VBNP: gate of the fold cascodes at the p pair's drains (first cut: the VBNC generator, copied).
-XP7 VBNP VBP VDD VDD sg13_hv_pmos w=10u l=5u
-XN8 VBNP VBNP VSS VSS sg13_hv_nmos w=5u l=20u
+XP7 VBNP VBP VDD VDD sg13_hv_pmos w=5u l=5u
+XN8 VBNP VBNP QP VSS sg13_hv_nmos w=30u l=1u
+XP8 QP VSS VSS QP sg13_hv_pmos w=150u l=1u
 .ends zebin_bias

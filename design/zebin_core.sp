@@ -14,12 +14,12 @@
 * ---- n pair and its tail ----
 * Tail: 3 unit sinks (15 uA) under a cascode, so the tail holds within ~1% while the pair's source
 * moves with the common mode (gm ripple term 'tail current against cm').
-XTN1 TNC VBN VSS VSS sg13_hv_nmos w=15u l=5u ng=3
+XTN1 TNC VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3
 XTN2 TN VBNC TNC VSS sg13_hv_nmos w=15u l=1u ng=3
 * Pair: W*L = 80 um^2 a device for 1.1 mV offset (7 mV um); gm/ID ~15 at 7.5 uA (moderate
 * inversion keeps the slope factor's move with V_SB small). Body at VSS: no isolated p-well.
-XN1 DNP INP TN VSS sg13_hv_nmos w=40u l=2u ng=4
-XN2 DNM INM TN VSS sg13_hv_nmos w=40u l=2u ng=4
+XN1 DNP INP TN VSS sg13_hv_nmos w=46u l=2u ng=4
+XN2 DNM INM TN VSS sg13_hv_nmos w=46u l=2u ng=4
 * n-side sense: PMOS diodes at the pair's drains. Vsg ~0.8 V leaves the n pair saturated at
 * cm = VDD - 0.1 V (its Vgs grows with V_SB there). 40u/2u: W*L = 80 um^2 for 0.5 mV a device.
 XSN1 DNP DNP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
@@ -38,9 +38,9 @@ XP1 DPP INP TP TP sg13_hv_pmos w=80u l=1u ng=8
 XP2 DPM INM TP TP sg13_hv_pmos w=80u l=1u ng=8
 * Fold: each drain sits on a 15 uA unit sink at ~0.45 V, so the p pair stays saturated at
 * cm = 0.1 V (its drain may rise to cm + |Vtp| ~ 0.7 V). The cascode passes 15 uA - Ip upward.
-XFA1 DPM VBN VSS VSS sg13_hv_nmos w=15u l=5u ng=3
+XFA1 DPM VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3
 XFA2 DAP VBNP DPM VSS sg13_hv_nmos w=15u l=1u ng=3
-XFB1 DPP VBN VSS VSS sg13_hv_nmos w=15u l=5u ng=3
+XFB1 DPP VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3
 XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 * Unfold: a matched 15 uA unit source into the cascode's drain; what the cascode does not take,
 * 15 uA - (15 uA - Ip) = Ip, enters the cell. Ip(INM) goes to branch A, Ip(INP) to branch B.
@@ -60,12 +60,12 @@ XWA1 DAP GA VSS VSS sg13_hv_nmos w=3u l=8u
 XWA2 DAN GA VSS VSS sg13_hv_nmos w=3u l=8u
 XWA3 VDD DAP GA VSS sg13_hv_nmos w=10u l=1u
 XWA4 VDD DAN GA VSS sg13_hv_nmos w=10u l=1u
-XWA6 GA VBN VSS VSS sg13_hv_nmos w=10u l=5u ng=2
+XWA6 GA VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2
 XWA5 IA GA VSS VSS sg13_hv_nmos w=3u l=8u
 XWB1 DBP GB VSS VSS sg13_hv_nmos w=3u l=8u
 XWB2 DBN GB VSS VSS sg13_hv_nmos w=3u l=8u
 XWB3 VDD DBP GB VSS sg13_hv_nmos w=10u l=1u
 XWB4 VDD DBN GB VSS sg13_hv_nmos w=10u l=1u
-XWB6 GB VBN VSS VSS sg13_hv_nmos w=10u l=5u ng=2
+XWB6 GB VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2
 XWB5 IB GB VSS VSS sg13_hv_nmos w=3u l=8u
 .ends zebin_core
