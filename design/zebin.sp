@@ -21,5 +21,16 @@ XS3 NODE3 BUS ON3 ONB3 VDD VSS zebin_tsw
 * Metal2 at ~0.1 fF/um, plus the three off switches' TG2 drain junctions, which the devices carry
 * themselves). Goes when the top level is drawn.
 Cw_bus BUS VSS 20f
+* Estimated route coupling, to go when the top level is drawn. Planned routing: each NODEk on Metal2,
+* 40 um from its zebin_esd to its zebin_tsw; BUS on Metal3 along the four switches, crossing no NODEk;
+* a grounded Metal2 line between each NODEk and BUS's tap and between neighbouring NODEs (2 um
+* spacing). Under the shield line about 0.1 fF reaches BUS from a NODE and 0.3 fF a neighbour.
+Cw_n0b NODE0 BUS 0.1f
+Cw_n1b NODE1 BUS 0.1f
+Cw_n2b NODE2 BUS 0.1f
+Cw_n3b NODE3 BUS 0.1f
+Cw_n01 NODE0 NODE1 0.3f
+Cw_n12 NODE1 NODE2 0.3f
+Cw_n23 NODE2 NODE3 0.3f
 XB BUS OUT OUT VDD VSS zebin_buf
 .ends zebin
