@@ -44,8 +44,8 @@ XFB1 DPP VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3
 XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 * Unfold: a matched 15 uA unit source into the cascode's drain; what the cascode does not take,
 * 15 uA - (15 uA - Ip) = Ip, enters the cell. Ip(INM) goes to branch A, Ip(INP) to branch B.
-XUA DAP VBP VDD VDD sg13_hv_pmos w=30u l=5u ng=3
-XUB DBP VBP VDD VDD sg13_hv_pmos w=30u l=5u ng=3
+XUA DAP VBP VDD VDD sg13_hv_pmos w=30.6u l=5u ng=3
+XUB DBP VBP VDD VDD sg13_hv_pmos w=30.6u l=5u ng=3
 *
 * ---- maximum-current selection, one cell a branch ----
 * Winner-take-all (after Eltawil and Soliman, section II.B, modified cell): inputs pushed into
