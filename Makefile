@@ -1,19 +1,27 @@
-# ZEBIN: the input path of a 3.3 V microcontroller's 12-bit ADC on IHP SG13G2.
+# ZEBIN input path
 #   make          the main job: the whole circuit at the typical corner (the scan bench), its figures
-#   make test     what CI runs: the project's own tests, then `signoff run` whole, then the pending list
+#   make test     what CI runs: the project's own tests, then `signoff run` on each configuration,
+#                 then the pending list
 #   make rtl      the co-simulation model of the control logic (Icarus), which the scan bench loads
 #   make lint-rtl the control logic through Yosys, failing on any latch
-#   make corners  one run of every bench at every corner outside CI (records in build/signoff)
-# Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog, Yosys.
+#   make layout   the drawn input stage (build/gds/zebin_core.gds) and its picture
+#   make rules    the project's own LU.b and wide-metal spacing check on that GDS
+#   make corners  one run of every bench at every corner outside CI (records in build/)
+#   make crossings each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+# Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog,
+# Yosys, KLayout with its Python module.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/zebin.toml
+CONFIGS := signoff/zebin.toml signoff/zebin_schematic.toml signoff/zebin_core.toml
 PYTHON  ?= python3
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-BENCHES := scan offset gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
+BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl test own-tests signoff pending corners clean
+.PHONY: all scan rtl lint-rtl layout rules test own-tests corners crossings clean
 
 all: scan
 
@@ -28,24 +36,36 @@ scan: rtl
 lint-rtl:
 	sh scripts/lint_rtl.sh
 
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zebin_core.py \
+	  -rd png=doc/zebin_core_layout.png
+
+# The GDS is no prerequisite: a missing file reaches the script, which fails with exit 2.
+rules:
+	$(KLAYOUT_PY) scripts/rules.py build/gds/zebin_core.gds zebin_core
+
 own-tests: lint-rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) tests/run_tests.py
 
-# signoff's verdict is the last line of its output: only SIGNOFF PASS is signed off. The pending
-# list (signoff/pending) is printed after it, whatever the verdict.
-test: rtl own-tests
-	@start=$$(date +%s); \
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	$(PYTHON) scripts/bench_times.py build/signoff/zebin || status=1; \
+# signoff's verdict is the last line of each run: only SIGNOFF PASS is signed off. The pending list
+# (signoff/pending) is printed after them, whatever the verdicts.
+test: rtl layout own-tests rules
+	@status=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); start=$$(date +%s); \
+	  echo "---- signoff run $$c ----"; \
+	  $(SIGNOFF) run $$c || status=1; \
+	  echo "signoff run $$c took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/$$n || status=1; \
+	done; \
 	echo "---- signoff/pending: rows not met and parts not built yet ----"; \
 	cat signoff/pending; \
 	exit $$status
 
 corners: rtl
 	@for b in $(BENCHES); do for c in tt ss_3v0_m40 ff_3v6_85; do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c; done; done
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/corners/$$b.$$c; done; done
 
 clean:
 	rm -rf build

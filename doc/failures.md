@@ -47,3 +47,47 @@ stepped transient (37 levels a run, 4 us holds, read over the last quarter of ea
 Each hold sat one step high, so the worst points (the rails) were never read; ff read 1.76 nA.
 Cause: an off-by-one in the staircase expression. Fix: hold k sits at k steps; 2.40 nA at ff
 (run: `signoff sim signoff/zebin.toml leak --corner ff_3v6_85`).
+
+## 2026-12-24 zebin_core: the p pair left saturation at cm = 0.1 V, ff; gm ripple 9.8 %
+At ff, 3.6 V, 85 C the fold cascodes' gate (then VBNC, set from NMOS overdrives) put the p drains at
+0.546 V while the tail sat at 0.673 V: the p pair had Vsd 0.127 V against Vdsat 0.144 V and gm fell
+from 134.6 uS to 123.7 uS at the bottom edge. Cause: the drain level tracked the NMOS overdrive, which
+is largest at ff and hot, while the p pair's headroom is |Vtp|, which is least there.
+Fix: design/zebin_bias.sp generates VBNP, the fold cascodes' own gate, as a PMOS source-follower
+replica (|Vtp| at low density) under an NMOS cascode replica, so the p drains sit about 0.13 V below
+the p pair's saturation edge at every corner (0.39 / 0.53 / 0.67 V at ff / tt / ss); the NMOS unit
+sinks got twice the width (half the overdrive) so the fold sinks keep 0.12 V of margin under them.
+The n pair went from 40 um to 46 um to match its gm to the p pair's. gm ripple 4.4 / 5.4 / 8.5 %
+at tt / ss / ff (run: `signoff sim signoff/zebin.toml gm --corner CORNER`, schematic; the extracted
+core gives the same to three digits at tt).
+
+## 2026-12-24 zebin_out: the output sink carried 113 uA at OUT = VDD - 0.2 V, ff, against 60 planned
+Cause: the 12:1 sink mirror had no cascode; its output sat at Vds 3.4 V against 0.57 V on the diode,
+and the hv NMOS's channel-length modulation nearly doubled the current; XO1 and the summing stage's
+output cascode left saturation.
+Fix: design/zebin_out.sp mirrors through a wide-swing cascode (the diode taken at the replica
+cascode's drain), so the sink and its diode sit at equal Vds; the sink ratio went to 10:1 (50 uA at
+tt) for the supply current. At ff, cm = VDD - 0.2 V the output device carries 72 uA (67 uA at
+cm = 0.2 V), loop gain at 1 Hz 86 dB, phase margin 64.4 deg (run: `signoff sim signoff/zebin.toml
+pm --corner ff_3v6_85`, schematic; output current read from the operating point in a copy of
+that deck).
+
+## 2026-12-24 benches/handover.sp: the sweep found no hand-over in 2 of 8 samples
+A first version looked for the n side taking over between VDD - 1.5 V and VDD - 0.5 V. Cause: over
+mid-range both pairs carry their full tails, so mismatch alone picks the winner, and in those samples
+the n side had won already near 1.1 V. Fix: the bench sweeps 0.2 V to VDD - 0.2 V and takes each cell's
+last change to the n side; all samples then give a figure (run: `signoff sim signoff/zebin.toml
+handover --corner tt --samples 8`).
+
+## 2026-12-24 benches/handover.sp: the step across the hand-over read 0.01 mV in every sample
+Cause: the second pass changed the pin source with `alter @VSRC[pwl]`, which `reset` undid, so the
+"below" and "above" levels were the same voltage. Fix: the source's breakpoints are parameters, set
+by `alterparam` before `reset`; the step then read -1.9 to +1.2 mV over 8 samples at tt.
+
+## 2026-12-24 zebin_core: settling across the hand-over took 857 ns at ss (limit 1000 ns)
+With the n and p branch currents equal over mid-range, the winner-take-all cell's losing input node
+slid down only with the few tenths of a uA between them, about 0.6 us after the step, and OUT took
+a 1 mV kick as it went. Fix: design/zebin_core.sp's unfold sources are 2 % wider than the fold sinks,
+so the p side wins mid-range decisions by about 0.3 uA: 485 ns at ss. The cost is a gm dip just
+before the hand-over at the top (ripple 8.5 % at ff against 6.4 % without it; 5 % above, 12 % ripple)
+(runs: `signoff sim signoff/zebin.toml settle --corner ss_3v0_m40`, and gm at the three corners).
