@@ -1,38 +1,47 @@
-* gm: transconductance of the input stage (zebin_core with its maximum-current selection) against
-* common mode, 0.1 V to VDD - 0.1 V in 50 mV steps.
-* Drives: INP at the common mode from a bench source; INM from a bench servo that holds X at its
-* quiescent voltage (design review R3): the servo reads the output stage's current imbalance with
-* OUT held at VDD/2 and moves INM by +1 mV per uA (explicit sign: X rises as INM rises, and a PMOS
-* output device that sources too much means X is too low). The servo's 1 GOhm x 1 F filter opens it
-* above ~1 nHz, so the AC test sees the stage alone, with X held for AC by a 1 F bench capacitor.
-* Loads: zebin_core feeds zebin_fold through zero-volt probes at IA and IB; X drives zebin_out, the
-* real reference zebin_bias biases all (design review R2).
-* Figure: gm = |d(IA - IB)/dVid| at 1 kHz (AC of 1 V on INP, INM held), in uS, at each common mode;
-* gm.ripple_pct = (max - min)/mean x 100 over the sweep. Also printed: gm.mean_us, gm.min_us,
-* gm.max_us, gm.vid_max_mv (largest |INP - INM| the servo needed: small against n UT, R3).
+ZEBIN gm: input-stage gm against common mode
 .param cmv=1.65
+
+* power the stage from its own reference
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vbn vbnc vbp vbpc vbnf vbnp zebin_bias
+
+* drive INP at the common mode
 VINP inp 0 dc {cmv} ac 1
+
+* probe IA and IB into the summing stage
 XCORE inp inm iac ibc vdd 0 vbn vbnc vbp vbpc vbnp zebin_core
 VPA iac iaf 0
 VPB ibc ibf 0
 XFOLD iaf ibf x vdd 0 vbnf vbpc zebin_fold
+
+* hold OUT at VDD/2
 XOUT x out vdd 0 vbp zebin_out
 VOUT out 0 {vdd/2}
-* X is grounded for AC by a 1 F bench capacitor: the operating point is the servo's, while the AC
-* test reads IA and IB into a fixed X, not through X's own (open-loop) swing.
+
+* ground X for AC
+* The operating point stays the servo's, while the AC test reads IA and IB into a fixed X: through
+* X's own open-loop swing it read half the stage's gm (doc/failures.md).
 CXAC x 0 1
+
+* servo INM so that X sits at its quiescent voltage
+* Explicit sign (design review R3): INM moves +1 mV per uA that the output device sources too much,
+* since X rises with INM and too much current means X is too low. The 1 GOhm x 1 F filter opens the
+* loop above ~1 nHz, so the AC test sees the stage alone.
 BSV nsv 0 V = v(inp) + 1e3*i(VOUT)
 RSV nsv inm 1G
 CSV inm 0 1
+
+* start the reference in the operating point
 .nodeset v(xbias.n2)=0.75 v(vbn)=0.9
+
 .control
 set num_threads=1
+* read the supply for the sweep's top
 op
 let vsup = v(vdd)
 set vsupv = "$&vsup"
 setplot const
+* sweep the common mode in 50 mV steps
 let cm_lo = 0.1
 let cm_hi = $vsupv - 0.1
 let npts = floor((cm_hi - cm_lo)/0.05 + 1.5)
@@ -60,6 +69,7 @@ while k < npts
   setplot const
   let k = k + 1
 end
+* print the ripple over the sweep
 let gmax = vecmax(gmv)
 let gmin = vecmin(gmv)
 let gmean = mean(gmv)

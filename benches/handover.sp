@@ -1,4 +1,4 @@
-ZEBIN handover: offset where the input stage hands over from the p pair to the n pair
+ZEBIN handover: offset at the input stage's hand-over
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
 
@@ -13,10 +13,14 @@ VSW0 sw0 0 pwl(0 0 1u {vcore})
 .param p1=0.2 p2={vdd-0.2} p3={vdd-0.2} t2=5u t3={5u + (vdd-0.4)*10u} t4=40u t5=41u
 VSRC src 0 pwl(0 {p1} {t2} {p1} {t3} {p2} {t4} {p2} {t5} {p3})
 RSRC src pad0 10k
+
+* hold the other pins at VDD/2 through 10 kOhm
 VPOTH poth 0 {vdd/2}
 RP1 poth pad1 10k
 RP2 poth pad2 10k
 RP3 poth pad3 10k
+
+* place the whole circuit
 X1 pad0 pad1 pad2 pad3 sw0 0 0 0 out vdd 0 vcore zebin
 
 * load with the sampling capacitor
@@ -34,10 +38,9 @@ if vbn_chk < 0.5
   echo "log: the reference did not start; no figure"
   quit 1
 end
-* Take the last change of each cell's winner to the n side as the pin rises.
-* Over mid-range both pairs carry their full tails, so mismatch alone picks the winner there and a
-* sample may change sides more than once; the last change, before the p pair's tail collapses, is
-* the one every sample has.
+* Take the last change of each cell's winner to the n side as the pin rises: over mid-range both
+* pairs carry their full tails, so mismatch alone picks the winner and a sample may change sides
+* more than once; the last change, before the p pair's tail collapses, is one that every sample has.
 let da = v(x1.xb.xcore.dan) - v(x1.xb.xcore.dap)
 let db = v(x1.xb.xcore.dbn) - v(x1.xb.xcore.dbp)
 meas tran ta when da=0 cross=last from=5u to=38u
@@ -64,6 +67,7 @@ alterparam t4 = 10u
 alterparam t5 = 10.01u
 reset
 tran 10n 13u
+* average the offset over each hold's last 1 us
 let vos = (v(out) - v(src))*1000
 meas tran vlo avg vos from=6u to=7u
 meas tran vmid avg vos from=9u to=10u

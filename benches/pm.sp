@@ -1,26 +1,29 @@
-* pm: phase margin of the buffer in unity gain into the ADC's 5 pF, at common mode {cm}.
-* Drives: zebin_buf with its own reference (zebin_bias inside), INP at {cm} from a 10 kOhm source;
-* the loop is broken for AC at INM (a 1 GH bench inductor closes it at DC, a 1 F bench capacitor
-* injects the test signal), so the operating point is the closed loop's.
-* Loads: OUT with the 5 pF sampling capacitor (cap_cmim 57.7 um square).
-* Checks before it reports: the reference started (VBN above 0.5 V, supply current above 100 uA),
-* and the loop is negative feedback at DC (loop gain T = -v(out)/v(inm) real and above 1 at 1 Hz).
-* Prints: pm.pm_deg = 180 + phase(T) at |T| = 1, in degrees; pm.ugf_mhz, the loop's unity-gain
-* frequency in MHz; pm.a0_db, the loop gain at 1 Hz in dB.
+ZEBIN pm: phase margin into 5 pF at common mode {cm}
 .include $ROOT/design/zebin_buf.sp
+
+* power the buffer, INP at cm through 10 kOhm
 VDD vdd 0 {vdd}
 VSRC src 0 {cm}
 RSRC src inp 10k
+
+* break the loop for AC at INM
+* The 1 GH inductor closes it at DC, so the operating point is the closed loop's; the 1 F
+* capacitor injects the test signal.
 XB inp inm out vdd 0 zebin_buf
 LBRK out inm 1G
 CINJ inj inm 1
 VINJ inj 0 dc 0 ac 1
+
+* load with the sampling capacitor
 XCL out 0 cap_cmim w=57.7u l=57.7u
-* Start the reference in the operating point (a beta multiplier also has a zero-current state);
-* the start is checked below, not assumed.
+
+* start the reference in the operating point
+* A beta multiplier also has a zero-current state: the start is checked below, not assumed.
 .nodeset v(xb.xbias.n2)=0.75 v(xb.vbn)=0.9
+
 .control
 set num_threads=1
+* check that the reference started and biases the buffer
 op
 let vbn_op = v(xb.vbn)
 let idd_op = -i(vdd)
@@ -33,6 +36,7 @@ if idd_op < 100e-6
   echo "log: supply current too low, the buffer is not biased; no figure"
   quit 1
 end
+* take the loop gain, check its sign at DC
 ac dec 40 1 1g
 let t = -v(out)/v(inm)
 let tdb = db(t)
@@ -44,6 +48,7 @@ if a0re < 1
   echo "log: the loop is not negative feedback at DC; no figure"
   quit 1
 end
+* read the phase at the unity-gain frequency
 meas ac ugf_hz when tdb=0 cross=1
 meas ac ph_ugf find tph at=ugf_hz
 let pm = 180 + ph_ugf

@@ -1,32 +1,9 @@
-ZEBIN scan: the whole input path, its channels visited by the control logic
-* Drives: the whole circuit (design/zebin.sp, instance x1) after a supply ramp. VDD from {vdd} and
-*   VCORE from {vcore}, ideal bench sources (0 Ohm), both ramped from 0 V in 1 us. Each pin PADk from a
-*   bench source through a 10 kOhm bench resistor; each pad carries the kit's bond pad and primary
-*   diodes (diodevdd_2kv, diodevss_2kv). The pin sources ramp with VDD, then sit at
-*     pass 1: pin 0 0.2 V, pin 1 1.2 V, pin 2 2.1 V, pin 3 VDD-0.2 V;
-*     pass 2: pin 0 at 0 V and pin 3 at VDD (100 ns ramps, each while another channel is connected).
-*   The logic: the product's zebin_ctrl (rtl/zebin_ctrl.sv, SETTLE = 100) with the bench's sequencer
-*   (benches/scan_seq.sv) in Icarus, through ngspice's d_cosim (build/cosim/scan_cosim.vvp, made by
-*   scripts/build_cosim.sh). Clock 50 MHz and rst_n (low until 2 us) are bench sources 0/VCORE with
-*   0.5 ns edges into adc_bridge (threshold VCORE/2). sw[3:0] and rdy leave through dac_bridge 0/VCORE
-*   with 0.2 ns edges after a 0.5 ns logic delay (d_cosim delay, standing for clock to output); each SWk
-*   pin is driven through a 1 kOhm bench resistor standing for the logic's output driver.
-*   Channel order (scan_seq.sv): pass 1: 0 3 0 1 2 3 (both full-range steps, every channel);
-*   pass 2: 0 2 3 1 (a pin at 0 V, then one at VDD, each followed by a mid-range channel).
-* Loads: OUT 5 pF, a cap_cmim of 57.7 um x 57.7 um (1.5 fF/um^2).
-* Prints:
-*   err_mv = worst abs(v(OUT) - the selected pin's source voltage) at the rising edges of rdy, mV;
-*            every dwell is judged except the two with a pin at a rail (the buffer's range is
-*            0.2 V to VDD-0.2 V), whose following dwells are judged.
-*   bbm_ns = least time from one channel's T-switch gate v(x1.onK) falling through VDD/2 (open) to
-*            the next channel's rising through VDD/2 (closed), over the 9 channel changes, ns.
-* The run is void (an "Error:" line) if, at a rising edge of rdy, the expected channel is not the
-* one closed.
+ZEBIN scan: channels visited by the control logic
 
-* ---- timing (clocks counted from the first clock edge after rst_n rises, te0) -----------------
-* A request takes SETTLE + 3 = 103 clocks: dwell k closes its switch at clock 103k-100, rdy at
-* 103k, opens at 103k+2. Pin 0 moves to 0 V in dwell 5 (channel 2), pin 3 to VDD in dwell 7
-* (channel 0); the last rdy is at clock 1030.
+* time the dwells
+* Clocks count from te0, the first clock edge after rst_n rises. A request takes SETTLE + 3 = 103
+* clocks: dwell k closes its switch at clock 103k-100, rdy at 103k, opens at 103k+2. Pin 0 moves to
+* 0 V in dwell 5 (channel 2), pin 3 to VDD in dwell 7 (channel 0); the last rdy is at clock 1030.
 .param tck=20n
 .param trst=2u
 .param te0={trst + 10.25n}
@@ -36,11 +13,13 @@ ZEBIN scan: the whole input path, its channels visited by the control logic
 .csparam von={vdd/2}
 .csparam vlo={vcore/2}
 
-* ---- supplies -------------------------------------------------------------------------------
+* ramp the supplies
 Vvdd VDD 0 PWL(0 0 1u {vdd})
 Vvcore VCORE 0 PWL(0 0 1u {vcore})
 
-* ---- pins: source, 10 kOhm, pad model ----------------------------------------------------
+* drive the pins through 10 kOhm
+* Pins 0-3 sit at 0.2, 1.2, 2.1 V and VDD-0.2 V; pin 0 then goes to 0 V and pin 3 to VDD, each while
+* another channel is connected.
 Vsrc0 src0 0 PWL(0 0 1u 0.2 {t_p0} 0.2 {t_p0 + 100n} 0)
 Vsrc1 src1 0 PWL(0 0 1u 1.2)
 Vsrc2 src2 0 PWL(0 0 1u 2.1)
@@ -49,6 +28,8 @@ Rsrc0 src0 PAD0 10k
 Rsrc1 src1 PAD1 10k
 Rsrc2 src2 PAD2 10k
 Rsrc3 src3 PAD3 10k
+
+* load the pins with the kit's pad model
 XBP0 PAD0 bondpad
 XBP1 PAD1 bondpad
 XBP2 PAD2 bondpad
@@ -62,21 +43,27 @@ XDN1 VDD PAD1 0 diodevss_2kv
 XDN2 VDD PAD2 0 diodevss_2kv
 XDN3 VDD PAD3 0 diodevss_2kv
 
-* ---- the circuit and its load ------------------------------------------------------------
+* place the circuit, OUT into 5 pF
 x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
 
-* ---- the logic -----------------------------------------------------------------------------
+* clock and reset the logic
+* Clock 50 MHz and rst_n (low until 2 us) are 0/VCORE sources with 0.5 ns edges.
 Vclk clk 0 PULSE(0 {vcore} 10n 0.5n 0.5n 9.5n {tck})
 Vrst rst_n 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vcore})
+
+* run zebin_ctrl with the bench's sequencer in Icarus
+* The d_cosim delay of 0.5 ns stands for clock to output; make the model with scripts/build_cosim.sh.
 Ain [clk rst_n] [d_clk d_rst_n] to_logic
 .model to_logic adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=1p fall_delay=1p
 Alogic [d_clk d_rst_n] [d_sw3 d_sw2 d_sw1 d_sw0 d_rdy] scan_logic
 .model scan_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/scan_cosim.vvp"] delay=0.5n
 Aout [d_sw3 d_sw2 d_sw1 d_sw0 d_rdy] [swd3 swd2 swd1 swd0 rdy] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vcore} t_rise=0.2n t_fall=0.2n
+
+* drive SWk through 1 kOhm, standing for the logic's output driver
 Rsw0 swd0 SW0 1k
 Rsw1 swd1 SW1 1k
 Rsw2 swd2 SW2 1k
@@ -88,7 +75,7 @@ Rsw3 swd3 SW3 1k
 save v(OUT) v(src0) v(src1) v(src2) v(src3) v(rdy) v(x1.on0) v(x1.on1) v(x1.on2) v(x1.on3) v(x1.bus)
 tran 1n $&tstop
 
-* The ten rising edges of rdy, one a dwell.
+* find the ten rising edges of rdy, one a dwell
 meas tran t_rdy1 when v(rdy)=$&vlo rise=1
 meas tran t_rdy2 when v(rdy)=$&vlo rise=2
 meas tran t_rdy3 when v(rdy)=$&vlo rise=3
@@ -100,7 +87,7 @@ meas tran t_rdy8 when v(rdy)=$&vlo rise=8
 meas tran t_rdy9 when v(rdy)=$&vlo rise=9
 meas tran t_rdy10 when v(rdy)=$&vlo rise=10
 
-* The expected channel is the one closed at each of them: its gate high, the sum of the others low.
+* check that the expected channel is the one closed at each: its gate high, the others low
 let on_all = v(x1.on0) + v(x1.on1) + v(x1.on2) + v(x1.on3)
 meas tran on_1 find v(x1.on0) at=$&t_rdy1
 meas tran on_2 find v(x1.on3) at=$&t_rdy2
@@ -126,8 +113,8 @@ compose on_sel values $&on_1 $&on_2 $&on_3 $&on_4 $&on_5 $&on_6 $&on_7 $&on_8 $&
 compose on_sum values $&all_1 $&all_2 $&all_3 $&all_4 $&all_5 $&all_6 $&all_7 $&all_8 $&all_9 $&all_10
 let wrong = vecmax((on_sel lt von) + ((on_sum - on_sel) gt von))
 
-* OUT against the selected pin's source at each rdy; dwells 7 (pin 0 at 0 V) and 9 (pin 3 at VDD)
-* are not judged.
+* read OUT against the selected pin's source at each rdy
+* Skip dwells 7 (pin 0 at 0 V) and 9 (pin 3 at VDD): the buffer's range is 0.2 V to VDD-0.2 V.
 let dif0 = v(OUT) - v(src0)
 let dif1 = v(OUT) - v(src1)
 let dif2 = v(OUT) - v(src2)
@@ -142,8 +129,8 @@ meas tran err_8 find dif2 at=$&t_rdy8
 meas tran err_10 find dif1 at=$&t_rdy10
 compose errs values $&err_1 $&err_2 $&err_3 $&err_4 $&err_5 $&err_6 $&err_8 $&err_10
 
-* Break before make at each change k -> k+1: the old gate's fall and the new gate's rise after
-* dwell k's rdy.
+* time break before make at each change
+* After dwell k's rdy, take the old gate's fall and the new gate's rise through VDD/2.
 meas tran off_1 when v(x1.on0)=$&von fall=1 td=$&t_rdy1
 meas tran on_next_1 when v(x1.on3)=$&von rise=1 td=$&t_rdy1
 meas tran off_2 when v(x1.on3)=$&von fall=1 td=$&t_rdy2
@@ -165,6 +152,7 @@ meas tran on_next_9 when v(x1.on1)=$&von rise=1 td=$&t_rdy9
 compose t_off values $&off_1 $&off_2 $&off_3 $&off_4 $&off_5 $&off_6 $&off_7 $&off_8 $&off_9
 compose t_on values $&on_next_1 $&on_next_2 $&on_next_3 $&on_next_4 $&on_next_5 $&on_next_6 $&on_next_7 $&on_next_8 $&on_next_9
 
+* print the worst error and the least gap
 if wrong gt 0
   echo "Error: scan: at a rising edge of rdy the expected channel was not the one closed"
 else

@@ -1,7 +1,4 @@
-// scan_cosim: the digital side of benches/scan.sp, run by ngspice's d_cosim in Icarus (bench
-// code). The product's zebin_ctrl with the bench's sequencer scan_seq. d_cosim maps its ports as
-// one input vector and one output vector, the first bit of the instance's list being the vector's
-// MSB:  a... [clk rst_n] [sw3 sw2 sw1 sw0 rdy] ...
+// ZEBIN scan co-simulation top (bench code)
 `timescale 1ns/1ps
 
 module scan_cosim (
@@ -13,10 +10,14 @@ module scan_cosim (
     logic [1:0] ch;
     logic [3:0] sw;
 
+    // unpack the vectors
+    // d_cosim passes one input and one output vector, the first bit of the instance's list being
+    // the vector's MSB:  a... [clk rst_n] [sw3 sw2 sw1 sw0 rdy] ...
     assign clk   = in[1];
     assign rst_n = in[0];
     assign out   = {sw, rdy};
 
+    // run the product's control with the bench's sequencer
     zebin_ctrl #(.SETTLE(100)) dut (
         .clk(clk), .rst_n(rst_n), .en(en), .ch(ch), .sw(sw), .rdy(rdy)
     );

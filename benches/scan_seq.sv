@@ -1,14 +1,4 @@
-// scan_seq: the scan bench's sequencer (bench code, not product). It asks zebin_ctrl for the
-// channels of seq() in turn: en goes high on the first clock after reset, and each time rdy is seen
-// high at a clock edge, the next channel is requested at that edge. After the last one, en falls
-// and every switch opens; done rises with it.
-//
-// The order, with the pins of benches/scan.sp (pass 1: 0.2, 1.2, 2.1, VDD-0.2 V on pins 0-3;
-// pass 2: pin 0 at 0 V and pin 3 at VDD):
-//   pass 1: 0 3 0 1 2 3   both full-range steps (0.2 -> VDD-0.2, VDD-0.2 -> 0.2), every channel
-//   pass 2: 0 2 3 1       a rail pin (0 V, then VDD), each followed by a channel that is judged
-// Each request takes SETTLE + 3 clocks: rdy seen (1), ch changes and all switches open (1), the
-// new switch closes, SETTLE clocks to rdy.
+// ZEBIN scan sequencer (bench code)
 `timescale 1ns/1ps
 
 module scan_seq (
@@ -20,6 +10,10 @@ module scan_seq (
     output logic       done
 );
 
+    // list the channels
+    // With the scan bench's pins (pass 1: 0.2, 1.2, 2.1 and VDD-0.2 V on pins 0-3; pass 2: pin 0 at
+    // 0 V, pin 3 at VDD), pass 1 makes both full-range steps and visits every channel; pass 2 puts a
+    // rail pin (0 V, then VDD) on, each followed by a channel that is judged.
     localparam int N = 10;
     function automatic logic [1:0] seq(input int i);
         case (i)
@@ -34,6 +28,10 @@ module scan_seq (
 
     int step;   // index of the request in seq()
 
+    // request the next channel at each clock that sees rdy
+    // Each request takes SETTLE + 3 clocks: rdy seen (1), ch changes and all switches open (1), the
+    // new switch closes, SETTLE clocks to rdy. After the last, en falls, every switch opens and done
+    // rises.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= 0;

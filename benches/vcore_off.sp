@@ -1,23 +1,7 @@
-ZEBIN vcore_off: pin currents while VDD is up and VCORE absent, then after VCORE comes late
-* Drives: the whole circuit (design/zebin.sp, instance x1) in one transient (design review R6).
-*   VDD: bench source, 0 -> {vdd} in a 20 us ramp from t = 0. VCORE: bench source held at 0 V until
-*   100 us, then 0 -> {vcore} in a 10 us ramp. SW0-3 at 0 V throughout (bench sources): the logic
-*   asks for no channel.
-*   Pins: PAD0 and PAD2 at 0.2 V, PAD1 and PAD3 at VDD-0.2 V, each from a bench source that ramps
-*   with VDD, through a 10 kOhm bench resistor to a pad node pinK (the kit's bond pad and primary
-*   diodes diodevdd_2kv, diodevss_2kv), then a 0 V probe VprbK into the IP's PADK port. Any two
-*   neighbouring channels closed together would pass ~(VDD-0.4 V)/20 kOhm ~ 140 uA between pins.
-* Loads: OUT 5 pF (cap_cmim 57.7 um x 57.7 um).
-* Prints:
-*   max_na   = largest abs current into any PADK port (through VprbK), over 50-100 us (VDD settled,
-*              VCORE absent) and 160-200 us (VCORE present, settled), nA (row vcore_absent: at
-*              most 5 nA). The primary diodes are a bench load on the pad side of the probes and are
-*              left out.
-*   absent_na, present_na = the same over each window alone, nA.
-*   on_max_v = highest T-switch gate v(x1.onK) over the whole run, ramps included, V (beside the
-*              figure: a gate that rose during a ramp would show here).
+ZEBIN vcore_off: pin currents with VCORE absent, then late
 
-* ---- supplies and logic inputs --------------------------------------------------------------
+* ramp VDD, then VCORE 100 us later; ask for no channel
+* Without VCORE every channel must stay open (design review R6).
 Vvdd VDD 0 PWL(0 0 20u {vdd})
 Vvcore VCORE 0 PWL(0 0 100u 0 110u {vcore})
 Vsw0 SW0 0 0
@@ -25,13 +9,16 @@ Vsw1 SW1 0 0
 Vsw2 SW2 0 0
 Vsw3 SW3 0 0
 
-* ---- pins: source ramping with VDD, 10 kOhm, pad model, probe --------------------------------
+* hold pins 0 and 2 at 0.2 V, 1 and 3 at VDD-0.2 V, each through 10 kOhm
+* Two neighbouring channels closed together would pass ~(VDD-0.4 V)/20 kOhm ~ 140 uA between pins.
 Vlo srclo 0 PWL(0 0 20u 0.2)
 Vhi srchi 0 PWL(0 0 20u {vdd - 0.2})
 Rsrc0 srclo pin0 10k
 Rsrc1 srchi pin1 10k
 Rsrc2 srclo pin2 10k
 Rsrc3 srchi pin3 10k
+
+* load the pins with the kit's pad model
 XBP0 pin0 bondpad
 XBP1 pin1 bondpad
 XBP2 pin2 bondpad
@@ -44,12 +31,15 @@ XDN0 VDD pin0 0 diodevss_2kv
 XDN1 VDD pin1 0 diodevss_2kv
 XDN2 VDD pin2 0 diodevss_2kv
 XDN3 VDD pin3 0 diodevss_2kv
+
+* probe each pin on the IP's side of its pad
+* The primary diodes are a bench load, outside the figure.
 Vprb0 pin0 PAD0 0
 Vprb1 pin1 PAD1 0
 Vprb2 pin2 PAD2 0
 Vprb3 pin3 PAD3 0
 
-* ---- the circuit and its load ---------------------------------------------------------------
+* place the circuit, OUT into 5 pF
 x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .include $ROOT/design/zebin_buf.sp
@@ -60,17 +50,19 @@ XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .control
 save i(Vprb0) i(Vprb1) i(Vprb2) i(Vprb3) v(x1.on0) v(x1.on1) v(x1.on2) v(x1.on3)
 tran 10n 200u 0 100n
-* ipk: at each time point, the largest of the four abs pin currents.
+* take the largest pin current at each time point
 let ipk = abs(i(Vprb0))
 let ipk = ipk + (abs(i(Vprb1)) - ipk) * (abs(i(Vprb1)) gt ipk)
 let ipk = ipk + (abs(i(Vprb2)) - ipk) * (abs(i(Vprb2)) gt ipk)
 let ipk = ipk + (abs(i(Vprb3)) - ipk) * (abs(i(Vprb3)) gt ipk)
+* read 50-100 us (VCORE absent) and 160-200 us (VCORE present)
 let wa = (time ge 50u) * (time le 100u)
 let wp = (time ge 160u)
 let absent_na = 1e9 * vecmax(ipk * wa)
 let present_na = 1e9 * vecmax(ipk * wp)
 let na_a = mean(wa) * length(wa)
 let na_p = mean(wp) * length(wp)
+* take the highest T-switch gate over the whole run, ramps included
 let on_max_v = vecmax(v(x1.on0))
 let m1 = vecmax(v(x1.on1))
 let m2 = vecmax(v(x1.on2))

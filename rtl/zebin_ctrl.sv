@@ -1,22 +1,4 @@
-// zebin_ctrl: ZEBIN's channel control, in the VCORE domain.
-// Takes a channel request (en, ch) and drives the T-switch selects sw[3:0] (one-hot or zero)
-// and rdy, which says that the buffer's output has had SETTLE clocks to settle on the channel.
-//
-//  - A new channel (ch differs from the connected one) or en rising: every switch opens for one
-//    clock (break before make), then the new channel's switch closes.
-//  - rdy is a level: high once SETTLE clocks have passed since the switch closed, and forced low
-//    combinationally while en is low or ch differs from the connected channel, so a read at the
-//    edge after a change of ch never sees a stale high. Asking again for the connected channel
-//    keeps rdy high.
-//  - en low opens every switch at the next clock.
-//  - rst_n clears sw, the state and rdy asynchronously (sw is 0 with rst_n low before any clock);
-//    its release passes a two-flop synchroniser, so every flop leaves reset on the same edge.
-//    The user holds rst_n low while VCORE rises: the flops then never hold a power-up value,
-//    even with the clock stopped (and the level shifters keep every channel off until VCORE is
-//    there, design review R6).
-//
-// Timing at 50 MHz (architecture, Settling and Logic): one dead clock of 20 ns; SETTLE = 100
-// clocks = 2 us covers the worst channel change at ss (20 ns + 2.6 V / 3 V/us + 0.3 us = 1.2 us).
+// ZEBIN channel control (VCORE domain)
 `timescale 1ns/1ps
 
 module zebin_ctrl #(
@@ -30,15 +12,19 @@ module zebin_ctrl #(
     output logic       rdy              // the connected channel is ch and has settled
 );
 
+    // refuse a SETTLE below 1
     if (SETTLE < 1) begin : g_bad_settle
         $error("zebin_ctrl: SETTLE must be at least 1");
     end
 
-    // Counter holds SETTLE-1 down to 0.
+    // size the counter: SETTLE-1 down to 0
     localparam int CW = (SETTLE > 1) ? $clog2(SETTLE) : 1;
 
-    // Reset synchroniser: both flops clear at once with rst_n low; the release reaches rst_q_n
-    // on the second clock edge.
+    // synchronise the reset's release
+    // Both flops clear at once with rst_n low, so sw is 0 before any clock; the release reaches
+    // rst_q_n on the second edge, and every flop leaves reset on the same one. Hold rst_n low while
+    // VCORE rises: the flops then never hold a power-up value, even with the clock stopped (the level
+    // shifters keep every channel off until VCORE is there, design review R6).
     logic rst_m_n, rst_q_n;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,8 +36,11 @@ module zebin_ctrl #(
         end
     end
 
-    // IDLE: all open, no request. BREAK: all open for one clock. SETTLE: cur's switch closed,
-    // counting. READY: closed and settled.
+    // step the channel state
+    // IDLE: all open, no request. BREAK: all open for one clock. SETTLING: cur's switch closed,
+    // counting. READY: closed and settled. en low opens every switch at the next clock.
+    // One dead clock of 20 ns at 50 MHz breaks before it makes. SETTLE = 100 clocks = 2 us covers
+    // the worst channel change at ss: 20 ns + 2.6 V / 3 V/us + 0.3 us = 1.2 us.
     typedef enum logic [1:0] {IDLE, BREAK, SETTLING, READY} state_t;
     state_t          state;
     logic [1:0]      cur;               // the channel being connected or connected
@@ -67,7 +56,7 @@ module zebin_ctrl #(
             state <= IDLE;
             sw    <= 4'b0000;
         end else if (state == IDLE || ch != cur) begin
-            // en rising or a new channel: open everything for one clock.
+            // open everything for one clock on en rising or a new channel
             state <= BREAK;
             cur   <= ch;
             sw    <= 4'b0000;
@@ -87,7 +76,9 @@ module zebin_ctrl #(
         end
     end
 
-    // (a) rdy as a level, cleared at once by a changed request.
+    // flag the settled channel
+    // rdy is a level, forced low at once while en is low or ch differs from cur, so a read at the
+    // edge after a change of ch never sees a stale high. Asking again for cur keeps it high.
     assign rdy = (state == READY) && en && (ch == cur);
 
 endmodule

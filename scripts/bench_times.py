@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Time of each bench in a signoff run, for the CI log.
+"""ZEBIN bench times for the CI log.
 
-signoff leaves one folder a run under OUT/spec/BENCH/RUN with the deck it wrote (run.sp) before
-ngspice started and ngspice's log (run.log), last written as it ended. A run's time is
-mtime(run.log) - mtime(run.sp); a bench's line gives its runs, the sum of their times (CPU-side
-seconds, one thread a run) and the longest run. Estimated from file times, to the file system's
-resolution; it says so in its header.
+A run's time is mtime(run.log) - mtime(run.sp) in OUT/spec/BENCH/RUN: signoff writes the deck before
+ngspice starts and ngspice writes its log last. The times are estimates, to the file system's
+resolution, and the header says so.
 
 Usage: bench_times.py OUT        (e.g. build/signoff/zebin)
 Exits non-zero if OUT/spec is missing, holds no bench, or a run folder lacks run.sp or run.log.

@@ -1,9 +1,9 @@
 #!/bin/sh
-# Builds the co-simulation models that the decks load through d_cosim (simulation="ivlng"):
-#   build/cosim/scan_cosim.vvp   zebin_ctrl with the scan bench's sequencer (benches/scan.sp)
-# Run from the project's root (make rtl). Built files only, under build/.
+# ZEBIN co-simulation models
 set -eu
 cd "$(dirname "$0")/.."
+
+# build zebin_ctrl with the scan bench's sequencer for d_cosim (ivlng)
 mkdir -p build/cosim
 iverilog -g2012 -Wall -s scan_cosim -o build/cosim/scan_cosim.vvp \
     rtl/zebin_ctrl.sv benches/scan_seq.sv benches/scan_cosim.sv

@@ -1,8 +1,9 @@
 #!/bin/sh
-# The control logic through Yosys (read_slang is built in): synthesis must succeed and leave no
-# latch of any kind. Fails on a missing tool, a parse error or a latch.
+# ZEBIN control logic lint
 set -eu
 cd "$(dirname "$0")/.."
+
+# synthesise with Yosys (read_slang built in); fail on a missing tool, a parse error or any latch
 command -v yosys >/dev/null || { echo "lint-rtl: yosys not found" >&2; exit 1; }
 mkdir -p build/lint
 TMPDIR=${TMPDIR:-/tmp} yosys -q -l build/lint/yosys.log -p "read_slang rtl/zebin_ctrl.sv; \
