@@ -109,8 +109,30 @@ meas tran all_7 find on_all at=$&t_rdy7
 meas tran all_8 find on_all at=$&t_rdy8
 meas tran all_9 find on_all at=$&t_rdy9
 meas tran all_10 find on_all at=$&t_rdy10
-compose on_sel values $&on_1 $&on_2 $&on_3 $&on_4 $&on_5 $&on_6 $&on_7 $&on_8 $&on_9 $&on_10
-compose on_sum values $&all_1 $&all_2 $&all_3 $&all_4 $&all_5 $&all_6 $&all_7 $&all_8 $&all_9 $&all_10
+* Fill the vectors by index: compose's value list reads 'a -b' as a difference, so a negative
+* value would merge into its neighbour.
+let on_sel = vector(10)
+let on_sum = vector(10)
+let on_sel[0] = on_1
+let on_sum[0] = all_1
+let on_sel[1] = on_2
+let on_sum[1] = all_2
+let on_sel[2] = on_3
+let on_sum[2] = all_3
+let on_sel[3] = on_4
+let on_sum[3] = all_4
+let on_sel[4] = on_5
+let on_sum[4] = all_5
+let on_sel[5] = on_6
+let on_sum[5] = all_6
+let on_sel[6] = on_7
+let on_sum[6] = all_7
+let on_sel[7] = on_8
+let on_sum[7] = all_8
+let on_sel[8] = on_9
+let on_sum[8] = all_9
+let on_sel[9] = on_10
+let on_sum[9] = all_10
 let wrong = vecmax((on_sel lt von) + ((on_sum - on_sel) gt von))
 
 * read OUT against the selected pin's source at each rdy
@@ -127,7 +149,15 @@ meas tran err_5 find dif2 at=$&t_rdy5
 meas tran err_6 find dif3 at=$&t_rdy6
 meas tran err_8 find dif2 at=$&t_rdy8
 meas tran err_10 find dif1 at=$&t_rdy10
-compose errs values $&err_1 $&err_2 $&err_3 $&err_4 $&err_5 $&err_6 $&err_8 $&err_10
+let errs = vector(8)
+let errs[0] = err_1
+let errs[1] = err_2
+let errs[2] = err_3
+let errs[3] = err_4
+let errs[4] = err_5
+let errs[5] = err_6
+let errs[6] = err_8
+let errs[7] = err_10
 
 * time break before make at each change
 * After dwell k's rdy, take the old gate's fall and the new gate's rise through VDD/2.
