@@ -1,7 +1,7 @@
 ZEBIN design review
 ===================
 
-The findings of the design review of the architecture (R1-R12), of the second review of the plan
+The findings of the design review of the architecture (R1-R12), of the second design review
 (cases 1-3) and of the review of the first cut (R13-R19), with what answers each. Figures are those
 of the CI run named in the README's results unless a row names another run; "schematic" and
 "extracted" say which netlist made them.
@@ -74,7 +74,8 @@ of the CI run named in the README's results unless a row names another run; "sch
      - With equal tails every mid common mode is a crossover: selection can be bimodal
      - moderate
      - the unfold sources sit 2 % above the fold sinks, so the p side wins mid-range by about
-       0.3 uA; mismatch can still hand mid-range to the n side (2 of 8 samples at tt), and the
+       0.3 uA; mismatch can still hand mid-range to the n side (one branch in 1 of 30 samples at tt,
+       `signoff sim signoff/zebin.toml handover --corner tt --samples 30`, extracted core), and the
        offset rows sample both outcomes
      - rows offset_sigma, handover_offset (the sample's own last hand-over)
    * - case 1
@@ -106,7 +107,7 @@ of the CI run named in the README's results unless a row names another run; "sch
      - handover bench: offset at each sample's own last hand-over, and the step across it; a
        softer hand-over spreads the step over a wider common mode without making it smaller, and
        the step is the two paths' offset difference, so the pairs' area sets it; the n pair grew
-       15 % for gm, and at 1.0 mV sigma (8 samples, tt) the step needs no more area
+       15 % for gm, and at 1.5 mV sigma (30 samples, tt, extracted core) the step needs no more area
      - rows handover_offset, handover_step (printed)
    * - R15
      - settle's steps never cross the hand-over
@@ -130,7 +131,7 @@ of the CI run named in the README's results unless a row names another run; "sch
        in the README
      - row supply_current
    * - R19
-     - Project files named issues and plan steps; no review table; file headers essays
+     - Project files named their own history; no review table; file headers were essays
      - minor
      - files stand alone; this table; comments rewritten as labels, benches described in the README
      - reading
