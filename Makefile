@@ -44,7 +44,7 @@ layout:
 rules:
 	$(KLAYOUT_PY) scripts/rules.py build/gds/zebin_core.gds zebin_core
 
-own-tests: lint-rtl
+own-tests: lint-rtl rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) tests/run_tests.py
 
@@ -66,6 +66,11 @@ test: rtl layout own-tests rules
 corners: rtl
 	@for b in $(BENCHES); do for c in tt ss_3v0_m40 ff_3v6_85; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/corners/$$b.$$c; done; done
+
+# The crossings of the specification's ranges, once outside CI (about 25 min on 2 cores)
+CROSSINGS_JOBS ?= 2
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

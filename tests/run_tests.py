@@ -2,14 +2,20 @@
 """Known-answer tests for the measurements written in ZEBIN's bench decks.
 
 Each case takes the real deck benches/BENCH.sp unchanged, puts the kit header in front (the shape
-that signoff writes at the tt corner), replaces the deck's `.include $ROOT/design/...` lines with
-stub netlists from tests/cases/ (ideal elements whose answer is known in closed form), runs ngspice
-in batch in a temporary folder, reads the "name = value" lines and compares them with the known
-answer. A must-fail case passes only if the guarded figures are absent, the run failed (non-zero
-exit or an ngspice error line) and the deck's message is in the log. A case that cannot run fails.
+that signoff writes at the tt corner), inlines the deck's `.include $ROOT/benches/...` files,
+replaces its `.include $ROOT/design/...` lines with stub netlists from tests/cases/ (ideal elements
+whose answer is known in closed form), writes $ROOT as the project's root, runs ngspice in batch in
+a temporary folder, reads the "name = value" lines and compares them with the known answer. A
+must-fail case passes only if the guarded figures are absent, the run failed (non-zero exit or an
+ngspice error line) and the deck's message is in the log. A case that cannot run fails, and so does
+one whose built input (the scan bench's co-simulation model, from `make rtl`) is missing.
 The deck's lines are not altered, the .control section least of all. signoff is not involved.
 
+A case that shows a fault of its deck stays in as a listed miss ("miss": the fault): it is run,
+printed as MISS and listed, and fails the run once it passes (the listing must then go).
+
 Usage: python3 tests/run_tests.py [-k SUBSTRING] [--keep]   (from the project's root)
+Exit 1 when a case fails; listed misses alone leave it 0.
 """
 import math
 import os
@@ -71,6 +77,26 @@ def pm_answer(a0, f1, f2):
     return {"pm_deg": pm, "ugf_mhz": fu / 1e6, "a0_db": 20 * math.log10(mag(1.0))}
 
 
+def bbm_answer(p, vdd=VDD):
+    """benches/bbm.sp on tests/cases/bbm_ideal.sp: change A (0 -> 1) before tmid, B (1 -> 0)
+    after it. Both SW pins cross VCORE/2 exactly one dead clock (20 ns) apart; a gate edge is a
+    ramp of tr, so it crosses a level L rising at tr L/VDD after its start, falling at
+    tr (VDD - L)/VDD; the shunt gate SH is VDD - ON, delayed by dsf (falling) or dsr (rising)."""
+    tr, lo, hi = p["tr"], 0.5 / vdd, (vdd - 0.5) / vdd
+    out = {}
+    for w in ("a", "b"):
+        df, dsf, dsr = p["df" + w], p["dsf" + w], p["dsr" + w]
+        bbm = 20e-9 + p["dr"] - df                              # ON rise less ON fall
+        sh_open = (p["dnbf"] + tr * lo) - (p["dr"] + tr * hi + dsf)  # ONB less SH, both falling
+        sh_close = (dsr + tr * lo) - tr * hi                    # SH up 0.5 V less ON down 0.5 V
+        out[w] = (bbm * 1e9, sh_open * 1e9, sh_close * 1e9)
+    a, b = out["a"], out["b"]
+    ans = {"bbm_ns": min(a[0], b[0]), "bbm_a_ns": a[0], "bbm_b_ns": b[0],
+           "shunt_open_ns": min(a[1], b[1]), "shunt_close_ns": min(a[2], b[2])}
+    ans["shunt_margin_ns"] = min(ans["shunt_open_ns"], ans["shunt_close_ns"])
+    return ans
+
+
 # ---- cases ------------------------------------------------------------------------------
 # params: header .param lines (the deck's row parameters, then the stubs' own).
 # expect: figure -> (known answer, tolerance, "abs" or "rel").
@@ -99,6 +125,105 @@ def gm_case(name, g0, ga, vos, about):
                         "min_us": (ans["min_us"], 0.002, "rel"),
                         "max_us": (ans["max_us"], 0.002, "rel"),
                         "vid_max_mv": (ans["vid_max_mv"], 0.01, "rel")})
+
+
+def bbm_case(name, about, **kw):
+    # Gate edges of 5 ns: the deck's 0.5 ns steps then sample each 0.5 V crossing on the ramp
+    # itself, and the shunt's order moves by about 1.7 ns if a level is mistaken for VDD/2.
+    p = dict(tr=5e-9, dr=1e-9, dnbf=3e-9, dnbr=0.5e-9, tmid=6e-6, stuck=0, tstuck=5.01e-6)
+    p.update(kw)
+    if p["stuck"]:
+        return dict(name=name, deck="bbm", stubs=["bbm_ideal.sp"], about=about, params=p,
+                    fail=(list(bbm_answer({**p, **{k: 0 for k in
+                                                   ("dfa", "dfb", "dsfa", "dsfb", "dsra", "dsrb")
+                                                   if k not in p}})),
+                          "Error: bbm: a channel did not switch"))
+    return dict(name=name, deck="bbm", stubs=["bbm_ideal.sp"], about=about, params=p,
+                expect={k: (v, 0.02 if k.startswith("bbm") else 0.1, "abs")
+                        for k, v in bbm_answer(p).items()})
+
+
+def leak_case(name, koff, kon, about, stuck=0):
+    off, on = koff * VDD * 1e9, kon * VDD * 1e9          # nA: off at the pin's VDD, on at 0 V
+    case = dict(name=name, deck="leak", stubs=["leak_pin.sp"], about=about,
+                params=dict(koff=koff, kon=kon, stuck=stuck))
+    if stuck:
+        case["fail"] = (["max_na", "off_na", "on_na"],
+                        "Error: leak: channel 0 was not off in run 1 and on in run 2")
+    else:
+        case["expect"] = {"max_na": (max(off, on), 0.002, "rel"), "off_na": (off, 0.002, "rel"),
+                          "on_na": (on, 0.002, "rel")}
+    return case
+
+
+def vcore_case(name, a, b, g, about, stub="vcore_pins.sp"):
+    params = {**{f"a{k}": x for k, x in enumerate(a)}, **{f"b{k}": x for k, x in enumerate(b)},
+              **{f"g{k}": x for k, x in enumerate(g)}}
+    case = dict(name=name, deck="vcore_off", stubs=[stub], about=about, params=params)
+    if stub != "vcore_pins.sp":
+        # The pin figures do not need the gates and are printed; the ngspice error voids the run
+        # (signoff voids a run on any ngspice error), and on_max_v must be missing.
+        case["fail"] = (["on_max_v"], r"x1\.on0")
+        return case
+    absent, present = max(abs(x) for x in a), max(abs(x) for x in b)
+    case["expect"] = {"max_na": (max(absent, present), 0.002, "rel"),
+                      "absent_na": (absent, 0.002, "rel"), "present_na": (present, 0.002, "rel"),
+                      "on_max_v": (max(g), 0.001, "abs")}
+    return case
+
+
+def hbm_case(name, deck, f1, f2, r, trp, about, stub="hbm_forced.sp"):
+    pos = deck == "hbm_pos"
+    params = dict(rel=1 if pos else 0, fb=-VDD / 2 if pos else VDD / 2, f1=f1, f2=f2, r=r, trp=trp)
+    case = dict(name=name, deck=deck, stubs=[stub, "hbm_clamp_open.sp"], about=about,
+                params=params, no_io=True)
+    fig = "over_v" if pos else "min_v"
+    if stub != "hbm_forced.sp":
+        case["fail"] = ([fig], r"x1\.node0")
+    else:
+        case["expect"] = {fig: (max(f1, f2) if pos else min(f1, f2), 0.002, "abs"),
+                          "rail_rise_v": (r, 0.002, "abs")}
+    return case
+
+
+def xtalk_case(name, ki, kq, about, drift=0.0, a3=0.0, gates=0):
+    case = dict(name=name, deck="xtalk", stubs=["xtalk_couple.sp"], about=about,
+                params=dict(ki=ki, kq=kq, drift=drift, a3=a3, gates=gates))
+    if gates:
+        case["fail"] = (["db", "src_vpp", "out_uvpp"],
+                        "Error: xtalk: channel 0 not on, channel 1 not off")
+    else:
+        k = abs(ki + kq * (1 - 1j) / 2)       # pin 1's source is 1 Vpp
+        case["expect"] = {"db": (20 * math.log10(k), 0.02, "abs"),
+                          "src_vpp": (1.0, 0.001, "rel"), "out_uvpp": (k * 1e6, 0.003, "rel")}
+    return case
+
+
+SCAN_VVP = "build/cosim/scan_cosim.vvp"
+
+
+def scan_case(name, ea, eb, dfa, dfb, about, dead=-1, deadv=0.0, root=None, miss=None):
+    """benches/scan.sp on tests/cases/scan_ideal.sp. tsplit (13.5 us) lies between dwell 5's
+    channel change (~12.35 us) and dwell 6's rdy (~14.37 us): dwells 1-5 and changes 1-5 are
+    early, dwells 6-10 and changes 6-9 late. Each change leaves one dead clock (20 ns) between
+    the SW edges, so its gap is 20 ns + dr - df."""
+    dr = 1e-9
+    case = dict(name=name, deck="scan", stubs=["scan_ideal.sp"], about=about, needs=[SCAN_VVP],
+                params=dict(dr=dr, dfa=dfa, dfb=dfb, ea=ea, eb=eb, dead=dead, deadv=deadv,
+                            tsplit=13.5e-6))
+    if root:
+        case["root"] = root
+    if miss:
+        case["miss"] = miss
+    if dead >= 0:
+        case["fail"] = (["err_mv", "bbm_ns"],
+                        "Error: scan: at a rising edge of rdy the expected channel was not the one closed")
+    elif root:
+        case["fail"] = (["err_mv", "bbm_ns"], r"scan_cosim\.vvp: Unable to open input file")
+    else:
+        case["expect"] = {"err_mv": (1e3 * max(abs(ea), abs(eb)), 0.002, "abs"),
+                          "bbm_ns": (1e9 * (20e-9 + dr - max(dfa, dfb)), 0.05, "abs")}
+    return case
 
 
 CASES = [
@@ -148,6 +273,58 @@ CASES = [
          about="same loop with A0 -1000 (positive feedback): no figure",
          params=dict(cm="vdd/2", vref=0.9, ibias=150e-6, a0=-1000, f1=10e3, f2=20e6),
          fail=(["pm_deg", "ugf_mhz", "a0_db"], "the loop is not negative feedback at DC; no figure")),
+    leak_case("leak_off_worst", 3e-9, 1e-9, "off 3 nA/V x pin (9.9 nA at VDD), on 1 nA/V x (pin - VDD)"),
+    leak_case("leak_on_worst", 1e-9, 2e-9, "off 1 nA/V x pin, on 2 nA/V x (pin - VDD) (-6.6 nA at 0 V)"),
+    leak_case("leak_never_on", 1e-9, 2e-9, "ON0 held low: no figure", stuck=1),
+    leak_case("leak_never_off", 1e-9, 2e-9, "ON0 held high: no figure", stuck=2),
+    vcore_case("vcore_absent_worst", (1.0, -4.0, 2.0, 0.5), (0.3, 0.2, 0.1, 1.5), (0, 0.1, 0.2, 0.6),
+               "absent: pin 1 draws -4 nA; present: pin 3 1.5 nA; ON3 peaks 0.6 V"),
+    vcore_case("vcore_present_worst", (0.5, 1.0, 0.2, 0.1), (-3.0, 0.1, 2.5, 0.2), (0.7, 0.1, 0, 0),
+               "absent: pin 1 1 nA; present: pin 0 draws -3 nA; ON0 peaks 0.7 V"),
+    vcore_case("vcore_no_gates", (0.5, 1.0, 0.2, 0.1), (-3.0, 0.1, 2.5, 0.2), (0.7, 0.1, 0, 0),
+               "the gates x1.onK missing: no figure", stub="vcore_nogates.sp"),
+    hbm_case("hbm_pos_early", "hbm_pos", 0.8, 0.5, 0.4, 300e-9,
+             "NODE0 - VDD peaks 0.8 V at 150 ns and 0.5 V at 300 ns, where VDD rises 0.4 V"),
+    hbm_case("hbm_pos_late", "hbm_pos", 0.45, 0.7, 0.35, 150e-9,
+             "NODE0 - VDD peaks 0.45 V at 150 ns, where VDD rises 0.35 V, and 0.7 V at 300 ns"),
+    hbm_case("hbm_pos_no_node", "hbm_pos", 0.8, 0.5, 0.4, 300e-9, "x1.node0 missing: no figure",
+             stub="hbm_nonode.sp"),
+    hbm_case("hbm_neg_early", "hbm_neg", -0.75, -0.4, 0.3, 150e-9,
+             "NODE0 dips to -0.75 V at 150 ns, where VDD rises 0.3 V, and to -0.4 V at 300 ns"),
+    hbm_case("hbm_neg_late", "hbm_neg", -0.3, -0.65, 0.5, 300e-9,
+             "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V"),
+    hbm_case("hbm_neg_no_node", "hbm_neg", -0.75, -0.4, 0.3, 150e-9, "x1.node0 missing: no figure",
+             stub="hbm_nonode.sp"),
+    xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80 dB, 100 uVpp"),
+    xtalk_case("xtalk_lagging", 2e-5, 6e-5, "2e-5 in phase and 6e-5 through a 1 MHz pole "
+               "(3e-5 (1 - j)), 1 mV drift over the window, 30 uV at 3 MHz: -84.69 dB",
+               drift=50.0, a3=30e-6),
+    xtalk_case("xtalk_ch0_off", 1e-4, 0.0, "ON0 held low: no figure", gates=1),
+    xtalk_case("xtalk_ch1_on", 1e-4, 0.0, "ON1 held high: no figure", gates=2),
+    scan_case("scan_early_worst", 0.7e-3, -0.3e-3, 8e-9, 3e-9,
+              "error +0.7 mV in dwells 1-5, -0.3 mV in 6-10; gaps 13 ns early, 18 ns late"),
+    scan_case("scan_late_worst", 0.2e-3, -0.6e-3, 2e-9, 6e-9,
+              "error +0.2 mV in dwells 1-5, -0.6 mV in 6-10; gaps 19 ns early, 15 ns late "
+              "(errors of both signs: a value list that reads '+a -b' as a difference fails it)"),
+    scan_case("scan_late_worst_same_sign", 0.2e-3, 0.6e-3, 2e-9, 6e-9,
+              "error +0.2 mV in dwells 1-5, +0.6 mV in 6-10; gaps 19 ns early, 15 ns late"),
+    scan_case("scan_dead_channel", 0.2e-3, -0.6e-3, 2e-9, 6e-9,
+              "channel 2 never closes, its gate at 0 V: no figure", dead=2),
+    scan_case("scan_dead_channel_below_0", 0.2e-3, 0.6e-3, 2e-9, 6e-9,
+              "channel 2 never closes, its gate at -1 nV (leakage): no figure, and the deck's "
+              "channel check says so", dead=2, deadv=-1e-9),
+    scan_case("scan_no_logic", 0.2e-3, -0.6e-3, 2e-9, 6e-9,
+              "the logic's model missing (a root without build/): no figure", root="empty"),
+    bbm_case("bbm_first_worst", "ON falls 6 ns (0 -> 1) and 2 ns (1 -> 0) after IN: gap 15 ns in "
+             "the first change; both shunt margins least in the second, the opening one less",
+             dfa=6e-9, dfb=2e-9, dnbf=8e-9, dsfa=0.3e-9, dsfb=1.0e-9, dsra=7e-9, dsrb=6.5e-9),
+    bbm_case("bbm_second_worst", "ON falls 2 ns and 5 ns after IN: gap 16 ns in the second change; "
+             "both shunt margins least in the first, the closing one less",
+             dfa=2e-9, dfb=5e-9, dnbf=9e-9, dsfa=1.5e-9, dsfb=0.2e-9, dsra=5.5e-9, dsrb=7e-9),
+    bbm_case("bbm_never_closes", "ON held low from 10 ns after the first change: no figure",
+             stuck=1, dfa=2e-9, dfb=2e-9, dsfa=0.3e-9, dsfb=0.3e-9, dsra=1e-9, dsrb=1e-9),
+    bbm_case("bbm_never_opens", "ON held high from 10 ns after the first change: no figure",
+             stuck=2, dfa=2e-9, dfb=2e-9, dsfa=0.3e-9, dsfb=0.3e-9, dsra=1e-9, dsrb=1e-9),
 ]
 
 # ---- deck assembly and run ---------------------------------------------------------------
@@ -174,15 +351,33 @@ def header(case):
              f".param vcore={VCORE}"]
     p = case["params"]
     lines += [f".param {k}={p[k]}" for k in ROW_PARAMS if k in p]
-    lines += [f'.include "{MODELS}/sg13g2_esd.lib"',
-              f'.include "{PDK_ROOT}/{PDK}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"',
-              "* the test stubs' own parameters"]
+    lines += [f'.include "{MODELS}/sg13g2_esd.lib"']
+    if not case.get("no_io"):                 # a case whose stubs stand in for the IO cells
+        lines += [f'.include "{PDK_ROOT}/{PDK}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"']
+    lines += ["* the test stubs' own parameters"]
     lines += [f".param {k}={v}" for k, v in p.items() if k not in ROW_PARAMS]
     return lines
 
 
-def assemble(case):
+BENCH_INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(benches/\S+)\s*$", re.I)
+
+
+def expand(lines):
+    """Inlines the deck's own `.include $ROOT/benches/...` files, as signoff does."""
+    out = []
+    for line in lines:
+        m = BENCH_INCLUDE.match(line)
+        if m:
+            text = open(os.path.join(ROOT, m.group(1))).read().splitlines()
+            out += [f"* (test) inlined: {line.strip()}"] + expand(text)
+        else:
+            out.append(line)
+    return out
+
+
+def assemble(case, root=ROOT):
     deck = open(os.path.join(ROOT, "benches", case["deck"] + ".sp")).read().splitlines()
+    deck = deck[:1] + expand(deck[1:])
     stub = []
     for s in case["stubs"]:
         stub += [f"* ---- stub tests/cases/{s}"] + open(os.path.join(CASES_DIR, s)).read().splitlines()
@@ -199,7 +394,8 @@ def assemble(case):
             body.append(line)
     if not placed:                            # the deck names its cells: they come with the header
         body = stub + body
-    return "\n".join(header(case) + body) + "\n"
+    # $ROOT: the project's root, as signoff gives it (d_cosim's model); a case may name another.
+    return "\n".join(header(case) + body).replace("$ROOT", root) + "\n"
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -209,9 +405,13 @@ ERROR = re.compile(r"^\s*error\b", re.I)
 def run(case, keep):
     work = tempfile.mkdtemp(prefix=f"zebin_test_{case['name']}_")
     try:
+        # root = "empty": a project root without build/ (a missing co-simulation model)
+        root = os.path.join(work, "empty_root") if case.get("root") == "empty" else ROOT
         with open(os.path.join(work, "run.sp"), "w") as f:
-            f.write(assemble(case))
+            f.write(assemble(case, root))
         shutil.copy(f"{PDK_ROOT}/{PDK}/libs.tech/ngspice/.spiceinit", work)
+        with open(os.path.join(work, ".spiceinit"), "a") as f:   # as signoff's start-up file
+            f.write("set num_threads=1\nset norefvalue\n")
         env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, timeout=TIMEOUT_S,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -267,25 +467,38 @@ def judge(case, rc, log):
 def main(argv):
     keep = "--keep" in argv
     only = argv[argv.index("-k") + 1] if "-k" in argv else ""
-    t0, misses = time.time(), []
+    t0, failed, listed = time.time(), [], []
     for case in CASES:
         if only not in case["name"]:
             continue
         t1 = time.time()
-        try:
-            rc, log, work = run(case, keep)
-            ok, text = judge(case, rc, log)
-            if keep:
-                text += f" [{work}]"
-        except Exception as e:                # a case that cannot run fails
-            ok, text = False, f"could not run: {e}"
-        print(f"{'PASS' if ok else 'FAIL'} {case['name']:<20} {text}  ({time.time() - t1:.1f} s)",
-              flush=True)
-        if not ok:
-            misses.append(case["name"])
-    print(f"{len(misses)} failed{': ' + ', '.join(misses) if misses else ''}; "
+        missing = [n for n in case.get("needs", []) if not os.path.exists(os.path.join(ROOT, n))]
+        if missing:                           # a missing built input fails the case, never skips it
+            ok, text = False, f"could not run: {', '.join(missing)} missing (make rtl builds it)"
+        else:
+            try:
+                rc, log, work = run(case, keep)
+                ok, text = judge(case, rc, log)
+                if keep:
+                    text += f" [{work}]"
+            except Exception as e:            # a case that cannot run fails
+                ok, text = False, f"could not run: {e}"
+        # A listed miss is a case that shows a fault of its deck: it must keep failing, and is
+        # printed as MISS with the fault; once it passes, the listing must go (it fails here).
+        if "miss" in case:
+            word = "MISS" if not ok else "FAIL"
+            text += (f" [listed miss: {case['miss']}]" if not ok else
+                     " [listed as a miss but passes: remove the listing]")
+            (listed if not ok else failed).append(case["name"])
+        else:
+            word = "PASS" if ok else "FAIL"
+            if not ok:
+                failed.append(case["name"])
+        print(f"{word} {case['name']:<22} {text}  ({time.time() - t1:.1f} s)", flush=True)
+    print(f"{len(failed)} failed{': ' + ', '.join(failed) if failed else ''}; "
+          f"{len(listed)} listed misses{': ' + ', '.join(listed) if listed else ''}; "
           f"{time.time() - t0:.1f} s in all")
-    return 1 if misses else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

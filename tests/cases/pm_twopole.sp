@@ -7,7 +7,7 @@
 * In unity gain the loop gain is A(s): |A| = 1 at fu, phase margin 180 - atan(fu/f1) - atan(fu/f2).
 * a0 < 0 is positive feedback. The buffer draws a bias current {ibias} from VDD.
 .subckt zebin_buf INP INM OUT VDD VSS
-XBIAS VDD VSS VBN VBNC VBP VBPC VBNF zebin_bias
+XBIAS VDD VSS VBN VBNC VBP VBPC VBNF VBNP zebin_bias
 IBIAS VDD VSS {ibias}
 E1 N1 VSS INP INM {a0}
 R1 N1 P1 1k
