@@ -6,13 +6,12 @@ VDD vdd 0 {vdd}
 VSRC src 0 {cm}
 RSRC src inp 10k
 
-* break the loop for AC at INM
-* The 1 GH inductor closes it at DC, so the operating point is the closed loop's; the 1 F
-* capacitor injects the test signal.
+* inject the test signal in series at INM
+* INM is a gate, so the loop gain is -v(out)/v(inm) at every frequency, and the operating point is
+* the closed loop's. A 1 GH / 1 F loop break gave garbage between 30 and 100 kHz at ss, -40 C with
+* the extracted core: its impedances span 20 decades (doc/failures.md).
 XB inp inm out vdd 0 zebin_buf
-LBRK out inm 1G
-CINJ inj inm 1
-VINJ inj 0 dc 0 ac 1
+VINJ inm out dc 0 ac 1
 
 * load with the sampling capacitor
 XCL out 0 cap_cmim w=57.7u l=57.7u

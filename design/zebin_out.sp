@@ -19,6 +19,6 @@ XO2 OM NB VSS VSS sg13_hv_nmos w=200u l=1u ng=20    $ 10 x XO4: 50 uA
 XO5 OUT NCG OM VSS sg13_hv_nmos w=200u l=1u ng=20   $ 10 x XO6
 
 * compensate
-XRZ X XZ VSS rppd w=1u l=24u                        $ ~6 kOhm: nulling zero near GBW, lead at ff
+XRZ X XZ VSS rppd w=1u l=28u                        $ ~7 kOhm: nulling zero near GBW, lead at ff
 XCC XZ OUT cap_cmim w=50u l=50u                     $ 3.75 pF: GBW = gm1/(2 pi Cc) ~5 MHz
 .ends zebin_out

@@ -58,7 +58,7 @@ of the CI run named in the README's results unless a row names another run; "sch
    * - R9
      - Phase margin budgeted for p2 only
      - serious
-     - fast internal nodes; p2 at about 3 GBW; nulling resistor of 6 kOhm (lead at ff)
+     - fast internal nodes; p2 at about 3 GBW; nulling resistor of 7 kOhm (lead at ff)
      - row phase_margin at every corner and common mode; planted fault circuit_cc_bypasses_rz
    * - R10
      - CI time; a second configuration including the same lock would run it twice

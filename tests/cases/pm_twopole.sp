@@ -2,8 +2,7 @@
 * to go with bias_ideal.sp (instance XBIAS, so XB.VBN and XB.XBIAS.N2 resolve).
 * OUT = A(s) (INP - INM), A(s) = a0/((1 + s/(2 pi f1))(1 + s/(2 pi f2))) (global parameters),
 * from ideal amplifiers and two RC poles. OUT comes through 1 Ohm: with the 5 pF load a pole at
-* 32 GHz, far above the bench's 1 GHz sweep. (With a zero-ohm output, ngspice's AC solution of the
-* bench's 1 GH / 1 F loop break is garbage above ~10 kHz: ill-conditioned, seen here.)
+* 32 GHz, far above the bench's 1 GHz sweep.
 * In unity gain the loop gain is A(s): |A| = 1 at fu, phase margin 180 - atan(fu/f1) - atan(fu/f2).
 * a0 < 0 is positive feedback. The buffer draws a bias current {ibias} from VDD.
 .subckt zebin_buf INP INM OUT VDD VSS

@@ -68,9 +68,9 @@ output cascode left saturation.
 Fix: design/zebin_out.sp mirrors through a wide-swing cascode (the diode taken at the replica
 cascode's drain), so the sink and its diode sit at equal Vds; the sink ratio went to 10:1 (50 uA at
 tt) for the supply current. At ff, cm = VDD - 0.2 V the output device carries 72 uA (67 uA at
-cm = 0.2 V), loop gain at 1 Hz 86 dB, phase margin 64.4 deg (run: `signoff sim signoff/zebin.toml
-pm --corner ff_3v6_85`, schematic; output current read from the operating point in a copy of
-that deck).
+cm = 0.2 V; read from the operating point in a copy of the pm deck, schematic), and the loop gain
+at 1 Hz is 86 dB (run: `signoff sim signoff/zebin.toml pm --corner ff_3v6_85`, extracted core;
+phase margin 62.6 deg there with the nulling resistor at 7 kOhm).
 
 ## 2026-12-24 benches/handover.sp: the sweep found no hand-over in 2 of 8 samples
 A first version looked for the n side taking over between VDD - 1.5 V and VDD - 0.5 V. Cause: over
@@ -91,3 +91,11 @@ a 1 mV kick as it went. Fix: design/zebin_core.sp's unfold sources are 2 % wider
 so the p side wins mid-range decisions by about 0.3 uA: 485 ns at ss. The cost is a gm dip just
 before the hand-over at the top (ripple 8.5 % at ff against 6.4 % without it; 5 % above, 12 % ripple)
 (runs: `signoff sim signoff/zebin.toml settle --corner ss_3v0_m40`, and gm at the three corners).
+
+## 2026-12-24 benches/pm.sp: phase margin read 0 deg at ss MOS with bcs passives, cm = 0.2 V
+The loop gain jumped by 30 to 70 dB between 30 and 100 kHz and crossed 0 dB at 42 kHz (a crossing
+run outside CI, with the extracted core). Cause: the loop break, 1 GH from OUT to INM at DC and 1 F
+injecting the signal, spans some 20 decades of impedance, and the AC solution lost its precision
+there. Fix: the test signal is injected by a source in series at INM, a gate, so -v(out)/v(inm) is
+the loop gain at every frequency with no break elements; the same run reads 67.9 deg and a smooth
+curve (run: `signoff sim crossings/zebin_crossings.toml pm --corner x_ss_rcbcs`).
