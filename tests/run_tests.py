@@ -406,7 +406,12 @@ def run(case, keep):
     work = tempfile.mkdtemp(prefix=f"zebin_test_{case['name']}_")
     try:
         # root = "empty": a project root without build/ (a missing co-simulation model)
-        root = os.path.join(work, "empty_root") if case.get("root") == "empty" else ROOT
+        # Reach the root through a link in the work folder, as signoff does: ngspice lowercases
+        # a .model line, so a root with capitals (a clone under mktemp) would not be found.
+        root = os.path.join(work, "empty_root")
+        if case.get("root") != "empty":
+            root = os.path.join(work, "root")
+            os.symlink(ROOT, root)
         with open(os.path.join(work, "run.sp"), "w") as f:
             f.write(assemble(case, root))
         shutil.copy(f"{PDK_ROOT}/{PDK}/libs.tech/ngspice/.spiceinit", work)
