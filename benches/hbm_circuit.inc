@@ -55,3 +55,8 @@ XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
 
+
+* start the reference in the operating point
+* Without it the operating point failed at ss ("timestep too small", node vdd); the pulse's figure
+* does not depend on it, and a reference that did not start would still clamp.
+.nodeset v(x1.xb.xbias.n2)=0.75 v(x1.xb.vbn)=0.9

@@ -77,12 +77,6 @@ def crossing_corners(path):
         return tomllib.load(f).get("corner", [])
 
 
-def bbm_in_signoff():
-    """True once signoff/zebin.toml declares the bbm bench itself."""
-    with open(os.path.join(ROOT, "signoff", "zebin.toml"), "rb") as f:
-        return any(b.get("name") == "bbm" for b in tomllib.load(f).get("bench", []))
-
-
 def command(bench, extra, corner, defines):
     return ([SIGNOFF, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
              "--out", f"{OUT}/{corner}/{bench}"] + defines + extra)
@@ -257,8 +251,7 @@ def main(argv):
     if not corners or not benches:
         print("crossings: nothing to run", file=sys.stderr)
         return 2
-    # Once signoff/zebin.toml holds the bbm bench, crossings/bbm.toml would repeat it.
-    defines = ["-D", "bbm_part=crossings/none.toml"] if bbm_in_signoff() else []
+    defines = []
     jobs = [dict(corner=c["name"], bench=b, show=show, cmd=command(b, extra, c["name"], defines))
             for c in corners for b, _, extra, show in benches]
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")

@@ -99,3 +99,11 @@ injecting the signal, spans some 20 decades of impedance, and the AC solution lo
 there. Fix: the test signal is injected by a source in series at INM, a gate, so -v(out)/v(inm) is
 the loop gain at every frequency with no break elements; the same run reads 67.9 deg and a smooth
 curve (run: `signoff sim crossings/zebin_crossings.toml pm --corner x_ss_rcbcs`).
+
+## 2026-12-24 benches/hbm_circuit.inc: no HBM figure at ss (locked corner) after the bias repairs
+The operating point before the pulse failed ("timestep too small", node vdd) at ss_3v0_m40 and at
+the crossing ss MOS with bcs passives (CI run on a clean clone, `make test`). Cause: with the kit's
+rail clamp on VDD, the solver did not find the reference's started state from a cold guess. Fix: a
+nodeset on the reference's two nodes, as the pm and gm benches have; +0.882 V at ss, +0.906 V and
+-0.783 V at the crossing (runs: a copy of the failed deck; `signoff sim crossings/zebin_crossings.toml
+hbm_pos --corner x_ss_rcbcs`, hbm_neg likewise).
