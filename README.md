@@ -9,10 +9,12 @@ II.A-II.C), so its gm is that of whichever pair carries its full tail current, f
 ZEBIN has no trim. Supply 3.0 to 3.6 V, -40 to 85 C, sources of 10 kOhm. All devices are sg13_hv
 MOS, resistors rppd, capacitors cap_cmim.
 
-This is the first cut of the whole circuit (issue: "The whole ZEBIN circuit in first-cut transistors,
-doing its job at typical"): every analog block as transistors, as a hand-written SPICE subcircuit, and
-the control logic in SystemVerilog, acting in the whole-circuit bench through ngspice's d_cosim on
-Icarus. No block is drawn yet: every figure below is from the schematic.
+Every analog block is a hand-written SPICE subcircuit in design/; the control logic is SystemVerilog
+in rtl/ and acts in the whole-circuit bench through ngspice's d_cosim on Icarus. The input stage,
+zebin_core, is drawn (layout/zebin_core.py, the kit's PCells) and its extracted netlist is what the
+main configuration simulates; every other block is simulated from its schematic with estimated wire
+loads. The real-number model, the logic's own checks and flow and the datasheet are not built yet
+(signoff/pending).
 
 ## Block diagram
 
@@ -22,20 +24,30 @@ Icarus. No block is drawn yet: every figure below is from the schematic.
    (x4)                                                                                                  BUS
  zebin_ctrl (rtl/, VCORE): clk rst_n en ch[1:0] -> sw[3:0] rdy                                          |
  swk --[zebin_lvsh: 0/VCORE -> 0/VDD, ON ONB; channel off while VCORE is absent]--> zebin_tsw gates       v
- zebin_buf: zebin_bias (beta multiplier, start-up) -> VBN VBNC VBP VBPC VBNF
-            INP --> zebin_core: n pair + p pair (cascoded tails); p pair folded and unfolded;
-                    IA = max(In(INP), Ip(INM)), IB = max(In(INM), Ip(INP)) in two winner-take-all cells
+ zebin_buf: zebin_bias (beta multiplier, start-up) -> VBN VBNC VBP VBPC VBNF VBNP
+            INP --> zebin_core: n pair + p pair (cascoded tails); p pair folded (drains on VBNP, a
+                    |Vtp| replica) and unfolded; IA = max(In(INP), Ip(INM)), IB = max(In(INM), Ip(INP))
+                    in two winner-take-all cells
                 --> zebin_fold: IA, IB into cascodes and a PMOS mirror: X = IB - IA (X falls as INP rises)
-                --> zebin_out: PMOS common source, Miller Cc 3.75 pF + rppd 4 kOhm -> OUT (= INM) -> 5 pF
+                --> zebin_out: PMOS common source, cascoded 50 uA sink, Miller Cc 3.75 pF + rppd 7 kOhm
+                    -> OUT (= INM) -> 5 pF
 ```
+
+![zebin_core layout](doc/zebin_core_layout.png)
+
+The drawn input stage (91.8 um x 163.2 um, 30 devices; picture made by layout/zebin_core.py): from the
+bottom, the selection cells, the fold sinks and cascodes, the n pair (ABBA, dummies at both ends) with
+its tail, the n-side sense mirrors (interdigitated), the unfold sources and the p tail, and the p pair
+(ABBA, dummies, its own n-well on TP). Each row has its tap strip; Metal3 tracks above and below each
+row, Metal2 stubs and spines.
 
 | Block | File | Ports |
 |---|---|---|
 | zebin_esd (x4) | design/zebin_esd.sp | PAD NODE VDD VSS |
 | zebin_tsw (x4) | design/zebin_tsw.sp | NODE BUS ON ONB VDD VSS |
 | zebin_lvsh (x4) | design/zebin_lvsh.sp | IN ON ONB VCORE VDD VSS |
-| zebin_bias | design/zebin_bias.sp | VDD VSS VBN VBNC VBP VBPC VBNF |
-| zebin_core | design/zebin_core.sp | INP INM IA IB VDD VSS VBN VBNC VBP VBPC |
+| zebin_bias | design/zebin_bias.sp | VDD VSS VBN VBNC VBP VBPC VBNF VBNP |
+| zebin_core (drawn) | design/zebin_core.sp, layout/zebin_core.py | INP INM IA IB VDD VSS VBN VBNC VBP VBPC VBNP |
 | zebin_fold | design/zebin_fold.sp | IA IB X VDD VSS VBNF VBPC |
 | zebin_out | design/zebin_out.sp | X OUT VDD VSS VBP |
 | zebin_buf (level) | design/zebin_buf.sp | INP INM OUT VDD VSS |
@@ -46,64 +58,139 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Every figure is from the **schematic** (transistors, estimated wire loads; nothing is drawn yet), made
-by one CI run, `make test` (`signoff run signoff/zebin.toml`) on a clean clone on 2026-12-23, verdict
-SIGNOFF OPEN: every locked transistor row is met at every corner; what is open is on the pending list.
-Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
+Made by one CI run, `.ci/run` (`make test`) on a clean clone on 2026-12-24 with the commit before
+the README's own: signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
+pending list), signoff/zebin_schematic.toml SIGNOFF PASS, signoff/zebin_core.toml SIGNOFF PASS
+(DRC zero, LVS matched, the planted layout fault caught). In signoff/zebin.toml the input stage is
+its **extracted** layout (capacitance only) and every other block its **schematic**; signoff's table
+calls such a row "met on the schematic" because not every block is drawn. Corners: tt 3.3 V 27 C;
+ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
 
-| Row | Limit | Worst value | Where (corner) | Range over corners | Netlist | Status |
+| Row | Limit | Worst value | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.51 mV | tt, cm = VDD-0.2 | 1.28 to 1.51 | schematic | met |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 9.8 % | ff | 3.1 (tt) to 9.8 | schematic | met |
-| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 317 ns | ss | 247 to 317 | schematic | met |
-| Phase margin into 5 pF, three cm | >= 55 deg | 63.2 deg | ff, cm = VDD-0.2 | 63.2 to 72.8 | schematic | met |
-| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.40 nA | ff | 0.18 to 2.40 | schematic | met |
-| Supply current at typical, worst cm | <= 250 uA | 224 uA | tt | (tt only) | schematic | met |
+| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.30 mV | tt, cm = 0.2 V | 1.20 to 1.30 | extracted core | met |
+| Input offset sigma, schematic (offset_sigma_schematic) | <= 2.5 mV | 1.44 mV | tt, cm = VDD-0.2 | 1.17 to 1.44 | schematic | met |
+| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.53 % | ff | 4.38 (tt) to 8.53 | extracted core | met |
+| gm ripple, schematic (gm_ripple_schematic) | <= 15 % | 8.54 % | ff | 4.38 to 8.54 | schematic | met |
+| gm ripple of the drawn core alone (core_gm_ripple) | <= 15 % | 8.53 % | ff | 4.38 to 8.53 | extracted core | met |
+| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 352 ns | ss | 241 to 352 | extracted core | met |
+| Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm = VDD-0.2 | 62.6 to 79.5 | extracted core | met |
+| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.50 nA | ff | 0.31 to 2.50 | schematic | met |
+| Supply current at typical, worst cm | <= 250 uA | 203 uA | tt | (tt only) | extracted core | met |
 | HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | schematic | met |
 | HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | schematic | met |
-| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.005 mV | tt | - | schematic | met |
-| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.071 mV | ff | 0.003 to 0.071 | schematic | met |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 0.86 us | ss, 1 us ramp | 0.02 to 0.86 | schematic | met |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -166 dB | ss | -167.5 to -166.4 | schematic (capacitive paths only) | met |
-| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.5 ns | ss | 17.5 to 18.3 | schematic | met |
+| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.011 mV | tt | - | extracted core | met |
+| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.086 mV | ff | 0.011 to 0.086 | extracted core | met |
+| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | 0.02 to 1.23 | extracted core | met |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | -89.6 to -89.3 | schematic with estimated route coupling | met |
+| Project: offset sigma at the hand-over (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | 1.10 to 1.14 | extracted core | met |
+| Project, printed: offset step across the hand-over, sigma | (2.5 mV) | 1.54 mV | tt | 1.53 to 1.54 | extracted core | printed |
+| Project: settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | 234 to 708 | extracted core | met |
+| Project: gm ripple, each of 10 mismatch samples | <= 15 % | 8.41 % | tt, sample 5 | 3.07 to 8.41 | extracted core | met |
+| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.5 ns | ss | 17.5 to 18.3 | extracted core | met |
+| Project: break-before-make, 10 mismatch samples (bbm) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic | met |
 | Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | schematic | met |
-| Project: scan with rail pins at ss, -40 C, 3.6 V (second review, case 1) | <= 0.8 mV | 0.006 mV | ss at 3.6 V | - | schematic | met |
+| Project: scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss at 3.6 V | - | extracted core | met |
 | Model against transistors, settling | <= 15 % | - | - | - | model | not built (pending) |
 | Stretch: THD, 2 Vpp 10 kHz, from the model | <= -60 dB | - | - | - | model | not built (pending) |
 | Logic: self-checking bench; reset test; flow violations and slack | 0; 0; 0; >= 0 | - | - | - | - | not built (pending) |
 
-Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 3.9 to
-5.8 MHz; input-stage gm 125 uS mean at tt; bench times in the CI log (whole sign-off 372 s on 8 cores).
+The drawn core: 91.8 um x 163.2 um (area 14,982 um^2 by signoff), 705 fF of extracted wiring; the
+project's own rule check on it (scripts/rules.py, same CI run) finds no LU.b violation (worst N+
+point 12.7 um from a substrate tie) and no wide-metal spacing violation (least space beside a wide
+Metal2-5 line 0.50 um; no Metal1 pair over a run of 1 um; no TopMetal2). The kit's DRC deck, which
+signoff runs, judges LU.b on whole shapes and does not judge two wide lines against each other; the
+project's script measures every point and every pair (tests/test_rules.py holds cases of both).
+
+Supply current over corners (not a row outside typical): 268 uA at ff, 3.6 V, 85 C and 154 uA at
+ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER`, extracted core); 261 uA at
+ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum is 268 uA.
+
+Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.7 to
+6.7 MHz; input-stage gm 126.7 uS mean at tt. The CI run took 1,496 s on 8 cores, with the
+crossings run sharing the machine (signoff/zebin.toml 1,255 s, zebin_schematic 111 s, zebin_core
+74 s; bench times in the CI log).
+
+The crossings (ss hot and ff cold and hot at 3.0 V; sf and fs at 3.6 V, -40 C, VCORE 1.08 V; ff MOS
+with wcs passives and ss MOS with bcs passives) were run once outside CI by `make crossings` on the
+same circuit: every row met at every crossing except the supply current at ff, 3.0 V, 85 C (261 uA),
+a row that the specification sets at typical only (doc/crossings.md, schematic blocks with the
+extracted core).
+
+
+## Benches
+
+Each bench prints its figures as "name = value" lines; everything else goes to the log. Unless a row
+says otherwise, a source drives its pin through a 10 kOhm bench resistor, the supplies ramp up from
+0 V before anything is read (the reference, a beta multiplier, also has a zero-current state), and
+OUT drives the ADC's 5 pF sampling capacitor (a 57.7 um square cap_cmim). A bench that uses the
+buffer prints no figure if the reference did not start (VBN below 0.5 V).
+
+| Bench | Drives and loads | Prints (figures, with units and meaning) |
+|---|---|---|
+| scan | The whole circuit, each pin with the kit's bond pad and primary diodes. Pins 0-3 at 0.2, 1.2, 2.1 V and VDD-0.2 V; later pin 0 goes to 0 V and pin 3 to VDD. The control logic (SETTLE = 100) runs in Icarus with the bench's sequencer: clock 50 MHz, rst_n low until 2 us, each switch select through 1 kOhm. Channel order 0 3 0 1 2 3, then 0 2 3 1. | `err_mv` (mV): worst \|OUT - selected pin's source\| at the rising edges of rdy; the two dwells with a pin at a rail are left out. `bbm_ns` (ns): least time from one channel's T-switch gate falling through VDD/2 to the next one's rising through VDD/2, over the 9 channel changes. The run is void (an Error line) if the expected channel is not the one closed at an rdy. |
+| offset | The whole circuit, channel 0 on, pin 0 at the common mode cm, the other pins at VDD/2. | `vos_mv` (mV): mean of OUT minus pin 0's source over 7-8 us. The sign is OUT minus the pin source, as everywhere; the offset row takes its sigma over 30 mismatch samples. |
+| handover | The whole circuit, channel 0 on. Pass 1 sweeps pin 0 from 0.2 V to VDD-0.2 V at 100 mV/us to find where each selection cell's winner last changes to the n side; pass 2 holds the pin 0.1 V below, at and 0.1 V above that point, 3 us each. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
+| gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 50 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over the sweep. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. |
+| settle | The whole circuit, channel 0 on. Pin 0 steps 0.2 to 0.7 V, VDD/2-0.25 to VDD/2+0.25 V, VDD-0.2 to VDD-0.7 V, then VDD-0.7 to VDD-1.2 V across the input stage's hand-over; 10 ns edges, 3 us a level. The other pins at VDD/2. | `t_ns` (ns): worst of the first three steps, each the last time \|OUT - final\| exceeds 0.5 mV, from the edge's start (final: OUT 2.9 us after the edge). `t1_ns`, `t2_ns`, `t3_ns` (ns): each step. `handover_ns` (ns): the fourth step, across the hand-over. |
+| pm | The buffer with its own reference, INP at the common mode cm. The loop is broken for AC at INM: a 1 GH inductor closes it at DC, so the operating point is the closed loop's, and a 1 F capacitor injects the test signal. | `pm_deg` (degrees): 180 plus the phase of the loop gain T = -v(OUT)/v(INM) where \|T\| = 1. `ugf_mhz` (MHz): the loop's unity-gain frequency. `a0_db` (dB): T at 1 Hz. No figure unless the supply current is above 100 uA and T at 1 Hz is real and above 1 (negative feedback). |
+| leak | The whole circuit at 85 C and 3.6 V at every corner, channels 1-3 off, each pin with the kit's pad model. Pin 0 climbs from 0 V to VDD in 36 steps with channel 0 off, then descends with it on (4 us holds, 100 ns edges); the other pins at VDD/2. | `max_na` (nA): the largest \|current\| into the circuit's PAD0 port over the last quarter of every hold of both runs; the primary diodes are outside the figure. `off_na`, `on_na` (nA): each run alone. The run is void unless channel 0 was off in the first run and on in the second. |
+| idd | The whole circuit, channel 0 on. Pin 0 at 0.2 V, VDD/2 and VDD-0.2 V, 5 us each; the other pins at VDD/2. | `i_ua` (uA): the worst of the mean VDD currents over the last 1 us of each level. `i1_ua`, `i2_ua`, `i3_ua` (uA): each level. `icore_ua` (uA): the worst VCORE current, which feeds the level shifters' input side. |
+| startup | The whole circuit; VDD and VCORE ramp up over 1 us or 100 us, and channel 0 turns on with VCORE. All pins at VDD/2. | `t_us` (us): the last time \|OUT - final\| exceeds 0.5 mV, from the ramp's end (0 if OUT was already within the band; final: OUT 25 us after the ramp's end). `vbn_v` (V): the reference's NMOS gate voltage at the end. |
+| vcore_off | The whole circuit, each pin with the kit's pad model. VDD ramps over 20 us; VCORE stays at 0 V until 100 us, then ramps over 10 us; no channel is requested. Pins 0 and 2 at 0.2 V, pins 1 and 3 at VDD-0.2 V, so two channels closed together would pass about 140 uA. | `max_na` (nA): the largest \|current\| into any PAD port over 50-100 us (VCORE absent) and 160-200 us (VCORE present). `absent_na`, `present_na` (nA): each window. `on_max_v` (V): the highest T-switch gate voltage over the whole run, ramps included. |
+| hbm_pos | The whole circuit, powered and settled, channel 0 on. VDD through 1 Ohm and 5 nH (the supply's pad, bond wire and board), held by the kit's rail clamp; VSS is the bench ground. Each pin at VDD/2 with the kit's bond pad and primary diodes. 100 pF charged to +1 kV discharges at 100 ns through 1.5 kOhm and 7.5 uH into pin 0. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `rail_rise_v` (V): the peak rise of VDD over its nominal during the pulse. |
+| hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `rail_rise_v` (V): as for hbm_pos. |
+| xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
+| bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
+
+## Configurations
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/zebin.toml | models | every locked row of the specification, the project's rows and the planted circuit fault; zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
+| signoff/zebin_schematic.toml | models | offset sigma and gm ripple on the schematic of every block |
+| signoff/zebin_core.toml | analog | zebin_core alone: DRC, LVS, extraction, gm ripple on the extracted core, the planted layout fault |
+| crossings/zebin_crossings.toml | models, outside CI | each block's shortest bench at the crossing corners (make crossings, doc/crossings.md) |
 
 ## Commands
 
 Two commands do all the set-up and work on a fresh machine with the tools below:
 
     make          # the main job: the whole circuit at typical (scan bench at tt), its figures printed
-    make test     # what CI runs (.ci/run): own tests, then `signoff run signoff/zebin.toml`, then the pending list
+    make test     # what CI runs (.ci/run): own tests, rule check, then `signoff run` on each configuration, then the pending list
 
-`make test` builds the co-simulation model of the logic, checks the logic through Yosys (no latch),
-runs the project's own tests of its bench measurements (tests/run_tests.py), then the sign-off, and
-prints signoff/pending. `make corners` runs every bench at every corner, one at a time, outside CI.
+`make test` builds the co-simulation model of the logic and the core's GDS, checks the logic through
+Yosys (no latch), runs the project's own tests (the bench measurements on stubs, tests/run_tests.py;
+the rule script and the bench-time report, tests/test_*.py), measures LU.b and the wide-metal spacing
+rules on the core (scripts/rules.py), then `signoff run` on each of the three configurations, and
+prints signoff/pending. `make crossings` runs each block's shortest bench at every crossing corner
+outside CI and writes doc/crossings.md; `make corners` runs every bench at every corner.
 
 ## Tools the project needs
 
 - **signoff**, the machine's sign-off command (`signoff help`). It is the project's sign-off: it runs
-  the benches at the locked corners and holds each figure to the specification. Its last line is the
-  verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
-  on the pending list, signoff/pending, which CI prints.
-- ngspice 45 with XSPICE d_cosim, Icarus Verilog (13), Yosys with read_slang, Python 3 (standard
-  library), GNU make, and the IHP SG13G2 kit under $PDK_ROOT.
+  the benches at the locked corners, draws nothing but checks the drawn core (DRC, LVS, extraction),
+  and holds each figure to the specification. Its last line is the verdict, and only **SIGNOFF PASS**
+  is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
+  signoff/pending, which CI prints.
+- ngspice 45 with XSPICE d_cosim, Icarus Verilog (13), Yosys with read_slang, KLayout (with its
+  Python module, which .ci/run installs from PyPI if python3 lacks it), Python 3, GNU make, and the
+  IHP SG13G2 kit under $PDK_ROOT.
 
 ## Layout of the repository
 
 - design/: one block a file (hand-written SPICE subcircuits, sizes explained beside the devices)
+- layout/: zebin_core.py, the script that draws the input stage from the kit's PCells (reads sizes
+  and nets from design/zebin_core.sp)
 - rtl/: the control logic (synthesisable SystemVerilog)
 - benches/: plain ngspice decks, one a figure family; benches/scan_seq.sv and scan_cosim.sv are the
   scan bench's own logic (sequencer and co-simulation top)
-- signoff/: zebin.limits.toml (the specification's locked limits, copied unchanged), zebin.toml (the
-  configuration: cells, benches, project rows), pending (what is not met or not built yet)
-- tests/: tests of the benches' own measurements (tests/run_tests.py, stubs in tests/cases/)
-- docs/: review.md (the design review findings and how each is shown), failures.md (design failures,
-  cause and fix)
-- scripts/: the co-simulation build and the RTL lint
+- signoff/: the locked limits (zebin, zebin_core, zebin_schematic .limits.toml, copied unchanged),
+  the three configurations, pending (what is not met or not built yet)
+- crossings/: the configuration of the crossing corners, outside CI
+- tests/: tests of the benches' own measurements (run_tests.py, stubs in tests/cases/), of the rule
+  script and of the bench-time report; tests/faults/: the planted faults (patches)
+- doc/: design_review.rst (the review findings and what answers each), failures.md (design
+  failures, cause and fix), crossings.md (generated by make crossings), the layout picture
+- scripts/: the co-simulation build, the RTL lint, the rule check, the crossings run, the bench-time
+  report

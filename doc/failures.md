@@ -88,7 +88,8 @@ by `alterparam` before `reset`; the step then read -1.9 to +1.2 mV over 8 sample
 With the n and p branch currents equal over mid-range, the winner-take-all cell's losing input node
 slid down only with the few tenths of a uA between them, about 0.6 us after the step, and OUT took
 a 1 mV kick as it went. Fix: design/zebin_core.sp's unfold sources are 2 % wider than the fold sinks,
-so the p side wins mid-range decisions by about 0.3 uA: 485 ns at ss. The cost is a gm dip just
+so the p side wins mid-range decisions by about 0.3 uA: 485 ns at ss (schematic core, nulling
+resistor 6 kOhm); with the extracted core and 7 kOhm the CI run reads 708 ns at ss. The cost is a gm dip just
 before the hand-over at the top (ripple 8.5 % at ff against 6.4 % without it; 5 % above, 12 % ripple)
 (runs: `signoff sim signoff/zebin.toml settle --corner ss_3v0_m40`, and gm at the three corners).
 
