@@ -25,7 +25,10 @@ XN3 VBN VBN VSS VSS sg13_hv_nmos w=10u l=5u           $ unit sink's diode
 
 * make VBNC
 * An eighth of the unit's W/L at half its current: Vgs = Vth + 2 Vov, so a unit sink under a 5u/1u
-* cascode (per 5 uA) keeps about 0.25 V across it (tt).
+* cascode (per 5 uA) keeps about 0.25 V across it (tt). In moderate inversion that is only 25 to
+* 35 mV above Vdsat; the cascode still holds the tail. Keep the diode: at 5u/30u (0.1 V of margin)
+* the n tail rose ~1 %, the hand-over at ss settled in 833 ns against 708 and gm ripple at ff rose
+* from 8.5 to 9.1 %.
 XP4 VBNC VBP VDD VDD sg13_hv_pmos w=5u l=5u           $ half unit, 2.5 uA
 XN4 VBNC VBNC VSS VSS sg13_hv_nmos w=5u l=20u
 
