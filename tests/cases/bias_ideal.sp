@@ -1,3 +1,4 @@
+* ZEBIN test stub: the reference as ideal sources
 * Test stub of zebin_bias (a test input, not the IP; ideal sources on purpose), for the gm and pm
 * cases. Same ports and the same inner node N2 as design/zebin_bias.sp, so the benches' .nodeset
 * and their VBN checks resolve. VBN is {vref}: 0.9 V started, 0 V not.

@@ -1,3 +1,4 @@
+* ZEBIN test stub: core, summing and output stages with a known gm curve
 * Test stubs for benches/gm.sp (test inputs, not the IP; ideal elements on purpose): zebin_core,
 * zebin_fold and zebin_out with the ports of design/, to go with bias_ideal.sp.
 * Known curve (global parameters): gm(cm) = g0 (1 + ga cos(2 pi (cm - 1 V)/2 V)), largest at

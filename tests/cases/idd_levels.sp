@@ -1,3 +1,4 @@
+* ZEBIN test stub: whole circuit drawing set currents
 * Test stub for benches/idd.sp (a test input, not the IP; ideal elements on purpose).
 * zebin: draws from VDD i1, i2, i3 and from VCORE c1, c2, c3 (global parameters) while pin 0 sits
 * at the bench's three levels 0.2 V, VDD/2 and VDD-0.2 V; the current moves linearly between levels

@@ -1,3 +1,4 @@
+* ZEBIN test stub: whole circuit with a set offset
 * Test stub for benches/offset.sp (a test input, not the IP; ideal elements on purpose).
 * zebin: pin 0 draws {iin} (into the bench's 10 kOhm, a drop of iin x 10 kOhm), and
 * OUT = PAD0 + {vos} + {vrip} sin(2 pi {frip} t). With frip = 5 MHz the bench's 1 us window holds

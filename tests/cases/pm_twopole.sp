@@ -1,3 +1,4 @@
+* ZEBIN test stub: buffer as a two-pole amplifier
 * Test stub of zebin_buf for benches/pm.sp (a test input, not the IP; ideal elements on purpose),
 * to go with bias_ideal.sp (instance XBIAS, so XB.VBN and XB.XBIAS.N2 resolve).
 * OUT = A(s) (INP - INM), A(s) = a0/((1 + s/(2 pi f1))(1 + s/(2 pi f2))) (global parameters),

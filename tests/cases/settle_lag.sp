@@ -1,3 +1,4 @@
+* ZEBIN test stub: whole circuit as a first-order lag
 * Test stub for benches/settle.sp (a test input, not the IP; ideal elements on purpose).
 * zebin: OUT follows pin 0 through a first-order lag whose time constant is tau1 before tw1, tau2
 * from tw1 to tw2, tau3 after tw2 (global parameters set by tests/run_tests.py). The windows change

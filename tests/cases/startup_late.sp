@@ -1,3 +1,4 @@
+* ZEBIN test stub: whole circuit with a late reference
 * Test stub for benches/startup.sp (a test input, not the IP; ideal elements on purpose).
 * zebin: the reference starts at the absolute time {t_on} (global parameter): VBN and the lag's
 * input rise with a 10 ns linear edge from 0 to {vref} and to pin 0's voltage; OUT follows through a
