@@ -58,8 +58,8 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by one CI run, `.ci/run` (`make test`) on a clean clone on 2026-12-24 with the commit before
-the README's own: signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 8366790 on 2026-12-24 (a run
+on 8b0202f gave the same figures, which the times below come from): signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
 pending list), signoff/zebin_schematic.toml SIGNOFF PASS, signoff/zebin_core.toml SIGNOFF PASS
 (DRC zero, LVS matched, the planted layout fault caught). In signoff/zebin.toml the input stage is
 its **extracted** layout (capacitance only) and every other block its **schematic**; signoff's table
@@ -107,9 +107,8 @@ ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER`, extracte
 ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum is 268 uA.
 
 Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.7 to
-6.7 MHz; input-stage gm 126.7 uS mean at tt. The CI run took 1,496 s on 8 cores, with the
-crossings run sharing the machine (signoff/zebin.toml 1,255 s, zebin_schematic 111 s, zebin_core
-74 s; bench times in the CI log).
+6.7 MHz; input-stage gm 126.7 uS mean at tt. The CI run on 8366790 took 1,073 s on 8 cores
+(signoff/zebin.toml 823 s, zebin_schematic 128 s, zebin_core 85 s; bench times in the CI log).
 
 The crossings (ss hot and ff cold and hot at 3.0 V; sf and fs at 3.6 V, -40 C, VCORE 1.08 V; ff MOS
 with wcs passives and ss MOS with bcs passives) were run once outside CI by `make crossings` on the
