@@ -58,8 +58,8 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 8366790 on 2026-12-24 (a run
-on 8b0202f gave the same figures, which the times below come from): signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 8366790 on 2026-12-24 (an earlier
+run on 8b0202f gave the same figures): signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
 pending list), signoff/zebin_schematic.toml SIGNOFF PASS, signoff/zebin_core.toml SIGNOFF PASS
 (DRC zero, LVS matched, the planted layout fault caught). In signoff/zebin.toml the input stage is
 its **extracted** layout (capacitance only) and every other block its **schematic**; signoff's table
