@@ -24,15 +24,14 @@ XP6 ON A VDD VDD sg13_hv_pmos w=2u l=0.45u
 XN6 ON A VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * detect VCORE
-* X is high while VCORE is below an NMOS threshold (design review R6): CX couples it up with VDD at
-* power-up and the half latch XPK holds it there, with no static current. XND pulls it low once
-* VCORE comes.
-* After a VCORE brown-out with a channel on, only XPL's off-state leakage raises X: ON fell 0.6 ms
-* after VCORE at ff, and not within 100 ms at tt or ss (unit runs outside CI). A faster response
-* needs a pull-up current on X, that is static current: not in this first cut.
+* X is high while VCORE is below an NMOS threshold (design review R6): XPL pulls it up, CX couples
+* it up with VDD at power-up and the half latch XPK holds it. XND pulls it low once VCORE comes.
+* XPL's gate sits on VCORE, so it passes its ~0.1 uA only while VCORE is there and pulls up three
+* times harder once VCORE is lost: a brown-out opens the channel in microseconds, where an off
+* device's leakage alone took 0.6 ms at ff and over 100 ms at tt (doc/failures.md).
 XND X VCORE VSS VSS sg13_hv_nmos w=1u l=0.45u   $ overpowers the keeper at VCORE 1.08 V
 XPK X XB VDD VDD sg13_hv_pmos w=0.3u l=4u       $ weak keeper
-XPL X VDD VDD VDD sg13_hv_pmos w=2u l=0.45u     $ off: its leakage alone raises X
+XPL X VCORE VDD VDD sg13_hv_pmos w=0.3u l=100u  $ long: ~0.1 uA static at tt, 0.3 uA without VCORE
 XCX VDD X cap_cmim w=5u l=5u                    $ 37 fF
 XPX XB X VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 XNX XB X VSS VSS sg13_hv_nmos w=0.5u l=0.45u

@@ -43,8 +43,9 @@ of the CI run named in the README's results unless a row names another run; "sch
    * - R6
      - Level shifters undefined while VCORE is absent
      - serious
-     - a VCORE detector in the VDD domain holds every channel off
-     - row vcore_absent; a VCORE brown-out with a channel on stays open (signoff/pending)
+     - a VCORE detector in the VDD domain holds every channel off; its long pull-up (about 0.1 uA
+       while VCORE is there) opens a channel within 1 us of a VCORE brown-out
+     - rows vcore_absent, vcore_brownout (project row, every corner)
    * - R7
      - Break-before-make judged only in RTL; the shunt could ground a pin before TG1 opened
      - serious

@@ -108,3 +108,14 @@ rail clamp on VDD, the solver did not find the reference's started state from a 
 nodeset on the reference's two nodes, as the pm and gm benches have; +0.882 V at ss, +0.906 V and
 -0.783 V at the crossing (runs: a copy of the failed deck; `signoff sim crossings/zebin_crossings.toml
 hbm_pos --corner x_ss_rcbcs`, hbm_neg likewise).
+
+## 2026-12-24 zebin_lvsh: after a VCORE brown-out the channel stayed on for 0.6 ms at ff, over 100 ms at tt
+With a channel on when VCORE is lost, both latch inputs fall, the latch holds, and only an off
+PMOS's leakage raised the detector node X (first cut, unit runs outside CI). Cause: the detector had
+no pull-up current, to keep the level shifter free of static current. Fix: design/zebin_lvsh.sp's
+XPL is a long PMOS (0.3 um / 100 um) with its gate on VCORE: about 0.1 uA while VCORE is there,
+three times that once it is lost. The channel opens 0.72 to 0.83 us after VCORE starts a 1 us fall,
+with VCORE at 0.22 to 0.31 V (new bench vcore_brownout, project row; runs: `signoff sim
+signoff/zebin.toml vcore_brownout --corner CORNER` at the three corners, schematic). Supply current
+at tt 203.7 uA; bbm 18.06 ns over 10 samples at tt, 18.08 and 18.24 ns at the fs and sf crossings
+at 3.6 V, -40 C, VCORE 1.08 V (`signoff sim crossings/zebin_crossings.toml bbm --corner x_sf_3v6_m40`).
