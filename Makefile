@@ -4,6 +4,8 @@
 #                 then the pending list
 #   make rtl      the co-simulation model of the control logic (Icarus), which the scan bench loads
 #   make lint-rtl the control logic through Yosys, failing on any latch
+#   make ctrl     the control logic's Icarus benches: ctrl_bench (around the model) and ctrl_reset
+#   make flow     the control logic through the kit's stock OpenROAD flow (build/flow, about 1 min on 2 cores)
 #   make layout   the drawn input stage (build/gds/zebin_core.gds) and its picture
 #   make rules    the project's own LU.b and wide-metal spacing check on that GDS
 #   make corners  one run of every bench at every corner outside CI (records in build/)
@@ -21,7 +23,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl layout rules test own-tests corners crossings clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings clean
 
 all: scan
 
@@ -35,6 +37,13 @@ scan: rtl
 
 lint-rtl:
 	sh scripts/lint_rtl.sh
+
+ctrl:
+	sh scripts/ctrl_sim.sh ctrl_bench
+	sh scripts/ctrl_sim.sh ctrl_reset
+
+flow:
+	sh flow/flow.sh build/flow
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zebin_core.py \

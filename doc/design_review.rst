@@ -39,7 +39,8 @@ of the CI run named in the README's results unless a row names another run; "sch
      - rdy rose one clock after the switch closed, while OUT still slewed
      - serious
      - rdy after SETTLE = 100 clocks; the scan bench reads OUT when rdy rises
-     - rows function_tt, function
+     - rows function_tt, function; row logic_bench (rdy no earlier than 2000 ns after the switch
+       closes, the model's OUT within 0.8 mV when rdy rises)
    * - R6
      - Level shifters undefined while VCORE is absent
      - serious
@@ -88,12 +89,14 @@ of the CI run named in the README's results unless a row names another run; "sch
      - rdy unsafe as a level; a repeated request could hang a user
      - serious
      - rdy a level, forced low while en is low or ch differs from the connected channel
-     - built in the RTL; its ctrl_bench check is not built yet (signoff/pending)
+     - row logic_bench: ctrl_bench reads rdy at the edge after a changed, a repeated and a dropped
+       request, directed and 80 random (fixed seed); planted fault logic_rdy_stale_on_change
    * - case 3
      - With the clock stopped at power-up, reset may not open the switches
      - serious
      - asynchronous clear of sw, state and rdy, synchronous release
-     - built in the RTL; its ctrl_reset check is not built yet (signoff/pending)
+     - row logic_reset: ctrl_reset drives rst_n from 1 and from x to 0 with the clock stopped low
+       and high, then running; any X or Z output, or a closed switch in reset, counts
    * - R13
      - Fold cascodes' gate set the p drains from NMOS thresholds: p pair out of saturation at
        cm = 0.1 V, ff; 8 of the 9.8 % ripple

@@ -119,3 +119,14 @@ with VCORE at 0.22 to 0.31 V (new bench vcore_brownout, project row; runs: `sign
 signoff/zebin.toml vcore_brownout --corner CORNER` at the three corners, schematic). Supply current
 at tt 203.7 uA; bbm 18.06 ns over 10 samples at tt, 18.08 and 18.24 ns at the fs and sf crossings
 at 3.6 V, -40 C, VCORE 1.08 V (`signoff sim crossings/zebin_crossings.toml bbm --corner x_sf_3v6_m40`).
+
+## 2026-12-24 benches/ctrl_reset.sv: unknown = 7992 on the unchanged zebin_ctrl
+Cause: Icarus 13's $isunknown returns 1 on a concatenation whose bits are all known: {sw, rdy} =
+00000 counted as unknown at every sample. Fix: benches/ctrl_reset.sv reduces {sw, rdy} with XOR and
+compares the result with 1'bx (ctrl_bench does the same); unknown = 0, and 368 with the reset made
+synchronous in a copy (run: `sh scripts/ctrl_sim.sh ctrl_reset build/hb/reset`).
+
+## 2026-12-24 benches/ctrl_reset.sv: unknown = 3, "rst_n low and sw = 0100" at 2453 ns
+Cause: the 1 ns sampler ran in the same time step as rst_n's fall, ahead of the asynchronous
+clear's update. Fix: benches/ctrl_reset.sv samples 0.25 ns off every bench edge; unknown = 0 (run:
+`sh scripts/ctrl_sim.sh ctrl_reset build/hb/reset`).
