@@ -10,6 +10,8 @@
 #   make rules    the project's own LU.b and wide-metal spacing check on that GDS
 #   make corners  one run of every bench at every corner outside CI (records in build/)
 #   make crossings each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+#   make curves   the datasheet's curves: bench runs into build/curves/, then doc/curve_*.png (outside CI)
+#   make plots    the same pictures again from the runs already in build/curves/
 # Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog,
 # Yosys, KLayout with its Python module.
 
@@ -23,7 +25,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots clean
 
 all: scan
 
@@ -80,6 +82,28 @@ corners: rtl
 CROSSINGS_JOBS ?= 2
 crossings:
 	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
+
+# The datasheet's curves: the benches' runs into build/curves/, then doc/*.png by scripts/curves.py
+# (about 11 min on 2 cores). matplotlib comes from PyPI into a virtual environment under build/.
+CURVE_CORNERS := tt,ss_3v0_m40,ff_3v6_85
+VENV := build/venv
+
+curves: curve-runs $(VENV)/bin/python
+	$(VENV)/bin/python scripts/curves.py build/curves doc
+
+plots: $(VENV)/bin/python
+	$(VENV)/bin/python scripts/curves.py build/curves doc
+
+curve-runs:
+	$(SIGNOFF) sim $(CONFIG) gm --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/gm
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(CURVE_CORNERS) -j 2 --out build/curves/settle
+	$(SIGNOFF) sim $(CONFIG) pm --corner $(CURVE_CORNERS) -j 2 --out build/curves/pm
+	$(SIGNOFF) sim $(CONFIG) leak --corner ff_3v6_85 -j 1 --out build/curves/leak
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j 2 --out build/curves/offset
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib==3.11.2
 
 clean:
 	rm -rf build

@@ -78,6 +78,10 @@ let off_na = 1e9 * vecmax(ia * w1)
 let on_na = 1e9 * vecmax(ia * w2)
 let n1 = mean(w1) * length(w1)
 let n2 = mean(w2) * length(w2)
+* write the pin current and each run's read windows for the datasheet's curve
+set wr_singlescale
+set wr_vecnames
+wrdata leak_pin.txt i(Vprb0) v(src0) w1 w2
 * check that ON0 was low over run 1 and high over run 2
 let off_gate = vecmax(v(x1.on0) * (time ge t1_c) * (time lt tsw_c))
 let on_gate = vecmin(v(x1.on0) + vtop * (time lt t2_c))

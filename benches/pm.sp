@@ -40,6 +40,10 @@ ac dec 40 1 1g
 let t = -v(out)/v(inm)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+* write the loop gain for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata pm_loop.txt tdb tph
 let a0re = real(t[0])
 let a0db = tdb[0]
 echo "log: loop gain at 1 Hz: real part $&a0re, $&a0db dB"

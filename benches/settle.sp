@@ -36,6 +36,10 @@ if vbn_chk < 0.5
   echo "log: the reference did not start; no figure"
   quit 1
 end
+* write OUT and the source for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata settle_out.txt v(out) v(src)
 * take each step's final value 2.9 us after its edge
 meas tran fin1 find v(out) at=8.9u
 meas tran fin2 find v(out) at=14.9u
