@@ -10,6 +10,7 @@
 #   make rules    the project's own LU.b and wide-metal spacing check on that GDS
 #   make corners  one run of every bench at every corner outside CI (records in build/)
 #   make crossings each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+#   make model-linearity, make model-spectrum  the model's long records (doc/model_records.md)
 #   make curves   the datasheet's curves: bench runs into build/curves/, then doc/curve_*.png (outside CI)
 #   make plots    the same pictures again from the runs already in build/curves/
 # Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog,
@@ -25,7 +26,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum clean
 
 all: scan
 
@@ -82,6 +83,17 @@ corners: rtl
 CROSSINGS_JOBS ?= 2
 crossings:
 	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
+
+# The model's long records (doc/model_records.md): the thd bench fits the model at one corner,
+# then the record runs on its parameters.
+MODEL_CORNER ?= tt
+model-linearity:
+	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+	$(PYTHON) model/records.py linearity build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
+
+model-spectrum:
+	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+	$(PYTHON) model/records.py spectrum build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
 
 # The datasheet's curves: the benches' runs into build/curves/, then doc/*.png by scripts/curves.py
 # (about 11 min on 2 cores). matplotlib comes from PyPI into a virtual environment under build/.

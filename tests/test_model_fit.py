@@ -1,0 +1,165 @@
+"""Tests of model/fit.py and model/bench.py: known answers from tests/cases/model_*.dat (written by
+tests/cases/model_cases.py), both orders wherever a worst is picked, and missing or garbled inputs,
+which must fail."""
+import math
+import os
+import subprocess
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class Switch(unittest.TestCase):
+    def test_known_law(self):
+        d = fit.read_table(case("model_ron.dat"), 4)
+        sw = fit.fit_switch(d[:, 1], d[:, 3], 3.3)
+        self.assertAlmostEqual(sw["vtn"], 1.0, delta=0.011)
+        self.assertAlmostEqual(sw["vtp"], 0.6, delta=0.011)
+        self.assertAlmostEqual(sw["gn"] / 5e-4, 1.0, delta=0.02)
+        self.assertAlmostEqual(sw["gp"] / 2e-4, 1.0, delta=0.02)
+        self.assertLess(sw["err"], 0.01)
+
+    def test_sides_not_swapped(self):
+        # the n side conducts at 0 V: at 0.1 V the conductance is 5e-4 x 2.2
+        g = fit.switch_conductance(0.1, 3.3, 5e-4, 1.0, 2e-4, 0.6)
+        self.assertAlmostEqual(float(g), 1.1e-3, places=9)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_switch([0.1, 0.2], [1e3, 1e3], 3.3)
+
+
+class Handover(unittest.TestCase):
+    def test_known_crossing(self):
+        d = fit.read_table(case("model_sel.dat"), 4)
+        self.assertAlmostEqual(fit.handover(d[:, 0], d[:, 1]), 2.30, delta=1e-3)
+        self.assertAlmostEqual(fit.handover(d[:, 0], d[:, 2]), 2.31, delta=1e-3)
+
+    def test_width(self):
+        # tanh(x/0.02) from -0.8 to +0.8 of its swing: 2 atanh(0.8) 0.02 = 43.9 mV, over 4.39
+        d = fit.read_table(case("model_sel.dat"), 4)
+        self.assertAlmostEqual(fit.handover_width(d[:, 0], d[:, 1], 2.3), 0.0439 / 4.39, delta=0.002)
+
+    def test_no_crossing_fails(self):
+        cm = np.arange(0.1, 3.2, 0.01)
+        with self.assertRaises(fit.FitError):
+            fit.handover(cm, -np.ones_like(cm))
+
+    def test_side_means_either_order(self):
+        cm = np.array([0.2, 1.0, 2.5, 3.0])
+        p, n = fit.side_means(cm, [1.0, 3.0, 10.0, 20.0], 2.0)
+        self.assertEqual((p, n), (2.0, 15.0))
+        p, n = fit.side_means(cm[::-1], [20.0, 10.0, 3.0, 1.0], 2.0)
+        self.assertEqual((p, n), (2.0, 15.0))
+
+
+class Loop(unittest.TestCase):
+    def test_two_pole(self):
+        d = fit.read_table(case("model_loop.dat"), 3)
+        lp = fit.loop_figures(*d.T)
+        # |T| = 1 at f^2 (1 + f^2/p2^2) = gbw^2; pm = 90 - atan(ugf/p2)
+        x = (-1 + math.sqrt(1 + 4 * (5e6 / 15e6) ** 2)) / 2
+        ugf = 15e6 * math.sqrt(x)
+        self.assertAlmostEqual(lp["ugf"] / ugf, 1.0, delta=0.003)
+        self.assertAlmostEqual(lp["pm"], 90 - math.degrees(math.atan(ugf / 15e6)), delta=0.2)
+        self.assertAlmostEqual(lp["p2"] / 15e6, 1.0, delta=0.02)
+        self.assertAlmostEqual(fit.low_gbw(*d.T) / 5e6, 1.0, delta=0.001)
+
+    def test_no_gain_fails(self):
+        d = fit.read_table(case("model_loop.dat"), 3)
+        with self.assertRaises(fit.FitError):
+            fit.loop_figures(d[:, 0], d[:, 1] - 200, d[:, 2])
+
+    def test_step_fit_recovers_response(self):
+        t = np.arange(1e-9, 400e-9, 1e-9)
+        y = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6])
+        lf = fit.fit_loop_step(t, y, 5e6, starts=4)
+        self.assertLess(lf["err"], 0.005)
+        # the fitted loop settles as the true one to 0.1 % (its tail)
+        ym = fit.closed_loop_step(t, 5e6, lf["fz"], [lf["p2"], lf["p3"], lf["p4"]])
+        ts = fit.settle_time(t, y, t[0], t[-1], 1e-3)
+        tm = fit.settle_time(t, ym, t[0], t[-1], 1e-3)
+        self.assertAlmostEqual(tm / ts, 1.0, delta=0.03)
+
+    def test_one_pole_step(self):
+        # gbw with poles far out: 1 - exp(-2 pi gbw t)
+        t = np.array([10e-9, 50e-9])
+        y = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12])
+        self.assertTrue(np.allclose(y, 1 - np.exp(-2 * math.pi * 5e6 * t), atol=1e-4))
+
+
+class TimeDomain(unittest.TestCase):
+    def test_settle_both_edges(self):
+        d = fit.read_table(case("model_step.dat"), 3)
+        t_up = fit.settle_time(d[:, 0], d[:, 2], 0.5e-6, 1.9e-6, 0.5e-3)
+        t_dn = fit.settle_time(d[:, 0], d[:, 2], 2.0e-6, 3.4e-6, 0.5e-3)
+        want = 30e-9 * math.log(0.5 / 0.5e-3)
+        self.assertAlmostEqual(t_up / want, 1.0, delta=0.002)
+        self.assertAlmostEqual(t_dn / want, 1.0, delta=0.002)
+        # a window that begins on the wrong edge finds no step
+        with self.assertRaises(fit.FitError):
+            fit.settle_time(d[:, 0], d[:, 2], 1.0e-6, 1.9e-6, 0.5e-3)
+
+    def test_slew_sign(self):
+        t = np.arange(0, 2e-6, 1e-9)
+        up = np.clip((t - 0.5e-6) * 4e6, 0, 0.5)
+        self.assertAlmostEqual(fit.slew_rate(t, up, 0.5e-6, 1.5e-6) / 4e6, 1.0, delta=0.01)
+        self.assertAlmostEqual(fit.slew_rate(t, -up, 0.5e-6, 1.5e-6) / -4e6, 1.0, delta=0.01)
+
+    def test_input_tau(self):
+        self.assertAlmostEqual(fit.input_tau(-math.atan(2 * math.pi * 1e6 * 6e-9), 1e6), 6e-9, places=15)
+        with self.assertRaises(fit.FitError):
+            fit.input_tau(0.04, 1e6)
+
+    def test_flip_time(self):
+        t = np.arange(0, 2e-6, 1e-9)
+        d = 2.0 - (t > 0.5e-6) * (t - 0.5e-6) * 1e7
+        self.assertAlmostEqual(fit.first_fall(t, d, 0.5e-6), 200e-9, delta=1e-10)
+        with self.assertRaises(fit.FitError):
+            fit.first_fall(t, np.ones_like(t), 0.5e-6)
+
+    def test_worst_error_either_order(self):
+        self.assertEqual(fit.worst_error_pct([110, 100], [100, 100]), (10.0, 0))
+        self.assertEqual(fit.worst_error_pct([100, 110], [100, 100]), (10.0, 1))
+        # relative to the transistor's time, not the model's
+        self.assertAlmostEqual(fit.worst_error_pct([200], [100])[0], 100.0)
+        with self.assertRaises(fit.FitError):
+            fit.worst_error_pct([100, 0], [100, 100])
+
+
+class Inputs(unittest.TestCase):
+    def test_garbled_table_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_table(case("model_garbled.dat"), 3)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_table(case("model_none.dat"), 3)
+
+    def test_garbled_log_rows_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_rows("gm_row 0.1 125.5\ngm_row 0.3 x\n", "gm_row", 2)
+        with self.assertRaises(fit.FitError):
+            fit.read_rows("log: nothing\n", "gm_row", 2)
+
+    def test_bench_without_corner_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py"), "settle"],
+                           cwd=ROOT, env=env, capture_output=True, text=True)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("err_pct", r.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

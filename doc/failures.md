@@ -130,3 +130,38 @@ synchronous in a copy (run: `sh scripts/ctrl_sim.sh ctrl_reset build/hb/reset`).
 Cause: the 1 ns sampler ran in the same time step as rst_n's fall, ahead of the asynchronous
 clear's update. Fix: benches/ctrl_reset.sv samples 0.25 ns off every bench edge; unknown = 0 (run:
 `sh scripts/ctrl_sim.sh ctrl_reset build/hb/reset`).
+
+## 2026-12-24 model bench: model_settling 57.0 % at tt (first model)
+Cause: the output as one pole with p2 taken from the loop's phase margin settles the p-side steps
+in 198 ns against 260 ns; the transistors' loop has a nulling zero near 4-8 MHz and further poles,
+and a slow closed-loop component (about 30 ns) that a two-pole loop lacks; the hand-over step
+(450 ns) has a late bump that the model lacks. Fix: none kept; see the next notes (run: `signoff sim
+signoff/zebin.toml model --corner tt`).
+
+## 2026-12-24 model bench: model_settling 34.6 % at tt (second model)
+Cause: one zero and two poles fitted to the loop's 20 mV step in the time domain fixed the p-side
+tail, but a tanh pair rounds the end of the slew too much, and the n side's step does not fit two
+poles (10 % of the step). Fix: pairs as a linear range clamped at the tail; one zero and three
+poles per side, fitted to the 20 mV step of each side in model/fit.py (run: as above).
+
+## 2026-12-24 model bench: model_settling 36.1 % at tt, 50.3 % at ss, 37.4 % at ff (third model)
+Cause: on the three steps of the settling row the model is within 16.5 % (tt), 12.6 % (ss), 14.2 %
+(ff); the transistors' n-side step undershoots by 16 mV after slewing, which the model does not. The
+hand-over step settles in 450 ns (tt), 708 ns (ss) against the model's 288 ns and 352 ns: after the
+slew the two selection cells change to the p side about 70 ns apart, and the p side's 2 % excess
+(0.3 uA over gm, 2.4 mV) shows on OUT as a 1.3 mV bump in the meantime. Fix: each selection cell is
+a decision state driven by its current difference, with the flip time from a block run
+(model/blocks/flip.sp); this gives the change of side in time (429 ns against about 400 ns at tt)
+but only a 0.25 mV bump. Not met (run: `signoff sim signoff/zebin.toml model --corner CORNER`).
+
+## 2026-12-24 model bench: a fourth model, the starved cell's speed fitted on a block step, left the hand-over step unchanged
+Cause: a cell whose two inputs both vanish during slewing was made to move faster (rate over its own
+current I0), with I0 fitted to the buffer's 0.3 V step across the hand-over; the buffer alone shows
+only a 0.3 mV bump and a -0.3 mV dip, so the fit went to its bound (no effect) at all three corners
+(err_pct 35.9 % tt). Fix: removed the mechanism and its block step again (run: as above).
+
+## 2026-12-24 model bench: hand-over width 424 mV at ff
+Cause: the 10 %-90 % levels of the selection node were taken from its whole sweep; at ff the node
+keeps moving far below the hand-over, so the span reached down to about 1 V. Fix: model/fit.py takes
+the levels within 0.1 V of the hand-over; 7.8 mV at ff (run: `signoff sim signoff/zebin.toml model
+--corner ff_3v6_85`).
