@@ -13,8 +13,12 @@ Every analog block is a hand-written SPICE subcircuit in design/; the control lo
 in rtl/ and acts in the whole-circuit bench through ngspice's d_cosim on Icarus. The input stage,
 zebin_core, is drawn (layout/zebin_core.py, the kit's PCells) and its extracted netlist is what the
 main configuration simulates; every other block is simulated from its schematic with estimated wire
-loads. The real-number model, the logic's own checks and flow and the datasheet are not built yet
-(signoff/pending).
+loads. model/zebin.sv is the real-number SystemVerilog model for the chip's simulations; its
+parameters are fitted, at each corner, from block runs of the transistors inside its own command
+bench, which also compares its settling with the transistors'. The control logic has a
+self-checking bench around the model, a reset test in Icarus, and goes through the kit's stock
+OpenROAD flow (flow/). doc/datasheet.md is the datasheet: pins, conditions, results, curves and the
+error budget for a 12-bit input.
 
 ## Block diagram
 
@@ -132,7 +136,7 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | handover | The whole circuit, channel 0 on. Pass 1 sweeps pin 0 from 0.2 V to VDD-0.2 V at 100 mV/us to find where each selection cell's winner last changes to the n side; pass 2 holds the pin 0.1 V below, at and 0.1 V above that point, 3 us each. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
 | gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 50 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over the sweep. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. |
 | settle | The whole circuit, channel 0 on. Pin 0 steps 0.2 to 0.7 V, VDD/2-0.25 to VDD/2+0.25 V, VDD-0.2 to VDD-0.7 V, then VDD-0.7 to VDD-1.2 V across the input stage's hand-over; 10 ns edges, 3 us a level. The other pins at VDD/2. | `t_ns` (ns): worst of the first three steps, each the last time \|OUT - final\| exceeds 0.5 mV, from the edge's start (final: OUT 2.9 us after the edge). `t1_ns`, `t2_ns`, `t3_ns` (ns): each step. `handover_ns` (ns): the fourth step, across the hand-over. |
-| pm | The buffer with its own reference, INP at the common mode cm. The loop is broken for AC at INM: a 1 GH inductor closes it at DC, so the operating point is the closed loop's, and a 1 F capacitor injects the test signal. | `pm_deg` (degrees): 180 plus the phase of the loop gain T = -v(OUT)/v(INM) where \|T\| = 1. `ugf_mhz` (MHz): the loop's unity-gain frequency. `a0_db` (dB): T at 1 Hz. No figure unless the supply current is above 100 uA and T at 1 Hz is real and above 1 (negative feedback). |
+| pm | The buffer with its own reference, INP at the common mode cm through 10 kOhm. A source in series between OUT and INM injects the test signal; INM is a gate, so the operating point is the closed loop's and -v(OUT)/v(INM) is the loop gain at every frequency. | `pm_deg` (degrees): 180 plus the phase of the loop gain T = -v(OUT)/v(INM) where \|T\| = 1. `ugf_mhz` (MHz): the loop's unity-gain frequency. `a0_db` (dB): T at 1 Hz. No figure unless the supply current is above 100 uA and T at 1 Hz is real and above 1 (negative feedback). |
 | leak | The whole circuit at 85 C and 3.6 V at every corner, channels 1-3 off, each pin with the kit's pad model. Pin 0 climbs from 0 V to VDD in 36 steps with channel 0 off, then descends with it on (4 us holds, 100 ns edges); the other pins at VDD/2. | `max_na` (nA): the largest \|current\| into the circuit's PAD0 port over the last quarter of every hold of both runs; the primary diodes are outside the figure. `off_na`, `on_na` (nA): each run alone. The run is void unless channel 0 was off in the first run and on in the second. |
 | idd | The whole circuit, channel 0 on. Pin 0 at 0.2 V, VDD/2 and VDD-0.2 V, 5 us each; the other pins at VDD/2. | `i_ua` (uA): the worst of the mean VDD currents over the last 1 us of each level. `i1_ua`, `i2_ua`, `i3_ua` (uA): each level. `icore_ua` (uA): the worst VCORE current, which feeds the level shifters' input side. |
 | startup | The whole circuit; VDD and VCORE ramp up over 1 us or 100 us, and channel 0 turns on with VCORE. All pins at VDD/2. | `t_us` (us): the last time \|OUT - final\| exceeds 0.5 mV, from the ramp's end (0 if OUT was already within the band; final: OUT 25 us after the ramp's end). `vbn_v` (V): the reference's NMOS gate voltage at the end. |
@@ -140,7 +144,13 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | hbm_pos | The whole circuit, powered and settled, channel 0 on. VDD through 1 Ohm and 5 nH (the supply's pad, bond wire and board), held by the kit's rail clamp; VSS is the bench ground. Each pin at VDD/2 with the kit's bond pad and primary diodes. 100 pF charged to +1 kV discharges at 100 ns through 1.5 kOhm and 7.5 uH into pin 0. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `rail_rise_v` (V): the peak rise of VDD over its nominal during the pulse. |
 | hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `rail_rise_v` (V): as for hbm_pos. |
 | xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
+| vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
+| model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); 0.5 V steps each way and 20 mV steps on each pair's side (slew); the selection's change of side after a common-mode step across the hand-over (flip). model/fit.py fits the model's parameters; the model (Icarus) and the transistors (ngspice, step.sp) then take the settle bench's four steps. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. Every fitted parameter beside them: `ron_kohm` (at VDD/2), `resd_kohm`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vho_v`, `vhw_mv`, `vos_*_uv`, `pm_*_deg`, `gbw_mhz`, `cc_pf`, `sr_up_p_vus`.. (V/us), `it_ua`, `fz_*`, `p2_*`.. (MHz), `flip_ns`. |
+| thd | Command (model/bench.py thd): the same block runs and fit, run again; then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. |
+| ctrl_bench | Command (scripts/ctrl_sim.sh, Icarus): zebin_ctrl (SETTLE = 100, 50 MHz clock) drives the real-number model (model/zebin.sv, typical-corner parameters) with its pins at 0.2, 1.2, 2.1 and 3.1 V; directed requests, then 80 random ones (fixed seed): changes and repeats while settling and ready, a change in the dead clock, en falling and rising. | `failures` (count): failed checks at every clock edge: sw known and one-hot or zero; one dead clock on every new channel or rising en; every switch open the clock after en falls; rdy low at the edge after a change of ch, held on a repeated request, never sooner than 2000 ns after its switch closed; the model's OUT within 0.8 mV of the selected source when rdy rises. The run is void if a directed case was never reached. |
+| ctrl_reset | Command (Icarus): zebin_ctrl alone from three power-ups: rst_n from 1 to 0 with the clock stopped low, and from x to 0 with the clock stopped low and high; then the clock runs in reset, reset is released, channel 2 settles, and reset is asserted again with the clock stopped. | `unknown` (count): nanoseconds, from rst_n's first fall, with an X or Z on sw or rdy, or a closed switch while rst_n is low. |
+| flow | Command (flow/flow.sh): zebin_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) at 50 MHz, repaired at the slow and fast Liberty corners with a 5 % derate, then timed by OpenSTA with each corner loaded alone (slow_1p08V_125C, fast_1p32V_m40C) and the routed parasitics. | `violations` (count): the detailed router's violations, from its metrics and its report, which must agree. `slack_slow_ns`, `slack_fast_ns` (ns): the worst of setup and hold slack at that corner. |
 
 ## Configurations
 
@@ -163,7 +173,9 @@ Yosys (no latch), runs the project's own tests (the bench measurements on stubs,
 the rule script and the bench-time report, tests/test_*.py), measures LU.b and the wide-metal spacing
 rules on the core (scripts/rules.py), then `signoff run` on each of the three configurations, and
 prints signoff/pending. `make crossings` runs each block's shortest bench at every crossing corner
-outside CI and writes doc/crossings.md; `make corners` runs every bench at every corner.
+outside CI and writes doc/crossings.md; `make corners` runs every bench at every corner; `make ctrl`
+runs the logic's two Icarus benches and `make flow` its flow by hand; `make curves` runs the benches
+behind the datasheet's curves and draws them.
 
 ## Tools the project needs
 
@@ -173,8 +185,10 @@ outside CI and writes doc/crossings.md; `make corners` runs every bench at every
   is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
   signoff/pending, which CI prints.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog (13), Yosys with read_slang, KLayout (with its
-  Python module, which .ci/run installs from PyPI if python3 lacks it), Python 3, GNU make, and the
-  IHP SG13G2 kit under $PDK_ROOT.
+  Python module, which .ci/run installs from PyPI if python3 lacks it), OpenROAD with the stock
+  OpenROAD flow scripts at $FLOW_HOME (platform ihp-sg13g2), Python 3 with numpy (installed from
+  PyPI by .ci/run if missing), GNU make, and the IHP SG13G2 kit under $PDK_ROOT. `make curves`
+  installs matplotlib from PyPI into a virtual environment under build/.
 
 ## Layout of the repository
 
@@ -182,6 +196,10 @@ outside CI and writes doc/crossings.md; `make corners` runs every bench at every
 - layout/: zebin_core.py, the script that draws the input stage from the kit's PCells (reads sizes
   and nets from design/zebin_core.sp)
 - rtl/: the control logic (synthesisable SystemVerilog)
+- model/: the real-number model (zebin.sv), its fit and FFT, and the command that runs the block
+  runs, the fit and the comparison (model and thd benches)
+- flow/: the control logic's flow script, its ORFS configuration and constraints, and its timing
+  script
 - benches/: plain ngspice decks, one a figure family; benches/scan_seq.sv and scan_cosim.sv are the
   scan bench's own logic (sequencer and co-simulation top)
 - signoff/: the locked limits (zebin, zebin_core, zebin_schematic .limits.toml, copied unchanged),
@@ -189,7 +207,9 @@ outside CI and writes doc/crossings.md; `make corners` runs every bench at every
 - crossings/: the configuration of the crossing corners, outside CI
 - tests/: tests of the benches' own measurements (run_tests.py, stubs in tests/cases/), of the rule
   script and of the bench-time report; tests/faults/: the planted faults (patches)
-- doc/: design_review.rst (the review findings and what answers each), failures.md (design
-  failures, cause and fix), crossings.md (generated by make crossings), the layout picture
-- scripts/: the co-simulation build, the RTL lint, the rule check, the crossings run, the bench-time
-  report
+- doc/: datasheet.md (pins, conditions, results, curves, the 12-bit error budget), curve_*.png
+  (generated by scripts/curves.py from `make curves`), design_review.rst (the review findings and
+  what answers each), failures.md (design failures, cause and fix), crossings.md (generated by make
+  crossings), the layout picture
+- scripts/: the co-simulation build, the RTL lint, the logic's Icarus runs, the flow's figures, the
+  rule check, the crossings run, the bench-time report, the datasheet's curves
