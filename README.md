@@ -156,9 +156,9 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/zebin.toml | models | every locked row of the specification, the project's rows and the planted circuit fault; zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
+| signoff/zebin.toml | models | every locked row of the specification, the project's rows, the model, the logic's bench, reset test and flow, and three planted faults (the Miller capacitor bypassing the nulling resistor, caught by phase_margin; the Miller capacitor drawn at half its size, caught by the model bench's model_gbw; rdy kept high after a changed request, caught by logic_bench); zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
 | signoff/zebin_schematic.toml | models | offset sigma and gm ripple on the schematic of every block |
-| signoff/zebin_core.toml | analog | zebin_core alone: DRC, LVS, extraction, gm ripple on the extracted core, the planted layout fault |
+| signoff/zebin_core.toml | analog | zebin_core alone: DRC, LVS, extraction, gm ripple on the extracted core, the planted layout fault (every tap row drawn short, so PMOS fingers lie beyond 20 um of an n-well tie: caught by DRC, LU.a) |
 | crossings/zebin_crossings.toml | models, outside CI | each block's shortest bench at the crossing corners (make crossings, doc/crossings.md) |
 
 ## Commands

@@ -22,7 +22,7 @@ The top level, zebin (design/zebin.sp):
 | Pin | Direction | Type | Range and notes |
 |---|---|---|---|
 | PAD0-PAD3 | in | analog | 0 V to VDD, from a source of 10 kOhm or less. Each pin has an rppd of about 3 kOhm and two clamps; you provide the primary protection (the kit's pad and diodevdd_2kv / diodevss_2kv). An unselected pin sees an open switch with its middle node grounded. |
-| SW0-SW3 | in | digital, VCORE domain | 0 V or VCORE; 1 closes the channel. At most one high: drive them from zebin_ctrl's sw[3:0]. Every channel stays open while VCORE is absent at power-up. |
+| SW0-SW3 | in | digital, VCORE domain | 0 V or VCORE; 1 closes the channel. At most one high: drive them from zebin_ctrl's sw[3:0]. Every channel stays open while VCORE is absent at power-up, and a channel that is on opens within 1 us when VCORE is lost. |
 | OUT | out | analog | 0.2 V to VDD-0.2 V with the loop's gain held; drives the ADC's 5 pF sampling capacitor. |
 | VDD | supply | power | 3.0 V to 3.6 V; 203 uA at tt, 268 uA at most (ff, 3.6 V, 85 C). |
 | VSS | supply | ground | 0 V. |
