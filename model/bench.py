@@ -34,7 +34,11 @@ SLEWS = [(5.0e-6, 7.0e-6, "p", "up"), (7.0e-6, 9.0e-6, "p", "dn"),
 SMALL = [(11.0e-6, "p"), (21.0e-6, "n")]
 SMALL_WIN = 400e-9   # s, the small step's window for the fit
 FLIP_T0 = 0.5e-6     # s, the flip block's step
-IEX_R = 0.02         # the p side's excess into each selection cell: zebin_core's unfold sources, 2 % over the fold sinks
+STARVE_T0 = 2.5e-6   # s, the flip block's starving pulse on INP, its start
+STARVE_T1 = 2.65e-6  # s, and its end
+FEED_T1 = 3.15e-6    # s, the end of the pulse that pushes INP over INM
+SLOPE_N = 1.3        # the cells' sink devices' slope factor in weak inversion
+K_Q = 8.617e-5       # V/K, Boltzmann's constant over the electron charge
 
 
 class BenchError(Exception):
@@ -83,7 +87,7 @@ class Runner:
 
 def block_runs(run, vdd):
     """Simulate the blocks at this corner and fit the model's parameters; return (params, figures)."""
-    p = {"VDD": vdd, "RSRC": RSRC, "IEX_R": IEX_R}
+    p = {"VDD": vdd, "RSRC": RSRC}
     fig = {}
 
     # fit the pin's rppd and the closed T-switch
@@ -141,7 +145,7 @@ def block_runs(run, vdd):
     fig["gbw_mhz"] = gbw["mid"] / 1e6
     fig["cc_pf"] = p["CC"] * 1e12
 
-    # take the slew rates each way on each side, and each side's small step
+    # take the slew rates each way on each side
     run.deck("slew")
     d = fit.read_table(run.path("slew.dat"), 3, min_rows=100)
     for t0, t1, side, way in SLEWS:
@@ -150,23 +154,102 @@ def block_runs(run, vdd):
         fig[f"sr_{way}_{side}_vus"] = sr / 1e6
     p["IT"] = p["CC"] * float(np.mean([p[f"SR_{w}_{s}"] for w in ("UP", "DN") for s in ("P", "N")]))
     fig["it_ua"] = p["IT"] * 1e6
+
+    # step the input stage's common mode down across the hand-over, then starve and feed INP's side
+    # Columns: time, each branch's n drain, p drain, gate and output current, the n mirror's gates, the p
+    # pair's tail and drains.
+    run.deck("flip", CHI=f"{vho + 0.2:.4f}", CLO=f"{vho - 0.2:.4f}")
+    d = fit.read_table(run.path("flip"), 14, min_rows=100)
+    t = d[:, 0]
+    p["NUT"] = SLOPE_N * K_Q * (temperature(run.subs["HEADER"]) + 273.15)
+    settled = int(np.searchsorted(t, STARVE_T0 - 50e-9))
+    full = int(np.searchsorted(t, STARVE_T1 - 1e-9))
+
+    # take the p side's excess from branch B while INP is pushed over INM: both its pairs' inputs starve
+    iex = float(d[int(np.searchsorted(t, FEED_T1 - 1e-9)), 8])
+    p["IEX_R"] = iex / p["IT"]
+    # take each pair's tail from what a balanced cell passes: In/2 at the start, Ip/2 + IEX before the pulse
+    # While INP starves, branch B passes its unfold source whole: the fold's cascode is off.
+    p["IT_N"] = float(np.mean(d[0, [4, 8]])) * 2
+    p["IT_P"] = (float(np.mean(d[settled, [4, 8]])) - iex) * 2
+    p["IU"] = float(d[full, 8])
+    fig.update(iex_ua=iex * 1e6, it_n_ua=p["IT_N"] * 1e6, it_p_ua=p["IT_P"] * 1e6, iu_ua=p["IU"] * 1e6)
+
+    # fill INP's fold node: TP drops with INP and its charge overfills DPP; the node empties at the pulse's end
+    # With INP's p device off the node empties at IF over its capacitance; TP's share is in the rise.
+    pulse = (t > STARVE_T0) & (t < STARVE_T1)
+    p["EFMAX"] = float(np.max(d[pulse, 12]) - d[settled, 12])
+    d_tp = float(d[settled, 11] - np.min(d[pulse, 11]))
+    if p["EFMAX"] <= 0 or d_tp <= 0:
+        raise fit.FitError("flip: the starving pulse moved neither TP down nor DPP up")
+    after = (t > STARVE_T1) & (t < STARVE_T1 + 100e-9)
+    p["CF"] = fit.ramp_capacitance(t[after], d[after, 12], STARVE_T1, STARVE_T1 + 100e-9,
+                                   p["IU"] - iex, lo=0.1, hi=0.6)
+    p["CT"] = p["CF"] * p["EFMAX"] / d_tp
+
+    # take the p device's fall in current as DPP stays up: the node's decay while the pulse holds
+    ef = d[:, 12] - d[settled, 12]
+    k0 = int(np.searchsorted(t, t[int(np.argmax(np.where(pulse, ef, -np.inf)))] + 20e-9))
+    k1 = int(np.searchsorted(t, STARVE_T1 - 1e-9))
+    p["GF"] = p["CF"] / fit.decay_time(t[k0], ef[k0], t[k1], ef[k1])
+    fig.update(efmax_v=p["EFMAX"], cf_pf=p["CF"] * 1e12, ct_pf=p["CT"] * 1e12, gf_us=p["GF"] * 1e6)
+
+    # fit each cell's sinks, follower and drains; the drains climb at the p side's excess over their capacitance
+    iex = p["IT_P"] / 2 + iex - p["IT_N"] / 2
+    flip = t < STARVE_T0
+    cells = []
+    for k in (1, 5):
+        vn, vp, g, i = d[:, k], d[:, k + 1], d[:, k + 2], d[:, k + 3]
+        # take the p side winning before the starving pulse, the n side's current from the start
+        c = fit.fit_cell(g[settled], vp[settled], i[settled], vn[settled], i[0], p["NUT"])
+        c["vgsf"] = vp[settled] - g[settled]
+        c["vfp"] = vp[0]
+        c["cp"] = fit.ramp_capacitance(t[flip], vp[flip], FLIP_T0, STARVE_T0 - 50e-9, iex)
+        c["cn"] = fit.ramp_capacitance(t[flip], vn[flip], FLIP_T0, STARVE_T0 - 50e-9, iex)
+        c["flip"] = fit.first_fall(t[flip], vn[flip] - vp[flip], FLIP_T0)
+        cells.append(c)
+    p.update(BW=float(np.mean([c["bw"] for c in cells])), VTW=float(np.mean([c["vt"] for c in cells])),
+             VGSF=float(np.mean([c["vgsf"] for c in cells])), VFP=float(np.mean([c["vfp"] for c in cells])),
+             CP=float(np.mean([c["cp"] for c in cells])), CN=float(np.mean([c["cn"] for c in cells])))
+    fig.update(flip_ns=float(np.mean([c["flip"] for c in cells])) * 1e9, bw_uav2=p["BW"] * 1e6,
+               vtw_v=p["VTW"], vgsf_v=p["VGSF"], vfp_v=p["VFP"], cp_ff=p["CP"] * 1e15, cn_ff=p["CN"] * 1e15)
+
+    # fit the n pair's mirror: the full tail on DNM while INP starves, half on DNP before, DNP's return after
+    m = fit.fit_diode(vdd - d[settled, 9], p["IT_N"] / 2, vdd - d[full, 10], p["IT_N"], p["NUT"])
+    after = t > STARVE_T1
+    p.update(BM=float(m["b"]), VTM=float(m["vt"]))
+    p["CM"] = fit.ramp_capacitance(t[after], vdd - d[after, 9], STARVE_T1, t[-1], p["IT_N"] / 2, lo=0.1, hi=0.5)
+    fig.update(bm_uav2=p["BM"] * 1e6, vtm_v=p["VTM"], cm_pf=p["CM"] * 1e12)
+
+    # fit each side's zero and poles to its small step, the n side's through its mirror's known pole
+    g_m = (fit.diode_current(vdd - d[settled, 9] + 1e-3, p["BM"], p["VTM"], p["NUT"])
+           - fit.diode_current(vdd - d[settled, 9] - 1e-3, p["BM"], p["VTM"], p["NUT"])) / 2e-3
+    f_mirror = g_m / (2 * math.pi * p["CM"])
+    fig["f_mirror_mhz"] = f_mirror / 1e6
+    d = fit.read_table(run.path("slew.dat"), 3, min_rows=100)
     for t0, side in SMALL:
         t, y = step_window(d, t0)
-        lf = fit.fit_loop_step(t, y, (gm_p if side == "p" else gm_n) * 1e-6 / (2 * math.pi * p["CC"]))
+        lf = fit.fit_loop_step(t, y, (gm_p if side == "p" else gm_n) * 1e-6 / (2 * math.pi * p["CC"]),
+                               fixed=[] if side == "p" else [f_mirror])
         u = side.upper()
         p.update({f"FZ_{u}": lf["fz"], f"P2_{u}": lf["p2"], f"P3_{u}": lf["p3"], f"P4_{u}": lf["p4"]})
         fig.update({f"fz_{side}_mhz": lf["fz"] / 1e6, f"p2_{side}_mhz": lf["p2"] / 1e6,
                     f"p3_{side}_mhz": lf["p3"] / 1e6, f"p4_{side}_mhz": lf["p4"] / 1e6,
                     f"step_fit_{side}_pct": lf["err"] * 100})
 
-    # time the selection's change to the p side after a common-mode step down across the hand-over
-    run.deck("flip", CHI=f"{vho + 0.2:.4f}", CLO=f"{vho - 0.2:.4f}")
-    d = fit.read_table(run.path("flip"), 3, min_rows=100)
-    t_flip = float(np.mean([fit.first_fall(d[:, 0], d[:, k], FLIP_T0) for k in (1, 2)]))
-    p["TFLIP"] = t_flip
-    fig["flip_ns"] = t_flip * 1e9
-
     return p, fig
+
+
+def temperature(header):
+    """The corner's temperature (C) from the header's .temp card."""
+    try:
+        with open(header) as f:
+            m = re.search(r"^\.temp\s+(\S+)", f.read(), re.M | re.I)
+    except OSError as e:
+        raise BenchError(f"header: {e.strerror}") from e
+    if not m:
+        raise BenchError("header: no .temp card")
+    return float(m.group(1))
 
 
 def step_window(d, t0):
@@ -184,8 +267,10 @@ def step_window(d, t0):
 def write_params(path, p):
     """Write the parameter list that the model's benches include."""
     keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
-            "IT", "VOS_P", "VOS_N", "VHO", "VHW", "IEX_R", "TFLIP", "SR_UP_P", "SR_DN_P", "SR_UP_N",
-            "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P", "FZ_N", "P2_N", "P3_N", "P4_N"]
+            "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM",
+            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP",
+            "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
+            "FZ_N", "P2_N", "P3_N", "P4_N"]
     keys += [k for k in ("DT",) if k in p]
     with open(os.path.join(os.path.dirname(path), "params.json"), "w") as f:
         json.dump({k: p[k] for k in keys}, f, indent=1)

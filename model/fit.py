@@ -281,13 +281,14 @@ def nelder_mead(f, x0, step, iters=300):
     return pts[i], vals[i]
 
 
-def fit_loop_step(t, y, gbw, starts=12, seed=1):
+def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=()):
     """Fit the zero and three poles of closed_loop_step to a normalised small-step response y(t).
 
     The weight is the reciprocal of the remaining error (floored at 0.3 % of the step), so the
     slow tail that sets the settling time counts as much as the first edge. Starts are drawn
-    about gbw with a fixed seed.
+    about gbw with a fixed seed. Poles in fixed (Hz) are known from elsewhere and kept in the loop.
     """
+    fixed = list(fixed)
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(t) < 20 or len(t) != len(y) or not np.all(np.isfinite(y)) or abs(y[-1] - 1) > 0.02:
@@ -296,7 +297,7 @@ def fit_loop_step(t, y, gbw, starts=12, seed=1):
 
     def cost(x):
         f = 10.0 ** x
-        ym = closed_loop_step(t, gbw, f[0], f[1:])
+        ym = closed_loop_step(t, gbw, f[0], list(f[1:]) + fixed)
         if ym is None:
             return 1e12
         return float(np.sum(((ym - y) * wt) ** 2))
@@ -312,7 +313,7 @@ def fit_loop_step(t, y, gbw, starts=12, seed=1):
         raise FitError("loop step: no stable fit")
     f = 10.0 ** best[0]
     poles = sorted(f[1:])
-    ym = closed_loop_step(t, gbw, f[0], poles)
+    ym = closed_loop_step(t, gbw, f[0], poles + fixed)
     return {"fz": f[0], "p2": poles[0], "p3": poles[1], "p4": poles[2],
             "err": float(np.max(np.abs(ym - y)))}
 
@@ -326,6 +327,85 @@ def first_fall(t, d, t0):
         raise FitError(f"no fall through zero after {t0:.4g} s")
     i = m[0]
     return float(np.interp(0.0, [d[i], d[i - 1]], [t[i], t[i - 1]])) - t0
+
+
+def sink_current(g, v, bw, vt, nut):
+    """Current of a selection cell's sink device at gate g and drain v, source at 0 (EKV, weak to strong)."""
+    def fwd(x):
+        return 2.0 * bw * nut ** 2 * np.logaddexp(0.0, np.asarray(x, dtype=float) / (2.0 * nut)) ** 2
+    return fwd(g - vt) - fwd(g - vt - v)
+
+
+def fit_cell(g, v_win, i_win, v_lose, i_lose, nut):
+    """Gain factor and threshold of a cell's sink devices from one settled cell.
+
+    On the one gate g the higher drain v_win passes i_win and the lower drain v_lose passes i_lose.
+    The ratio i_lose / i_win fixes the threshold (it falls as the overdrive grows); bisect on it,
+    then scale the gain factor to i_win.
+    """
+    if not (0 < i_lose < i_win and 0 < v_lose < v_win and nut > 0):
+        raise FitError(f"cell: need 0 < i_lose < i_win and 0 < v_lose < v_win, got {i_lose:.4g} A, "
+                       f"{i_win:.4g} A, {v_lose:.4g} V, {v_win:.4g} V")
+
+    def ratio(vt):
+        return float(sink_current(g, v_lose, 1.0, vt, nut) / sink_current(g, v_win, 1.0, vt, nut))
+
+    target = i_lose / i_win
+    lo, hi = g - 3.0, g + 0.3          # strong inversion ... weak inversion
+    if not ratio(lo) < target < ratio(hi):
+        raise FitError(f"cell: current ratio {target:.4g} out of the device law's reach")
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if ratio(mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    vt = 0.5 * (lo + hi)
+    bw = i_win / float(sink_current(g, v_win, 1.0, vt, nut))
+    return {"bw": bw, "vt": vt}
+
+
+def diode_current(v, b, vt, nut):
+    """Current of a diode-connected device at gate drive v (the forward half of sink_current)."""
+    return 2.0 * b * nut ** 2 * np.logaddexp(0.0, (np.asarray(v, dtype=float) - vt) / (2.0 * nut)) ** 2
+
+
+def fit_diode(v1, i1, v2, i2, nut):
+    """Gain factor and threshold of a diode-connected device from two points (v1, i1), (v2, i2), v its
+    gate drive; each current is the forward half of sink_current."""
+    if not (0 < i1 < i2 and v1 < v2 and nut > 0):
+        raise FitError(f"diode: need 0 < i1 < i2 and v1 < v2, got {i1:.4g} A, {i2:.4g} A, {v1:.4g} V, {v2:.4g} V")
+
+    def fwd(x):
+        return np.logaddexp(0.0, x / (2.0 * nut)) ** 2
+
+    target = i2 / i1
+    lo, hi = v1 - 3.0, v1 + 0.3         # strong inversion ... weak inversion
+    if not fwd(v2 - lo) / fwd(v1 - lo) < target < fwd(v2 - hi) / fwd(v1 - hi):
+        raise FitError(f"diode: current ratio {target:.4g} out of the device law's reach")
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if fwd(v2 - mid) / fwd(v1 - mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    vt = 0.5 * (lo + hi)
+    return {"b": i1 / (2.0 * nut ** 2 * fwd(v1 - vt)), "vt": vt}
+
+
+def decay_time(t0, y0, t1, y1):
+    """Time constant of an exponential decay through (t0, y0) and (t1, y1)."""
+    if not (t1 > t0 and y0 > y1 > 0):
+        raise FitError(f"decay: need t1 > t0 and y0 > y1 > 0, got {y0:.4g}, {y1:.4g}")
+    return (t1 - t0) / math.log(y0 / y1)
+
+
+def ramp_capacitance(t, v, t_edge, t_end, i_ex, lo=0.3, hi=0.7):
+    """Capacitance of a node that a constant excess current i_ex moves: i_ex over its slope between lo
+    and hi of its travel from t_edge to t_end."""
+    if not i_ex > 0:
+        raise FitError("ramp: the excess current must be positive")
+    return i_ex / abs(slew_rate(t, v, t_edge, t_end, lo=lo, hi=hi))
 
 
 def low_gbw(f, tdb, tph):

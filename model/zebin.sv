@@ -18,14 +18,31 @@ module zebin #(
     parameter real GM_P    = 126.3e-6,  // S, p pair
     parameter real GM_N    = 127.8e-6,  // S, n pair
     parameter real IT      = 15.16e-6,  // A, each pair's tail, as the slew sees it
+    parameter real IT_N    = 15.24e-6,  // A, the n pair's tail, as the cells see it
+    parameter real IT_P    = 15.41e-6,  // A, the p pair's tail
     parameter real VOS_P   = 2.211e-6,  // V, OUT minus the pin source, p pair passing
     parameter real VOS_N   = 1.709e-6,  // V, n pair passing
     parameter real VHO     = 2.374,     // V, common mode of the static hand-over (near VDD - 1.0 V)
     parameter real VHW     = 0.0065,    // V, logistic width of the p tail's collapse there
-    // maximum-current selection, one cell a branch
-    parameter real IEX_R   = 0.02,      // the p side's excess into each cell, share of IT (unfold 2% over the fold)
-    parameter real TFLIP   = 429.3e-9,  // s, a balanced cell's move from one side to the middle
-    parameter real SEL_W   = 0.1,       // decision's soft width (of +-1)
+    // n pair's mirrors into the cells (XSN1..XSN4): each a diode on a large gate
+    parameter real BM      = 477.6e-6,  // A/V^2, the diode's gain factor (beta / n)
+    parameter real VTM     = 0.6195,    // V, its threshold magnitude
+    parameter real CM      = 0.4107e-12,// F, its gate node (DNP, DNM)
+    // p pair's tail node and folds into the cells (XFA1..XUB)
+    parameter real IEX_R   = 0.02722,   // the p side's excess into each cell, share of IT (the unfold over the fold)
+    parameter real IU      = 15.87e-6,  // A, each unfold source, what a cell's p input passes with its fold overfull
+    parameter real CT      = 0.2826e-12,// F, the tail node (TP and the pair's n-well), moved by the lower gate
+    parameter real CF      = 0.1075e-12,// F, each fold node (DPP, DPM)
+    parameter real EFMAX   = 0.9297,    // V, a fold node's highest rise over its level
+    parameter real GF      = 0.4434e-6, // S, how much less a p device passes a volt up its fold node (triode)
+    // maximum-current selection, one cell a branch: two drains on one gate G, G a follower below the higher
+    parameter real BW      = 58.68e-6,  // A/V^2, each drain's sink device (3u/8u), as (beta / n)
+    parameter real VTW     = 0.7409,    // V, its threshold
+    parameter real NUT     = 0.03362,   // V, slope factor times kT/q at the corner's temperature
+    parameter real VGSF    = 1.029,     // V, the follower's drop from the higher drain to G
+    parameter real VFP     = 0.1955,    // V, the p side's drain floor (its fold cascode leaves saturation)
+    parameter real CN      = 82.27e-15, // F, the n side's drain (DAN, DBN)
+    parameter real CP      = 122.9e-15, // F, the p side's drain (DAP, DBP)
     // slew limits, each side
     parameter real SR_UP_P = 3.874e6,   // V/s
     parameter real SR_DN_P = 4.048e6,   // V/s
@@ -37,10 +54,10 @@ module zebin #(
     parameter real P2_P    = 13.25e6,   // Hz
     parameter real P3_P    = 26.22e6,   // Hz
     parameter real P4_P    = 26.22e6,   // Hz
-    parameter real FZ_N    = 6.035e6,   // Hz
-    parameter real P2_N    = 14.33e6,   // Hz
-    parameter real P3_N    = 14.33e6,   // Hz
-    parameter real P4_N    = 14.33e6,   // Hz
+    parameter real FZ_N    = 7.881e6,   // Hz
+    parameter real P2_N    = 19.64e6,   // Hz
+    parameter real P3_N    = 19.64e6,   // Hz
+    parameter real P4_N    = 19.64e6,   // Hz
     parameter real OUT_LO  = 0.05,      // V, output swing above VSS
     parameter real OUT_HI  = 0.05,      // V, output swing below VDD
     // integration
@@ -55,17 +72,23 @@ module zebin #(
     localparam real H    = DT * 1.0e-9;     // s
     localparam real RPIN = RSRC + RESD;
     localparam real IEX  = IEX_R * IT;      // A
-    // scale ds/dt = K (I1 - I2) so that a balanced cell (I2 = I1 + IEX) takes TFLIP to the middle
-    localparam real K    = 1.0 / (IEX * TFLIP);
-    // place the p tail's collapse so that the cells hand over at VHO: IT sigma/2 + IEX = IT/2
-    localparam real VPT  = VHO + VHW * $ln((1.0 - 2.0 * IEX_R) / (2.0 * IEX_R));
+    localparam real IF   = IU - IEX;        // A, each fold sink
+    // place the p tail's collapse so that the cells hand over at VHO: IT_P sigma/2 + IEX = IT_N/2
+    localparam real SHO  = (IT_N - 2.0 * IEX) / IT_P;
+    localparam real VPT  = VHO + VHW * $ln(SHO / (1.0 - SHO));
 
     real vbus;            // buffer input, V
     real vint;            // Miller integrator, V
     real y2, y3;          // after the second and third poles, V
-    real sa = -1.0;       // branch A's decision, -1 p pair ... +1 n pair
-    real sb = -1.0;       // branch B's decision
-    real vid, itp, inp_, inm_, ipp, ipm, fa, fb, ia, ib, w, i1, a, k2, k3, k4;
+    real dan, dap;        // branch A's drains: In(INP) through its mirror, Ip(INM) through its fold, V
+    real dbn, dbp;        // branch B's drains: In(INM) and Ip(INP), V
+    real ga, gb;          // each branch's common gate, V
+    real vsp, vsm;        // source-gate voltage of the n pair's mirror at INP and at INM, V
+    real inpm, inmm;      // what the mirrors pass on to the cells, A
+    real vid, itp, inp_, inm_, ipp, ipm, ia, ib, w, i1, a, k2, k3, k4;
+    real vlow, vlow0;     // the lower of the pair's gates, now and one step before, V
+    real efm = 0.0;       // fold node at INM's p device (branch A) over its level, V
+    real efp = 0.0;       // fold node at INP's p device (branch B)
     real g, gsum, isum, vinf;
 
     function automatic real clamp(input real x, input real lo, input real hi);
@@ -74,6 +97,36 @@ module zebin #(
 
     function automatic real sigmoid(input real x);
         return 1.0 / (1.0 + $exp(-clamp(x, -60.0, 60.0)));
+    endfunction
+
+    // return the forward half of a device's current at overdrive x, gain factor b (EKV, weak to strong inversion)
+    function automatic real ekv(input real b, input real x);
+        real l;
+        l = (x > 40.0 * NUT) ? x / (2.0 * NUT) : $ln(1.0 + $exp(x / (2.0 * NUT)));
+        return 2.0 * b * NUT * NUT * l * l;
+    endfunction
+
+    // return a sink device's current at gate g and drain v
+    function automatic real sink(input real g, input real v);
+        return ekv(BW, g - VTW) - ekv(BW, g - VTW - v);
+    endfunction
+
+    // return the mirror diode's current at source-gate voltage v
+    function automatic real mirror(input real v);
+        return ekv(BM, v - VTM);
+    endfunction
+
+    // return what the unfold source leaves the cell of a p device's current i: the cascode takes IF - i
+    // With the fold node over its level the cascode is off and the cell takes the source whole.
+    function automatic real fold(input real i, input real ef);
+        return (ef > 0.0 || i > IF) ? IU : i + IEX;
+    endfunction
+
+    // return the gate that two followers set from drains v1 and v2 (a soft maximum less VGSF)
+    function automatic real gate(input real v1, input real v2);
+        real m;
+        m = (v1 > v2) ? v1 : v2;
+        return m + NUT * $ln(1.0 + $exp(-((v1 > v2) ? v1 - v2 : v2 - v1) / NUT)) - VGSF;
     endfunction
 
     // return the closed T-switch's on-resistance at v
@@ -91,6 +144,14 @@ module zebin #(
         y2   = VDD / 2.0;
         y3   = VDD / 2.0;
         out  = VDD / 2.0;
+        // start the mirrors at half the tail, the p side selected, as at VDD/2
+        vsp  = VTM + $sqrt(IT_N / BM);
+        vsm  = vsp;
+        vlow0 = VDD / 2.0;
+        dan  = 0.4;
+        dap  = VGSF + VTW + 0.5;
+        dbn  = 0.4;
+        dbp  = VGSF + VTW + 0.5;
     end
 
     always #(DT) begin
@@ -111,22 +172,42 @@ module zebin #(
         end
 
         // steer each pair's tail by the input difference
-        w    = 0.5 * (sigmoid(sa / SEL_W) + sigmoid(sb / SEL_W));
+        ga   = gate(dan, dap);
+        gb   = gate(dbn, dbp);
+        w    = 0.5 * (sigmoid((dan - dap) / NUT) + sigmoid((dbn - dbp) / NUT));
         vid  = vbus - out + VOS_P + (VOS_N - VOS_P) * w;
-        itp  = IT * sigmoid((VPT - vbus) / VHW);
-        inp_ = 0.5 * IT + clamp(0.5 * GM_N * vid, -0.5 * IT, 0.5 * IT);
-        inm_ = IT - inp_;
-        ipm  = 0.5 * itp + clamp(0.5 * GM_P * (itp / IT) * vid, -0.5 * itp, 0.5 * itp);
+        // add to the p tail what TP's capacitance gives up as it follows the lower gate down
+        vlow = (vbus < out) ? vbus : out;
+        itp  = IT_P * sigmoid((VPT - vbus) / VHW) + CT * (vlow0 - vlow) / H;
+        itp  = (itp > 0.0) ? itp : 0.0;
+        vlow0 = vlow;
+        inp_ = 0.5 * IT_N + clamp(0.5 * GM_N * vid, -0.5 * IT_N, 0.5 * IT_N);
+        inm_ = IT_N - inp_;
+        ipm  = 0.5 * itp + clamp(0.5 * GM_P * (itp / IT_P) * vid, -0.5 * itp, 0.5 * itp);
         ipp  = itp - ipm;
 
-        // move each cell's decision by its current difference
-        // A compares In(INP) with Ip(INM) + IEX, B compares In(INM) with Ip(INP) + IEX.
-        sa = clamp(sa + H * K * (inp_ - ipm - IEX), -1.0, 1.0);
-        sb = clamp(sb + H * K * (inm_ - ipp - IEX), -1.0, 1.0);
-        fa = sigmoid(sa / SEL_W);
-        fb = sigmoid(sb / SEL_W);
-        ia = (ipm + IEX) + (inp_ - ipm - IEX) * fa;
-        ib = (ipp + IEX) + (inm_ - ipp - IEX) * fb;
+        // fill each fold node with its p device's current over the sink
+        efm  = clamp(efm + H * (ipm - GF * efm - IF) / CF, 0.0, EFMAX);
+        efp  = clamp(efp + H * (ipp - GF * efp - IF) / CF, 0.0, EFMAX);
+
+        // pass the n pair's currents through the mirrors
+        // A starved diode's gate drifts off slowly; the returning current must first pull it back.
+        vsp  = clamp(vsp + H * (inp_ - mirror(vsp)) / CM, 0.0, VDD);
+        vsm  = clamp(vsm + H * (inm_ - mirror(vsm)) / CM, 0.0, VDD);
+        inpm = mirror(vsp);
+        inmm = mirror(vsm);
+
+        // charge each drain with its input less its sink
+        // The higher drain holds G so that its sink passes its input; the lower one's sink, on the same G,
+        // pulls it down. A lower drain fed more current climbs at the excess over its capacitance.
+        dan = clamp(dan + H * (inpm - sink(ga, dan)) / CN, 0.0, VDD);
+        dap = clamp(dap + H * (fold(ipm, efm) - sink(ga, dap)) / CP, VFP, VDD);
+        dbn = clamp(dbn + H * (inmm - sink(gb, dbn)) / CN, 0.0, VDD);
+        dbp = clamp(dbp + H * (fold(ipp, efp) - sink(gb, dbp)) / CP, VFP, VDD);
+
+        // copy each gate's saturated sink into the summing stage
+        ia = ekv(BW, ga - VTW);
+        ib = ekv(BW, gb - VTW);
 
         // drive Cc with the clamped difference
         i1   = clamp(ia - ib, -(SR_DN_P + (SR_DN_N - SR_DN_P) * w) * CC,

@@ -161,5 +161,85 @@ class Inputs(unittest.TestCase):
         self.assertNotIn("err_pct", r.stdout)
 
 
+class SelectionCell(unittest.TestCase):
+    NUT = 0.0335
+
+    def test_cell_known_law(self):
+        # a cell on gate 1.27 V: the winner's drain high, the loser's in triode
+        i_win = float(fit.sink_current(1.27, 2.3, 60e-6, 0.75, self.NUT))
+        i_lose = float(fit.sink_current(1.27, 0.4, 60e-6, 0.75, self.NUT))
+        c = fit.fit_cell(1.27, 2.3, i_win, 0.4, i_lose, self.NUT)
+        self.assertAlmostEqual(c["vt"], 0.75, delta=1e-3)
+        self.assertAlmostEqual(c["bw"] / 60e-6, 1.0, delta=0.01)
+
+    def test_cell_sides_swapped_fail(self):
+        i_win = float(fit.sink_current(1.27, 2.3, 60e-6, 0.75, self.NUT))
+        i_lose = float(fit.sink_current(1.27, 0.4, 60e-6, 0.75, self.NUT))
+        with self.assertRaises(fit.FitError):
+            fit.fit_cell(1.27, 0.4, i_lose, 2.3, i_win, self.NUT)
+        with self.assertRaises(fit.FitError):
+            fit.fit_cell(1.27, 2.3, -i_win, 0.4, i_lose, self.NUT)
+
+    def test_sink_triode_below_saturation(self):
+        # a drain below the overdrive passes less than the saturated current, none at 0 V
+        self.assertLess(float(fit.sink_current(1.27, 0.2, 60e-6, 0.75, self.NUT)),
+                        0.7 * float(fit.sink_current(1.27, 2.0, 60e-6, 0.75, self.NUT)))
+        self.assertAlmostEqual(float(fit.sink_current(1.27, 0.0, 60e-6, 0.75, self.NUT)), 0.0, places=15)
+
+    def test_diode_known_law(self):
+        i1 = float(fit.diode_current(0.80, 480e-6, 0.62, self.NUT))
+        i2 = float(fit.diode_current(0.88, 480e-6, 0.62, self.NUT))
+        m = fit.fit_diode(0.80, i1, 0.88, i2, self.NUT)
+        self.assertAlmostEqual(m["vt"], 0.62, delta=1e-3)
+        self.assertAlmostEqual(m["b"] / 480e-6, 1.0, delta=0.01)
+        # the points in the other order fail
+        with self.assertRaises(fit.FitError):
+            fit.fit_diode(0.88, i2, 0.80, i1, self.NUT)
+
+    def test_ramp_capacitance_either_way(self):
+        # 0.5 uA into 100 fF: 5 mV/ns, up or down
+        t = np.arange(0, 1e-6, 1e-9)
+        v = 0.2 + np.clip(t - 0.1e-6, 0, 0.4e-6) * 5e6
+        self.assertAlmostEqual(fit.ramp_capacitance(t, v, 0.1e-6, 0.9e-6, 0.5e-6) / 100e-15, 1.0, delta=0.01)
+        self.assertAlmostEqual(fit.ramp_capacitance(t, -v, 0.1e-6, 0.9e-6, 0.5e-6) / 100e-15, 1.0, delta=0.01)
+        with self.assertRaises(fit.FitError):
+            fit.ramp_capacitance(t, v, 0.1e-6, 0.9e-6, 0.0)
+        with self.assertRaises(fit.FitError):
+            fit.ramp_capacitance(t, np.full_like(t, 0.2), 0.1e-6, 0.9e-6, 0.5e-6)
+
+    def test_decay_time(self):
+        # 250 ns: e^-1 after 250 ns; a rise or a sign change fails
+        self.assertAlmostEqual(fit.decay_time(0.0, 0.9, 250e-9, 0.9 / math.e), 250e-9, delta=1e-12)
+        with self.assertRaises(fit.FitError):
+            fit.decay_time(0.0, 0.3, 250e-9, 0.9)
+        with self.assertRaises(fit.FitError):
+            fit.decay_time(0.0, 0.9, 250e-9, -0.1)
+
+    def test_step_fit_keeps_fixed_pole(self):
+        # the n side's loop with its mirror's pole known: the fit leaves that pole to the caller
+        t = np.arange(1e-9, 400e-9, 1e-9)
+        y = fit.closed_loop_step(t, 5e6, 8e6, [20e6, 26e6, 40e6, 30e6])
+        lf = fit.fit_loop_step(t, y, 5e6, starts=4, fixed=[30e6])
+        self.assertLess(lf["err"], 0.005)
+        ym = fit.closed_loop_step(t, 5e6, lf["fz"], [lf["p2"], lf["p3"], lf["p4"], 30e6])
+        self.assertLess(float(np.max(np.abs(ym - y))), 0.005)
+
+
+class Header(unittest.TestCase):
+    def test_temperature(self):
+        import tempfile
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import bench
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, "header.spice")
+            with open(path, "w") as f:
+                f.write("* ss\n.option seed=1\n.temp -40\n.param vdd=3.0\n")
+            self.assertEqual(bench.temperature(path), -40.0)
+            with open(path, "w") as f:
+                f.write("* no temperature\n.param vdd=3.0\n")
+            with self.assertRaises(bench.BenchError):
+                bench.temperature(path)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -7,7 +7,10 @@ VDD vdd 0 {vdd}
 XBIAS vdd 0 vbn vbnc vbp vbpc vbnf vbnp zebin_bias
 
 * drive INP at the common mode; in the transient, step it down across the hand-over
-VINP inp 0 dc {vdd/2} ac 1 pwl(0 @CHI@ 0.5u @CHI@ 0.501u @CLO@)
+* Then pull INP 0.4 V under INM for 150 ns, as a downward slew does: branch A's inputs starve.
+* Then push it 0.4 V over INM for 150 ns: branch A passes the n pair's whole tail.
+VINP inp 0 dc {vdd/2} ac 1 pwl(0 @CHI@ 0.5u @CHI@ 0.501u @CLO@ 2.5u @CLO@ 2.501u {@CLO@ - 0.4}
++ 2.65u {@CLO@ - 0.4} 2.651u @CLO@ 3.0u @CLO@ 3.001u {@CLO@ + 0.4} 3.15u {@CLO@ + 0.4} 3.151u @CLO@)
 
 * probe IA and IB into the summing stage
 XCORE inp inm iac ibc vdd 0 vbn vbnc vbp vbpc vbnp zebin_core
@@ -42,15 +45,17 @@ set wr_singlescale
 set wr_vecnames
 * time each cell's change to the p side after the step
 alter vinp dc = @CHI@
+save v(xcore.dan) v(xcore.dap) v(xcore.dbn) v(xcore.dbp) v(xcore.ga) v(xcore.gb) v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm) i(VPA) i(VPB) v(vbn)
 tran 1n 4u
 let vbn_tr = v(vbn)[0]
 if vbn_tr < 0.5
   echo "log: the reference did not start in the transient"
   quit 1
 end
-let dat = v(xcore.dan) - v(xcore.dap)
-let dbt = v(xcore.dbn) - v(xcore.dbp)
-wrdata flip dat dbt
+* write each cell's drains, gate and output current, the n pair's mirror gates, the p pair's tail and drains
+let ia = -i(VPA)
+let ib = -i(VPB)
+wrdata flip v(xcore.dan) v(xcore.dap) v(xcore.ga) ia v(xcore.dbn) v(xcore.dbp) v(xcore.gb) ib v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm)
 quit 0
 .endc
 .end

@@ -165,3 +165,43 @@ Cause: the 10 %-90 % levels of the selection node were taken from its whole swee
 keeps moving far below the hand-over, so the span reached down to about 1 V. Fix: model/fit.py takes
 the levels within 0.1 V of the hand-over; 7.8 mV at ff (run: `signoff sim signoff/zebin.toml model
 --corner ff_3v6_85`).
+
+## 2026-12-24 model bench: step 4 had no bump with two-drain selection cells (tt 260 ns against 450.5 ns, 42.3 %)
+Cause: during the slew both cells climbed at the same small excess, so they crossed together; the
+transistors' cells are moved by the n mirrors' and the p folds' transients. Fix: kept the cell (EKV
+sink devices, a follower gate, drain capacitances from the flip block's climb) and added the
+mechanisms of the next notes (run: the model bench's fit and model run again on the block runs of
+`signoff sim signoff/zebin.toml model --corner tt`).
+
+## 2026-12-24 model bench: tails taken from the slew rates put the step-4 bump on the wrong side (tt 571 ns against 450.5 ns)
+Cause: IT_N and IT_P estimated as CC times the slew rate misplace the p side's excess, so branch B
+crossed about 90 ns after A. Fix: model/bench.py takes the tails and the unfold current from the
+cells' currents in the flip block (run: as above).
+
+## 2026-12-24 model bench: the n mirror as a state of its own broke step 3 (tt 377 ns against 245.5 ns)
+Cause: the mirror's pole was counted twice; the n side's small-step fit already held it. Fix: the
+small-step fit takes the mirror's pole (BM, VTM, CM from the flip block's starving pulse) as a known
+pole; step 3 at 12.0 % (run: as above).
+
+## 2026-12-24 model bench: the tail node's charge into the folds met tt but not ss or ff (tt 12.0, ss 28.8, ff 17.8 %)
+Cause: with the tail's charge (CT) and the folds' overfill (CF, EFMAX), the fold node stayed
+overfull through the whole slew, so branch B crossed at the slew's end. Fix: the fold's decay GF,
+from the p drain's decay while the flip block's pulse holds (run: `signoff sim signoff/zebin.toml
+model --corner ss_3v0_m40`).
+
+## 2026-12-24 model bench: ss and ff used the tt tail (ss 29.2, ff 14.2 %)
+Cause: model/bench.py no longer wrote IT into the parameter list, so the model kept its default, and
+the excess current was 33 % high at ss. Fix: IT written again (ss 19.3, ff 16.4 %; run: as above
+at each corner).
+
+## 2026-12-24 model bench: the p side's excess as its design value left ff at 16.4 %
+Cause: the unfold's excess is 0.41, 0.27 and 0.70 uA at tt, ss and ff, not 2 % of the tail. Fix:
+model/bench.py measures it on branch B while the flip block pushes INP over INM (both of its pair
+inputs starve and only the excess flows): tt 12.0 %, ff 13.6 %, ss 20.6 % (run: `signoff sim
+signoff/zebin.toml model --corner CORNER`).
+
+## 2026-12-24 model bench: tried and dropped: extra fold capacitance below the fold level, the cell sinks' channel-length modulation, a collapsing fold node
+The first fitted to 0 fF at every corner (the sink's triode law already slows the drain there); the
+second could not be fitted (the flip block's climb rates follow the common-mode step's own
+settling); the third made every step worse (tt 39.0, ss 55.7, ff 44.3 %), its refill rule holding
+the p drain wrongly. None is in the model.
