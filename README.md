@@ -146,7 +146,7 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
 | vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
-| model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); 0.5 V steps each way and 20 mV steps on each pair's side (slew); the selection's change of side after a common-mode step across the hand-over (flip). model/fit.py fits the model's parameters; the model (Icarus) and the transistors (ngspice, step.sp) then take the settle bench's four steps. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. Every fitted parameter beside them: `ron_kohm` (at VDD/2), `resd_kohm`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vho_v`, `vhw_mv`, `vos_*_uv`, `pm_*_deg`, `gbw_mhz`, `cc_pf`, `sr_up_p_vus`.. (V/us), `it_ua`, `fz_*`, `p2_*`.. (MHz), `flip_ns`. |
+| model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); 0.5 V steps each way and 20 mV steps on each pair's side (slew); a common-mode step across the hand-over, then INP pulled 0.4 V under INM and pushed 0.4 V over it, with the selection cells' drains and gates, the n mirrors' gates and the p tail and fold nodes saved (flip). model/fit.py fits the model's parameters; the model (Icarus) and the transistors (ngspice, step.sp) then take the settle bench's four steps. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. Every fitted parameter beside them, among them `ron_kohm` (at VDD/2), `resd_kohm`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vho_v`, `vos_*_uv`, `gbw_mhz`, `cc_pf`, `pm_*_deg`, `sr_up_p_vus`.. (V/us), `it_ua`, `iex_ua`, `fz_*_mhz`, `p2_*_mhz`.., the cells' `bw_uav2`, `vtw_v`, `cn_ff`, `cp_ff`, the mirrors' `bm_uav2`, `cm_pf`, the folds' `cf_pf`, `ct_pf`, `efmax_v`. |
 | thd | Command (model/bench.py thd): the same block runs and fit, run again; then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. |
 | ctrl_bench | Command (scripts/ctrl_sim.sh, Icarus): zebin_ctrl (SETTLE = 100, 50 MHz clock) drives the real-number model (model/zebin.sv, typical-corner parameters) with its pins at 0.2, 1.2, 2.1 and 3.1 V; directed requests, then 80 random ones (fixed seed): changes and repeats while settling and ready, a change in the dead clock, en falling and rising. | `failures` (count): failed checks at every clock edge: sw known and one-hot or zero; one dead clock on every new channel or rising en; every switch open the clock after en falls; rdy low at the edge after a change of ch, held on a repeated request, never sooner than 2000 ns after its switch closed; the model's OUT within 0.8 mV of the selected source when rdy rises. The run is void if a directed case was never reached. |
 | ctrl_reset | Command (Icarus): zebin_ctrl alone from three power-ups: rst_n from 1 to 0 with the clock stopped low, and from x to 0 with the clock stopped low and high; then the clock runs in reset, reset is released, channel 2 settles, and reset is asserted again with the clock stopped. | `unknown` (count): nanoseconds, from rst_n's first fall, with an X or Z on sw or rdy, or a closed switch while rst_n is low. |
