@@ -194,6 +194,16 @@ def block_runs(run, vdd):
     p["GF"] = p["CF"] / fit.decay_time(t[k0], ef[k0], t[k1], ef[k1])
     fig.update(efmax_v=p["EFMAX"], cf_pf=p["CF"] * 1e12, ct_pf=p["CT"] * 1e12, gf_us=p["GF"] * 1e6)
 
+    # fit the fold cascode from DPM: IF - IT_P/2 at the node's level, IF with INM's p device off (the pulse)
+    i_f = p["IU"] - iex
+    c = fit.fit_diode(0.0, i_f - p["IT_P"] / 2, float(d[settled, 13] - d[full, 13]), i_f, p["NUT"])
+    p.update(BC=float(c["b"]), VTC=float(c["vt"]))
+    # take the collapse from the start: the common mode over the hand-over, the p pair off
+    p["EFMIN"] = float(d[0, 12] - d[settled, 12])
+    if p["EFMIN"] >= 0:
+        raise fit.FitError("flip: DPP did not fall under its level with the p pair off")
+    fig.update(bc_uav2=p["BC"] * 1e6, vtc_mv=p["VTC"] * 1e3)
+
     # fit each cell's sinks, follower and drains; the drains climb at the p side's excess over their capacitance
     iex = p["IT_P"] / 2 + iex - p["IT_N"] / 2
     flip = t < STARVE_T0
@@ -268,7 +278,7 @@ def write_params(path, p):
     """Write the parameter list that the model's benches include."""
     keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
             "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM",
-            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP",
+            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP",
             "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
             "FZ_N", "P2_N", "P3_N", "P4_N"]
     keys += [k for k in ("DT",) if k in p]

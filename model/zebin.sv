@@ -35,6 +35,9 @@ module zebin #(
     parameter real CF      = 0.1075e-12,// F, each fold node (DPP, DPM)
     parameter real EFMAX   = 0.9297,    // V, a fold node's highest rise over its level
     parameter real GF      = 0.4434e-6, // S, how much less a p device passes a volt up its fold node (triode)
+    parameter real EFMIN   = -0.3394,   // V, a fold node's fall under its level with its p device off and its drain on the floor
+    parameter real BC      = 1993.0e-6, // A/V^2, each fold cascode (XFA2, XFB2) as (beta / n), its source the fold node
+    parameter real VTC     = -0.06711,  // V, its gate drive's offset: it passes IF - IT_P/2 with the node at its level
     // maximum-current selection, one cell a branch: two drains on one gate G, G a follower below the higher
     parameter real BW      = 58.68e-6,  // A/V^2, each drain's sink device (3u/8u), as (beta / n)
     parameter real VTW     = 0.7409,    // V, its threshold
@@ -89,6 +92,8 @@ module zebin #(
     real vlow, vlow0;     // the lower of the pair's gates, now and one step before, V
     real efm = 0.0;       // fold node at INM's p device (branch A) over its level, V
     real efp = 0.0;       // fold node at INP's p device (branch B)
+    real icm, icp;        // each fold cascode's current, A
+    logic ridem, ridep;   // each p drain riding on its fold node (the cascode in triode)
     real g, gsum, isum, vinf;
 
     function automatic real clamp(input real x, input real lo, input real hi);
@@ -116,10 +121,39 @@ module zebin #(
         return ekv(BM, v - VTM);
     endfunction
 
-    // return what the unfold source leaves the cell of a p device's current i: the cascode takes IF - i
-    // With the fold node over its level the cascode is off and the cell takes the source whole.
-    function automatic real fold(input real i, input real ef);
-        return (ef > 0.0 || i > IF) ? IU : i + IEX;
+    // return what the fold cascode passes with its source ef over the node's level
+    // It closes gradually: a node a few tens of mV up still passes a share of a uA, which holds back a p drain.
+    function automatic real cascode(input real ef);
+        return ekv(BC, -ef - VTC);
+    endfunction
+
+    // return the cascode's conductance at ef (minus its current's slope)
+    function automatic real cascode_g(input real ef);
+        real x;
+        x = -ef - VTC;
+        return 2.0 * BC * NUT * $ln(1.0 + $exp(clamp(x / (2.0 * NUT), -60.0, 60.0))) * sigmoid(x / (2.0 * NUT));
+    endfunction
+
+    // return a p drain's floor: VFP with the fold node collapsed to EFMIN, riding up with the node to its level
+    function automatic real floor_p(input real ef);
+        return VFP + ((ef < 0.0) ? ef : 0.0) - EFMIN;
+    endfunction
+
+    // return what the cascode passes with its drain v on sink s: no more than the drain's source leaves
+    // On its floor the drain can't follow the cascode down: the fold node then collapses under its level.
+    function automatic real cascode_i(input real ef, input real v, input real s);
+        real c;
+        c = cascode(ef);
+        return (v <= floor_p(ef) && c > IU - s) ? ((IU > s) ? IU - s : 0.0) : c;
+    endfunction
+
+    // move a fold node by its p device's current i, its cascode's current c and the sink's
+    // Take the step semi-implicitly: the cascode's conductance is fast beside a 0.5 ns step. A cascode held
+    // by its drain's floor is in triode: the drain rides with the node, which then carries CP as well.
+    function automatic real fill(input real ef, input real i, input real c);
+        real cn;
+        cn = (c < cascode(ef)) ? CF + CP : CF + H * cascode_g(ef);
+        return clamp(ef + H * (i + c - IF - GF * ef) / cn, EFMIN, EFMAX);
     endfunction
 
     // return the gate that two followers set from drains v1 and v2 (a soft maximum less VGSF)
@@ -186,9 +220,13 @@ module zebin #(
         ipm  = 0.5 * itp + clamp(0.5 * GM_P * (itp / IT_P) * vid, -0.5 * itp, 0.5 * itp);
         ipp  = itp - ipm;
 
-        // fill each fold node with its p device's current over the sink
-        efm  = clamp(efm + H * (ipm - GF * efm - IF) / CF, 0.0, EFMAX);
-        efp  = clamp(efp + H * (ipp - GF * efp - IF) / CF, 0.0, EFMAX);
+        // fill each fold node with its p device's and its cascode's currents over the sink
+        icm  = cascode_i(efm, dap, sink(ga, dap));
+        icp  = cascode_i(efp, dbp, sink(gb, dbp));
+        ridem = icm < cascode(efm);
+        ridep = icp < cascode(efp);
+        efm  = fill(efm, ipm, icm);
+        efp  = fill(efp, ipp, icp);
 
         // pass the n pair's currents through the mirrors
         // A starved diode's gate drifts off slowly; the returning current must first pull it back.
@@ -201,9 +239,9 @@ module zebin #(
         // The higher drain holds G so that its sink passes its input; the lower one's sink, on the same G,
         // pulls it down. A lower drain fed more current climbs at the excess over its capacitance.
         dan = clamp(dan + H * (inpm - sink(ga, dan)) / CN, 0.0, VDD);
-        dap = clamp(dap + H * (fold(ipm, efm) - sink(ga, dap)) / CP, VFP, VDD);
+        dap = ridem ? floor_p(efm) : clamp(dap + H * (IU - icm - sink(ga, dap)) / CP, floor_p(efm), VDD);
         dbn = clamp(dbn + H * (inmm - sink(gb, dbn)) / CN, 0.0, VDD);
-        dbp = clamp(dbp + H * (fold(ipp, efp) - sink(gb, dbp)) / CP, VFP, VDD);
+        dbp = ridep ? floor_p(efp) : clamp(dbp + H * (IU - icp - sink(gb, dbp)) / CP, floor_p(efp), VDD);
 
         // copy each gate's saturated sink into the summing stage
         ia = ekv(BW, ga - VTW);

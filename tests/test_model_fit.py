@@ -196,6 +196,18 @@ class SelectionCell(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.fit_diode(0.88, i2, 0.80, i1, self.NUT)
 
+    def test_cascode_from_two_levels(self):
+        # the fold cascode: IF - IT_P/2 at the node's level, IF with the node 40 mV under it (drive = -ef)
+        i_lvl = float(fit.diode_current(0.0, 2.0e-3, -0.065, self.NUT))
+        i_off = float(fit.diode_current(0.040, 2.0e-3, -0.065, self.NUT))
+        self.assertAlmostEqual(i_off / i_lvl, 2.0, delta=0.3)
+        m = fit.fit_diode(0.0, i_lvl, 0.040, i_off, self.NUT)
+        self.assertAlmostEqual(m["vt"], -0.065, delta=1e-3)
+        self.assertAlmostEqual(m["b"] / 2.0e-3, 1.0, delta=0.01)
+        # a node that rose with its p device off (sign swapped) fails
+        with self.assertRaises(fit.FitError):
+            fit.fit_diode(0.0, i_lvl, -0.040, i_off, self.NUT)
+
     def test_ramp_capacitance_either_way(self):
         # 0.5 uA into 100 fF: 5 mV/ns, up or down
         t = np.arange(0, 1e-6, 1e-9)

@@ -205,3 +205,21 @@ The first fitted to 0 fF at every corner (the sink's triode law already slows th
 second could not be fitted (the flip block's climb rates follow the common-mode step's own
 settling); the third made every step worse (tt 39.0, ss 55.7, ff 44.3 %), its refill rule holding
 the p drain wrongly. None is in the model.
+
+## 2026-12-24 model bench: model_settling 20.6 % at ss (step 4: 562 ns against 708 ns); tt 12.0 %, ff 13.6 %
+Cause: at the start of the step across the hand-over the fold nodes sit collapsed, deepest at ss
+(0.10 V against a 0.67 V level), and absorb the p tail's charge; the model's fold cascode was an
+on/off switch that could not collapse, so both branches handed over about 150 ns early. Fix:
+model/zebin.sv's fold cascode follows a device law (BC, VTC, fitted by model/bench.py from the flip
+block's fold node at two levels) and its node can fall to EFMIN (the flip block's start), with the p
+drain riding on the node while the cascode is held in triode: ss 10.7 %, tt 12.0 %, ff 13.6 % (run:
+`signoff sim signoff/zebin.toml model --corner CORNER`).
+
+## 2026-12-24 model bench: four wrong rules on the way to the collapsing fold node
+A semi-implicit conductance left in the step while the drain's floor held the cascode passed every
+corner (ss 3.6 %) only by slowing the collapse threefold; without it tt step 4 read 275 ns against
+450 ns. A drain held at a fixed floor while its node refilled left branch A 0.7 V low (tt 535 ns). A
+floor that also rode an overfilled node lifted the drain where the transistors' falls below it (ss
+426 ns). A drain clamped only from below kept the cascode flipping between held and free each step
+(ss 451 ns). Fix: the drain set to the node's floor both ways while the cascode is held, the floor
+riding only below the node's level (the entry above).
