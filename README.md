@@ -62,13 +62,17 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 8366790 on 2026-12-24 (an earlier
-run on 8b0202f gave the same figures): signoff/zebin.toml SIGNOFF OPEN (every transistor row met; what is open is on the
-pending list), signoff/zebin_schematic.toml SIGNOFF PASS, signoff/zebin_core.toml SIGNOFF PASS
-(DRC zero, LVS matched, the planted layout fault caught). In signoff/zebin.toml the input stage is
-its **extracted** layout (capacitance only) and every other block its **schematic**; signoff's table
-calls such a row "met on the schematic" because not every block is drawn. Corners: tt 3.3 V 27 C;
-ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 468f25e on 2026-12-24, with
+an empty HOME: exit 0 in 1,785 s on 8 cores (signoff/zebin.toml 1,482 s, zebin_schematic 156 s,
+zebin_core 98 s; bench times in the CI log; the model's long records ran on one more core beside
+it). signoff/zebin.toml **SIGNOFF PASS** (26 of 26 rows, the three planted faults caught),
+signoff/zebin_schematic.toml **SIGNOFF PASS**, signoff/zebin_core.toml **SIGNOFF PASS** (DRC zero,
+LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. In
+signoff/zebin.toml the input stage is its **extracted** layout (capacitance only) and every other
+block its **schematic**; signoff's table calls such a row "met on the schematic" because not every
+block is drawn. The model rows come from the real-number **model** (parameters fitted at that
+corner from block runs of the same netlists), the logic rows from the RTL in Icarus and from the
+routed logic. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
 
 | Row | Limit | Worst value | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -80,13 +84,20 @@ ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
 | Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 352 ns | ss | 241 to 352 | extracted core | met |
 | Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm = VDD-0.2 | 62.6 to 79.5 | extracted core | met |
 | Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.50 nA | ff | 0.31 to 2.50 | schematic | met |
-| Supply current at typical, worst cm | <= 250 uA | 203 uA | tt | (tt only) | extracted core | met |
+| Supply current at typical, worst cm | <= 250 uA | 204 uA | tt | (tt only) | extracted core | met |
+| Model against transistors, settling (model_settling) | <= 15 % | 13.6 % | ff | 10.7 to 13.6 | model | met |
 | HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | schematic | met |
 | HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | schematic | met |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | -89.6 to -89.3 | schematic with estimated route coupling | met |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -85.9 dB | ss | -96.8 to -85.9 | model | met |
 | Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.011 mV | tt | - | extracted core | met |
 | Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.086 mV | ff | 0.011 to 0.086 | extracted core | met |
 | Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | 0.02 to 1.23 | extracted core | met |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | -89.6 to -89.3 | schematic with estimated route coupling | met |
+| Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL and model | met |
+| Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL | met |
+| Logic flow: routing violations (flow_violations) | 0 | 0 | stock flow | - | routed logic | met |
+| Logic flow: worst slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold) | slow_1p08V_125C | - | routed logic | met |
+| Logic flow: worst slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold) | fast_1p32V_m40C | - | routed logic | met |
 | Project: offset sigma at the hand-over (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | 1.10 to 1.14 | extracted core | met |
 | Project, printed: offset step across the hand-over, sigma | (2.5 mV) | 1.54 mV | tt | 1.53 to 1.54 | extracted core | printed |
 | Project: settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | 234 to 708 | extracted core | met |
@@ -94,10 +105,18 @@ ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
 | Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.5 ns | ss | 17.5 to 18.3 | extracted core | met |
 | Project: break-before-make, 10 mismatch samples (bbm) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic | met |
 | Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | schematic | met |
+| Project: channel open after VCORE is lost (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.72 to 0.83 | schematic | met |
 | Project: scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss at 3.6 V | - | extracted core | met |
-| Model against transistors, settling | <= 15 % | - | - | - | model | not built (pending) |
-| Stretch: THD, 2 Vpp 10 kHz, from the model | <= -60 dB | - | - | - | model | not built (pending) |
-| Logic: self-checking bench; reset test; flow violations and slack | 0; 0; 0; >= 0 | - | - | - | - | not built (pending) |
+| Project: loop gain-bandwidth from the model bench's block run (model_gbw) | <= 9 MHz | 6.33 MHz | ff | 4.66 to 6.33 | extracted core | met |
+
+The model's parameters, printed beside its figure by the model bench at each corner of the same
+run (block runs of that corner, extracted core; the bench prints about sixty):
+
+| Corner | err_pct | steps 1-4, transistors (ns) | steps 1-4, model (ns) | Ron at VDD/2 | gm p / n | hand-over | slew p up / down, n up / down | GBW | p2 p / n | THD |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.0 % | 259 / 266 / 246 / 450 | 266 / 266 / 275 / 500 | 2.18 kOhm | 126.3 / 127.8 uS | 2.374 V | 3.87 / 4.05, 3.67 / 3.93 V/us | 5.31 MHz | 13.2 / 19.6 MHz | -96.2 dB |
+| ss | 10.7 % | 352 / 350 / 314 / 708 | 354 / 354 / 314 / 632 | 2.73 kOhm | 121.7 / 116.0 uS | 2.020 V | 2.70 / 2.78, 2.62 / 2.67 V/us | 4.66 MHz | 12.0 / 16.4 MHz | -85.9 dB |
+| ff | 13.6 % | 191 / 199 / 241 / 234 | 202 / 202 / 274 / 213 | 1.91 kOhm | 135.8 / 142.3 uS | 2.720 V | 5.45 / 5.70, 5.23 / 5.64 V/us | 6.33 MHz | 22.5 / 20.7 MHz | -96.8 dB |
 
 The drawn core: 91.8 um x 163.2 um (area 14,982 um^2 by signoff), 705 fF of extracted wiring; the
 project's own rule check on it (scripts/rules.py, same CI run) finds no LU.b violation (worst N+
@@ -106,19 +125,23 @@ Metal2-5 line 0.50 um; no Metal1 pair over a run of 1 um; no TopMetal2). The kit
 signoff runs, judges LU.b on whole shapes and does not judge two wide lines against each other; the
 project's script measures every point and every pair (tests/test_rules.py holds cases of both).
 
-Supply current over corners (not a row outside typical): 268 uA at ff, 3.6 V, 85 C and 154 uA at
-ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER`, extracted core); 261 uA at
-ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum is 268 uA.
+Supply current over corners (not a row outside typical): 269 uA at ff, 3.6 V, 85 C and 154 uA at
+ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER` on the same commit, extracted
+core); 261 uA at ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum is 269 uA.
 
 Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.7 to
-6.7 MHz; input-stage gm 126.7 uS mean at tt. The CI run on 8366790 took 1,073 s on 8 cores
-(signoff/zebin.toml 823 s, zebin_schematic 128 s, zebin_core 85 s; bench times in the CI log).
+6.7 MHz; input-stage gm 126.7 uS mean at tt; the flow's setup slack 10.97 ns (slow) and 11.46 ns
+(fast) at 50 MHz. The model's slew block reads 3.7 to 4.1 V/us at tt and 2.6 to 2.8 V/us at ss,
+below the architecture's plan of 4.5 and 3 V/us (design review R4); the settling and scan rows hold.
 
 The crossings (ss hot and ff cold and hot at 3.0 V; sf and fs at 3.6 V, -40 C, VCORE 1.08 V; ff MOS
 with wcs passives and ss MOS with bcs passives) were run once outside CI by `make crossings` on the
-same circuit: every row met at every crossing except the supply current at ff, 3.0 V, 85 C (261 uA),
-a row that the specification sets at typical only (doc/crossings.md, schematic blocks with the
-extracted core).
+circuit before the level shifter's brown-out pull-up: every row met at every crossing except the
+supply current at ff, 3.0 V, 85 C (261 uA), a row that the specification sets at typical only
+(doc/crossings.md, schematic blocks with the extracted core). After the pull-up the level shifter's
+crossing bench (bbm) was run again at sf and fs, 3.6 V, -40 C, VCORE 1.08 V: 18.24 and 18.08 ns.
+
+The model's long records (doc/model_records.md) are make targets outside CI.
 
 
 ## Benches

@@ -24,7 +24,7 @@ The top level, zebin (design/zebin.sp):
 | PAD0-PAD3 | in | analog | 0 V to VDD, from a source of 10 kOhm or less. Each pin has an rppd of about 3 kOhm and two clamps; you provide the primary protection (the kit's pad and diodevdd_2kv / diodevss_2kv). An unselected pin sees an open switch with its middle node grounded. |
 | SW0-SW3 | in | digital, VCORE domain | 0 V or VCORE; 1 closes the channel. At most one high: drive them from zebin_ctrl's sw[3:0]. Every channel stays open while VCORE is absent at power-up, and a channel that is on opens within 1 us when VCORE is lost. |
 | OUT | out | analog | 0.2 V to VDD-0.2 V with the loop's gain held; drives the ADC's 5 pF sampling capacitor. |
-| VDD | supply | power | 3.0 V to 3.6 V; 203 uA at tt, 268 uA at most (ff, 3.6 V, 85 C). |
+| VDD | supply | power | 3.0 V to 3.6 V; 204 uA at tt, 269 uA at most (ff, 3.6 V, 85 C). |
 | VSS | supply | ground | 0 V. |
 | VCORE | supply | power | 1.08 V to 1.32 V, the logic's supply; feeds the level shifters' input side only. |
 
@@ -61,55 +61,59 @@ specification sets at typical only (the record "ZEBIN crossings", made by `make 
 
 ## Results
 
-Every figure is from the CI run (`make test`) on commit 8366790 unless its row says otherwise, and
+Every figure is from the CI run (`make test`) on commit 468f25e unless its row says otherwise, and
 is the worst over the corners and common modes of its row. "Extracted core" means zebin_core from
 its extracted layout (capacitance only) with every other block from its schematic; "schematic" means
 every block from its schematic.
 
 | Row | Limit | Value | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.30 mV | tt, cm 0.2 V | extracted core | CI 8366790 |
-| Input offset sigma, schematic | <= 2.5 mV | 1.44 mV | tt, cm VDD-0.2 V | schematic | CI 8366790 |
-| Offset sigma at the hand-over cm (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | extracted core | CI 8366790 |
-| Offset step across the hand-over, sigma (printed) | (2.5 mV) | 1.54 mV | tt | extracted core | CI 8366790 |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.53 % | ff | extracted core | CI 8366790 |
-| gm ripple, schematic | <= 15 % | 8.54 % | ff | schematic | CI 8366790 |
-| gm ripple, each of 10 mismatch samples | <= 15 % | 8.41 % | tt, sample 5 | extracted core | CI 8366790 |
-| Settling of 0.5 V steps to 0.5 mV | <= 1000 ns | 352 ns | ss | extracted core | CI 8366790 |
-| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | extracted core | CI 8366790 |
-| Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm VDD-0.2 V | extracted core | CI 8366790 |
-| Pad leakage, channel off and on | <= 5 nA | 2.50 nA | ff, 85 C, 3.6 V | schematic | CI 8366790 |
-| Pin current with VCORE absent | <= 5 nA | 1.54 nA | ff | schematic | CI 8366790 |
-| Supply current at typical, worst cm | <= 250 uA | 203 uA | tt | extracted core | CI 8366790 |
-| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | schematic | CI 8366790 |
-| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | schematic | CI 8366790 |
-| Whole circuit scanned by the logic, error at rdy | <= 0.8 mV | 0.011 mV | tt | extracted core | CI 8366790 |
-| Whole circuit scanned by the logic, error at rdy, every corner | <= 0.8 mV | 0.086 mV | ff | extracted core | CI 8366790 |
-| Scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss, 3.6 V | extracted core | CI 8366790 |
-| Break-before-make gap in the scan | >= 1 ns | 17.5 ns | ss | extracted core | CI 8366790 |
-| Break-before-make gap, 10 mismatch samples | >= 1 ns | 18.06 ns | tt, sample 4 | schematic | CI 8366790 |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | extracted core | CI 8366790 |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | schematic, estimated route coupling | CI 8366790 |
-| Model against transistors, settling (model_settling) | <= 15 % | to be filled from the final CI run | | model | final CI run |
-| Stretch: THD, 2 Vpp 10 kHz (thd) | <= -60 dB | to be filled from the final CI run | | model | final CI run |
-| Logic: failures of its self-checking bench (logic_bench) | 0 | to be filled from the final CI run | | RTL with the model | final CI run |
-| Logic: unknown outputs after reset (logic_reset) | 0 | to be filled from the final CI run | | RTL | final CI run |
-| Logic flow: routing violations (flow_violations) | 0 | to be filled from the final CI run | | routed logic | final CI run |
-| Logic flow: slack at the slow corner (flow_slack_slow) | >= 0 ns | to be filled from the final CI run | | routed logic | final CI run |
-| Logic flow: slack at the fast corner (flow_slack_fast) | >= 0 ns | to be filled from the final CI run | | routed logic | final CI run |
+| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.30 mV | tt, cm 0.2 V | extracted core | CI 468f25e |
+| Input offset sigma, schematic | <= 2.5 mV | 1.44 mV | tt, cm VDD-0.2 V | schematic | CI 468f25e |
+| Offset sigma at the hand-over cm (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | extracted core | CI 468f25e |
+| Offset step across the hand-over, sigma (printed) | (2.5 mV) | 1.54 mV | tt | extracted core | CI 468f25e |
+| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.53 % | ff | extracted core | CI 468f25e |
+| gm ripple, schematic | <= 15 % | 8.54 % | ff | schematic | CI 468f25e |
+| gm ripple, each of 10 mismatch samples | <= 15 % | 8.41 % | tt, sample 5 | extracted core | CI 468f25e |
+| Settling of 0.5 V steps to 0.5 mV | <= 1000 ns | 352 ns | ss | extracted core | CI 468f25e |
+| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | extracted core | CI 468f25e |
+| Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm VDD-0.2 V | extracted core | CI 468f25e |
+| Loop gain-bandwidth, from the model bench's block run | <= 9 MHz | 6.33 MHz | ff (4.66 MHz ss, 5.31 MHz tt) | extracted core | CI 468f25e |
+| Pad leakage, channel off and on | <= 5 nA | 2.50 nA | ff, 85 C, 3.6 V | schematic | CI 468f25e |
+| Pin current with VCORE absent | <= 5 nA | 1.54 nA | ff | schematic | CI 468f25e |
+| Channel open after VCORE is lost (VCORE falls in 1 us) | <= 10 us | 0.83 us | ff | schematic | CI 468f25e |
+| Supply current at typical, worst cm | <= 250 uA | 204 uA | tt | extracted core | CI 468f25e |
+| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | schematic | CI 468f25e |
+| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | schematic | CI 468f25e |
+| Whole circuit scanned by the logic, error at rdy | <= 0.8 mV | 0.011 mV | tt | extracted core | CI 468f25e |
+| Whole circuit scanned by the logic, error at rdy, every corner | <= 0.8 mV | 0.086 mV | ff | extracted core | CI 468f25e |
+| Scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss, 3.6 V | extracted core | CI 468f25e |
+| Break-before-make gap in the scan | >= 1 ns | 17.5 ns | ss | extracted core | CI 468f25e |
+| Break-before-make gap, 10 mismatch samples | >= 1 ns | 18.06 ns | tt, sample 4 | schematic | CI 468f25e |
+| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | extracted core | CI 468f25e |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | schematic, estimated route coupling | CI 468f25e |
+| Model against transistors, settling (model_settling) | <= 15 % | 13.6 % | ff (10.7 % ss, 12.0 % tt) | model, fitted from extracted-core block runs | CI 468f25e |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -85.9 dB | ss (-96.2 dB tt) | model, fitted from extracted-core block runs | CI 468f25e |
+| Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | RTL with the model | CI 468f25e |
+| Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI 468f25e |
+| Logic flow: routing violations (flow_violations) | 0 | 0 | stock OpenROAD flow, 50 MHz | routed logic | CI 468f25e |
+| Logic flow: worst slack at the slow corner, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold; setup 10.97 ns) | slow_1p08V_125C | routed logic | CI 468f25e |
+| Logic flow: worst slack at the fast corner, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold; setup 11.46 ns) | fast_1p32V_m40C | routed logic | CI 468f25e |
 
 Other figures of the same run, with no row: the loop's unity-gain frequency is 4.7 to 6.7 MHz, and
-the input stage's gm is 126.7 uS on average at tt. The supply current at the other corners, 268 uA
+the input stage's gm is 126.7 uS on average at tt. The supply current at the other corners, 269 uA
 at ff (3.6 V, 85 C) and 154 uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd`
-outside CI, extracted core.
+outside CI on the same commit, extracted core. The model's parameters at each corner (Ron, gm of
+each pair, hand-over, slew, GBW, poles) are printed by the model bench beside its figure; the
+README's results list them.
 
 ## Curves
 
 `make curves` runs the benches below into build/curves/ (about 11 minutes on two cores) and draws
 these pictures with scripts/curves.py, which generates them; do not edit them by hand. Every curve
 is from schematic blocks with the extracted core, at the default conditions unless its caption says
-otherwise. The pictures here come from `make curves` on the circuit of commit 44d3541 (the CI run's
-circuit with the level shifter's brown-out pull-up); its runs gave the CI run's figures again (gm
+otherwise. The pictures here come from `make curves` on commit 44d3541, whose circuit (design/) is the
+one of the CI run on 468f25e; its runs gave that run's figures (gm
 ripple 8.53 % at ff, settling 352 ns and 708 ns at ss, phase margin 62.6 deg at ff, leakage 2.50 nA,
 offset sigma 1.30 mV at cm 0.2 V).
 
@@ -161,7 +165,7 @@ The drawn input stage, zebin_core: 91.8 um x 163.2 um, 30 devices, 705 fF of ext
 picture is made by layout/zebin_core.py (`make layout`). From the bottom: the selection cells, the
 fold sinks and cascodes, the n pair (ABBA, dummies at both ends) with its tail, the n-side sense
 mirrors, the unfold sources and the p tail, and the p pair (ABBA, dummies, its own n-well). DRC is
-clean and LVS matches (CI run on commit 8366790).
+clean and LVS matches (CI run on commit 468f25e).
 
 ## Error budget for a 12-bit input
 
@@ -171,13 +175,13 @@ its worst corner; it is in mV and in LSB at 3.3 V.
 
 | Term | Kind | Figure | Where | Run | mV | LSB |
 |---|---|---|---|---|---|---|
-| Offset, sigma | random | 1.30 mV | tt, cm 0.2 V, extracted core | CI 8366790 | 1.30 | 1.61 |
-| Offset step at the hand-over, sigma | random | 1.54 mV | tt, extracted core | CI 8366790 | 1.54 | 1.91 |
+| Offset, sigma | random | 1.30 mV | tt, cm 0.2 V, extracted core | CI 468f25e | 1.30 | 1.61 |
+| Offset step at the hand-over, sigma | random | 1.54 mV | tt, extracted core | CI 468f25e | 1.54 | 1.91 |
 | Random terms, RSS at 1 sigma | | | | | 2.02 | 2.50 |
 | Random terms, RSS at 3 sigma | | | | | 6.05 | 7.50 |
-| Settling error at rdy (scan, every corner) | systematic | 0.086 mV | ff, extracted core | CI 8366790 | 0.086 | 0.11 |
-| Leakage through the 10 kOhm source | systematic | 2.50 nA x 10 kOhm | ff, 85 C, 3.6 V, schematic | CI 8366790 | 0.025 | 0.03 |
-| Crosstalk from an off pin, 1 Vpp at 1 MHz | systematic | -89.3 dB: 34 uVpp | ss, schematic | CI 8366790 | 0.017 (peak) | 0.02 |
+| Settling error at rdy (scan, every corner) | systematic | 0.086 mV | ff, extracted core | CI 468f25e | 0.086 | 0.11 |
+| Leakage through the 10 kOhm source | systematic | 2.50 nA x 10 kOhm | ff, 85 C, 3.6 V, schematic | CI 468f25e | 0.025 | 0.03 |
+| Crosstalk from an off pin, 1 Vpp at 1 MHz | systematic | -89.3 dB: 34 uVpp | ss, schematic | CI 468f25e | 0.017 (peak) | 0.02 |
 | Systematic terms, added | | | | | 0.128 | 0.16 |
 | **Total at 1 sigma** | | | | | **2.14** | **2.66** |
 | **Total at 3 sigma** | | | | | **6.17** | **7.66** |

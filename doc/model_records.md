@@ -12,12 +12,13 @@ at the named corner and fits the parameters in the same command. `make model-lin
 | Linearity, 0.2 V to VDD-0.2 V in 10 mV steps, 3 us a step: worst deviation from the best straight line | tt | 0.27 uV (0.0003 LSB at 12 bits) | from the model | `make model-linearity` (tt) |
 | Same run: gain error | tt | -0.19 ppm | from the model | as above |
 | Same run: offset, OUT minus the source, lowest and highest | tt | 1.71 uV, 2.21 uV | from the model | as above |
-| THD of a 2 Vpp 10 kHz sine at VDD/2 through 10 kOhm, 64 whole cycles | tt | -96.7 dB | from the model | `make model-spectrum` (tt) |
-| Same run: 2nd, 3rd, 4th and 5th harmonics | tt | -99.3, -106.7, -103.2, -108.6 dBc | from the model | as above |
+| THD of a 2 Vpp 10 kHz sine at VDD/2 through 10 kOhm, 64 whole cycles | tt | -96.2 dB | from the model | `make model-spectrum` (tt) |
+| Same run: 2nd, 3rd, 4th and 5th harmonics | tt | -99.2, -106.3, -102.4, -106.5 dBc | from the model | as above |
 
 The block runs and the fit came from the thd bench at tt (`signoff sim signoff/zebin.toml thd
---corner tt`, the first step of both make targets), on the circuit of the first commit that holds
-this record. The staircase took 37 s and the long spectrum 275 s, on one core each.
+--corner tt`, the first step of both make targets), run by `make model-linearity` and `make
+model-spectrum` on commit 468f25e (the model of the CI run named in the README). The staircase took
+169 s and the long spectrum 1,290 s of Icarus, on one core each.
 
 ## Limits of these records
 
