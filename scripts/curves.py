@@ -302,48 +302,51 @@ STEP_TITLE = ["0.2 V to 0.7 V", "VDD/2-0.25 V to VDD/2+0.25 V", "VDD-0.2 V to VD
               "VDD-0.7 V to VDD-1.2 V (hand-over)"]
 
 
-def draw_settle(plt, data, path):
-    fig, axes = _figure(plt, 2, 2, sharex=True)
+def _draw_steps(plt, data, path, ylabel, title, trace, frame, **kw):
+    """Draw the four settle steps at each corner, one panel a step; trace(ax, t_ns, step) plots one
+    corner's step, frame(ax) sets a panel's limits."""
+    fig, axes = _figure(plt, 2, 2, sharex=True, **kw)
     for k, ax in enumerate(axes.flat):
         for c in CORNERS:
-            _, t, v, v0, _ = data[c][k]
-            ax.plot([x * 1e9 for x in t], [y - v0 for y in v], color=COLOUR[c],
-                    label=CORNER_LABEL[c])
-        ax.set_xlim(0, 1500)
+            step = data[c][k]
+            trace(ax, [x * 1e9 for x in step[1]], step, color=COLOUR[c], label=CORNER_LABEL[c])
+        frame(ax)
         ax.set_title(STEP_TITLE[k], fontsize=8)
         ax.tick_params(labelsize=7)
         ax.grid(True, alpha=0.3)
     for ax in axes[1]:
         ax.set_xlabel("time from the edge (ns)", fontsize=8)
     for ax in axes[:, 0]:
-        ax.set_ylabel("OUT change (V)", fontsize=8)
+        ax.set_ylabel(ylabel, fontsize=8)
     axes[0, 0].legend(fontsize=7)
-    fig.suptitle("Step response, 10 kOhm source, 5 pF load", fontsize=10)
+    fig.suptitle(title, fontsize=10)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return _save(fig, path, "make curves: build/curves/settle")
+
+
+def draw_settle(plt, data, path):
+    def trace(ax, t_ns, step, **kw):
+        _, _, v, v0, _ = step
+        ax.plot(t_ns, [y - v0 for y in v], **kw)
+
+    def frame(ax):
+        ax.set_xlim(0, 1500)
+    return _draw_steps(plt, data, path, "OUT change (V)", "Step response, 10 kOhm source, 5 pF load",
+                       trace, frame)
 
 
 def draw_settle_error(plt, data, path):
-    fig, axes = _figure(plt, 2, 2, sharex=True, sharey=True)
-    for k, ax in enumerate(axes.flat):
-        for c in CORNERS:
-            _, t, v, _, vf = data[c][k]
-            ax.semilogy([x * 1e9 for x in t], [max(abs(y - vf) * 1e3, 1e-3) for y in v],
-                        color=COLOUR[c], label=CORNER_LABEL[c], lw=1)
+    def trace(ax, t_ns, step, **kw):
+        _, _, v, _, vf = step
+        ax.semilogy(t_ns, [max(abs(y - vf) * 1e3, 1e-3) for y in v], lw=1, **kw)
+
+    def frame(ax):
         ax.axhline(0.5, color="k", ls="--", lw=0.8)
         ax.set_xlim(0, 1200)
         ax.set_ylim(1e-3, 1e3)
-        ax.set_title(STEP_TITLE[k], fontsize=8)
-        ax.tick_params(labelsize=7)
-        ax.grid(True, alpha=0.3)
-    for ax in axes[1]:
-        ax.set_xlabel("time from the edge (ns)", fontsize=8)
-    for ax in axes[:, 0]:
-        ax.set_ylabel("|OUT - final| (mV)", fontsize=8)
-    axes[0, 0].legend(fontsize=7)
-    fig.suptitle("Settling error (final: OUT 2.9 us after the edge; dashed: 0.5 mV)", fontsize=10)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    return _save(fig, path, "make curves: build/curves/settle")
+    return _draw_steps(plt, data, path, "|OUT - final| (mV)",
+                       "Settling error (final: OUT 2.9 us after the edge; dashed: 0.5 mV)", trace,
+                       frame, sharey=True)
 
 
 def draw_loop(plt, curves, path):
