@@ -1,5 +1,8 @@
-"""Tests of scripts/bench_times.py: known run times from set file times, both orders of a longest
-run, and missing or garbled inputs, which must fail."""
+"""ZEBIN bench times: tests of scripts/bench_times.py
+
+Known run times from set file times, both orders of a longest run, and missing or garbled inputs,
+which must fail.
+"""
 import os
 import subprocess
 import sys

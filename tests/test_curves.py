@@ -1,4 +1,4 @@
-"""Tests of scripts/curves.py's readers
+"""ZEBIN datasheet curves: tests of scripts/curves.py's readers
 
 Known answers from the cases in tests/cases/curves/, both orders where a worst is picked, and
 missing or garbled inputs, which must fail. matplotlib is not needed: only the readers are tested.

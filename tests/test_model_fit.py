@@ -1,6 +1,8 @@
-"""Tests of model/fit.py and model/bench.py: known answers from tests/cases/model_*.dat (written by
-tests/cases/model_cases.py), both orders wherever a worst is picked, and missing or garbled inputs,
-which must fail."""
+"""ZEBIN model fit: tests of model/fit.py and model/bench.py
+
+Known answers from tests/cases/model_*.dat (written by tests/cases/model_cases.py), both orders
+wherever a worst is picked, and missing or garbled inputs, which must fail.
+"""
 import math
 import os
 import subprocess

@@ -1,5 +1,8 @@
-"""Tests of model/thd.py: a pure sine, a sine with known 2nd and 3rd harmonics, harmonics against
-the fundamental in either size order, and missing or garbled records, which must fail."""
+"""ZEBIN THD: tests of model/thd.py
+
+A pure sine, a sine with known 2nd and 3rd harmonics, harmonics against the fundamental in either
+size order, and missing or garbled records, which must fail.
+"""
 import math
 import os
 import subprocess
