@@ -28,3 +28,12 @@ nothing more. The transistors' own linearity, with their finite gain, is not in 
 spectrum's harmonics come from three terms: the T-switch's Ron(v) against the input capacitance, the
 hand-over's changes of gm and offset, and the selection cells' dynamics. The model has no other
 nonlinearity.
+
+The model's settling agrees with the transistors' on time, not on every detail of the waveform. On
+the step across the hand-over at ss (CI run on 468f25e, model bench, extracted core) the transistors
+leave the 0.5 mV band on a +0.5 mV bump at about 700 ns, while the model's last excursion is a -0.25
+mV dip at about 600 ns: the selection cells hand over some 50 ns earlier in the model, and its
+bump has the other sign. Through the slew the model stays within about 17 mV of the transistors
+(read every 50 ns of the 0.5 V steps 3 and 4), and from 300 ns after the edge within 1 mV. Below
+about 0.01 mV the transistors keep a slow tail that the model, with no finite DC gain, does not
+have.
