@@ -65,7 +65,8 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 468f25e on 2026-12-24, with
 an empty HOME: exit 0 in 1,785 s on 8 cores (signoff/zebin.toml 1,482 s, zebin_schematic 156 s,
 zebin_core 98 s; bench times in the CI log; the model's long records ran on one more core beside
-it). signoff/zebin.toml **SIGNOFF PASS** (26 of 26 rows, the three planted faults caught),
+it). A second clean-clone run on c9a8a9c (a plotting refactor and test titles after it) gave every
+figure of every configuration the same, in 1,547 s. signoff/zebin.toml **SIGNOFF PASS** (26 of 26 rows, the three planted faults caught),
 signoff/zebin_schematic.toml **SIGNOFF PASS**, signoff/zebin_core.toml **SIGNOFF PASS** (DRC zero,
 LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. In
 signoff/zebin.toml the input stage is its **extracted** layout (capacitance only) and every other

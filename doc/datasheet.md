@@ -61,7 +61,8 @@ specification sets at typical only (the record "ZEBIN crossings", made by `make 
 
 ## Results
 
-Every figure is from the CI run (`make test`) on commit 468f25e unless its row says otherwise, and
+Every figure is from the CI run (`make test`) on commit 468f25e (repeated on c9a8a9c with the
+same figures) unless its row says otherwise, and
 is the worst over the corners and common modes of its row. "Extracted core" means zebin_core from
 its extracted layout (capacitance only) with every other block from its schematic; "schematic" means
 every block from its schematic.
