@@ -24,6 +24,11 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
+# Every target that simulates signoff/zebin.toml needs the drawn core's GDS: its rows simulate the
+# extracted core.
+GDS := build/gds/zebin_core.gds
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
 .PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum clean
@@ -35,7 +40,7 @@ rtl: build/cosim/scan_cosim.vvp
 build/cosim/scan_cosim.vvp: rtl/zebin_ctrl.sv benches/scan_seq.sv benches/scan_cosim.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
-scan: rtl
+scan: rtl $(GDS)
 	$(SIGNOFF) sim $(CONFIG) scan --corner tt
 
 lint-rtl:
@@ -48,9 +53,11 @@ ctrl:
 flow:
 	sh flow/flow.sh build/flow
 
+$(GDS): layout/zebin_core.py design/zebin_core.sp
+	$(KLAYOUT_RUN) layout/zebin_core.py
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zebin_core.py \
-	  -rd png=doc/zebin_core_layout.png
+	$(KLAYOUT_RUN) layout/zebin_core.py -rd png=doc/zebin_core_layout.png
 
 # The GDS is no prerequisite: a missing file reaches the script, which fails with exit 2.
 rules:
@@ -75,23 +82,23 @@ test: rtl layout own-tests rules
 	cat signoff/pending; \
 	exit $$status
 
-corners: rtl
+corners: rtl $(GDS)
 	@for b in $(BENCHES); do for c in tt ss_3v0_m40 ff_3v6_85; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/corners/$$b.$$c; done; done
 
 # The crossings of the specification's ranges, once outside CI (about 25 min on 2 cores)
 CROSSINGS_JOBS ?= 2
-crossings:
+crossings: rtl $(GDS)
 	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
 
 # The model's long records (doc/model_records.md): the thd bench fits the model at one corner,
 # then the record runs on its parameters.
 MODEL_CORNER ?= tt
-model-linearity:
+model-linearity: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 	$(PYTHON) model/records.py linearity build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
 
-model-spectrum:
+model-spectrum: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 	$(PYTHON) model/records.py spectrum build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
 
@@ -106,7 +113,7 @@ curves: curve-runs $(VENV)/bin/python
 plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/curves.py build/curves doc
 
-curve-runs:
+curve-runs: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) gm --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/gm
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CURVE_CORNERS) -j 2 --out build/curves/settle
 	$(SIGNOFF) sim $(CONFIG) pm --corner $(CURVE_CORNERS) -j 2 --out build/curves/pm

@@ -34,6 +34,13 @@ XDN1 VDD PAD1 0 diodevss_2kv
 XDN2 VDD PAD2 0 diodevss_2kv
 XDN3 VDD PAD3 0 diodevss_2kv
 
+* load each pin with its pad, package and board, 5 pF
+* The kit's bond pad model is empty; a channel change draws its charge from this capacitance.
+XCP0 PAD0 0 cap_cmim w=57.7u l=57.7u
+XCP1 PAD1 0 cap_cmim w=57.7u l=57.7u
+XCP2 PAD2 0 cap_cmim w=57.7u l=57.7u
+XCP3 PAD3 0 cap_cmim w=57.7u l=57.7u
+
 * place the circuit, OUT into 5 pF
 x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
