@@ -11,6 +11,7 @@
 #   make corners  one run of every bench at every corner outside CI (records in build/)
 #   make crossings each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
 #   make model-linearity, make model-spectrum  the model's long records (doc/model_records.md)
+#   make thd-mismatch  the model's THD over 10 mismatch samples at tt (doc/model_records.md)
 #   make curves   the datasheet's curves: bench runs into build/curves/, then doc/curve_*.png (outside CI)
 #   make plots    the same pictures again from the runs already in build/curves/
 # Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog,
@@ -31,7 +32,7 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum thd-mismatch clean
 
 all: scan
 
@@ -101,6 +102,13 @@ model-linearity: $(GDS)
 model-spectrum: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 	$(PYTHON) model/records.py spectrum build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
+
+# THD over mismatch: the thd bench at tt on 10 fixed-seed samples, each sample's model fitted from its own
+# block runs, then one table (doc/model_records.md). A failed sample is listed and fails the target.
+MM_JOBS ?= 2
+thd-mismatch: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 10 -j $(MM_JOBS) --out build/thd_mismatch
+	$(PYTHON) model/records.py mismatch build/thd_mismatch/spec/thd
 
 # The datasheet's curves: the benches' runs into build/curves/, then doc/*.png by scripts/curves.py
 # (about 11 min on 2 cores). matplotlib comes from PyPI into a virtual environment under build/.

@@ -85,8 +85,12 @@ class Runner:
         return os.path.join(self.folder, name)
 
 
-def block_runs(run, vdd):
-    """Simulate the blocks at this corner and fit the model's parameters; return (params, figures)."""
+def block_runs(run, vdd, dynamics=True):
+    """Simulate the blocks at this corner and fit the model's parameters; return (params, figures).
+
+    Without dynamics, only the pin path, gm and the buffer's offset and loop are run and fitted; the
+    slew, the cells' and folds' transients and the loop's poles keep the model's defaults.
+    """
     p = {"VDD": vdd, "RSRC": RSRC}
     fig = {}
 
@@ -144,6 +148,9 @@ def block_runs(run, vdd):
     p["CC"] = (cc_p + cc_n) / 2
     fig["gbw_mhz"] = gbw["mid"] / 1e6
     fig["cc_pf"] = p["CC"] * 1e12
+    if not dynamics:
+        p["STATIC"] = True
+        return p, fig
 
     # take the slew rates each way on each side
     run.deck("slew")
@@ -275,15 +282,21 @@ def step_window(d, t0):
 
 
 def write_params(path, p):
-    """Write the parameter list that the model's benches include."""
+    """Write the parameter list that the model's benches include.
+
+    A fit of the static blocks alone (p["STATIC"]) leaves the parameters it has no run for to the
+    model's defaults; any other fit must hold every parameter.
+    """
     keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
             "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM",
             "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP",
             "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
             "FZ_N", "P2_N", "P3_N", "P4_N"]
     keys += [k for k in ("DT",) if k in p]
+    if p.get("STATIC"):
+        keys = [k for k in keys if k in p]
     with open(os.path.join(os.path.dirname(path), "params.json"), "w") as f:
-        json.dump({k: p[k] for k in keys}, f, indent=1)
+        json.dump(dict({k: p[k] for k in keys}, **({"STATIC": True} if p.get("STATIC") else {})), f, indent=1)
     with open(path, "w") as f:
         f.write("// ZEBIN model parameters, fitted by model/bench.py from this corner's block runs\n")
         f.write(",\n".join(f"        .{k}({p[k]:.6e})" for k in keys) + "\n")
@@ -331,7 +344,9 @@ def main(argv):
     run = Runner(root, folder, header, netlist)
     start = time.monotonic()
     try:
-        p, fig = block_runs(run, vdd)
+        # fit the static blocks alone for the sine
+        # A 2 Vpp 10 kHz sine moves at most 0.063 V/us, some fifty times below the slew rates.
+        p, fig = block_runs(run, vdd, dynamics=(mode == "settle"))
         if mode == "settle":
             # step the transistors and the model alike
             run.deck("step")
