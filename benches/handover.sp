@@ -8,9 +8,9 @@ VCORE vcore 0 pwl(0 0 1u {vcore})
 VSW0 sw0 0 pwl(0 0 1u {vcore})
 
 * drive pin 0 through 10 kOhm
-* Pass 1 sweeps 0.2 V to VDD-0.2 V at 100 mV/us to find the hand-over; pass 2 holds the pin 0.1 V
-* below it, at it and 0.1 V above it, 3 us each.
-.param p1=0.2 p2={vdd-0.2} p3={vdd-0.2} t2=5u t3={5u + (vdd-0.4)*10u} t4=40u t5=41u
+* Pass 1 sweeps VDD-1.4 V to VDD-0.6 V at 100 mV/us to find the hand-over (near VDD-0.9 V at every
+* corner); pass 2 holds the pin 0.1 V below it, at it and 0.1 V above it, 3 us each.
+.param p1={vdd-1.4} p2={vdd-0.6} p3={vdd-0.6} t2=4u t3=12u t4=14u t5=15u
 VSRC src 0 pwl(0 {p1} {t2} {p1} {t3} {p2} {t4} {p2} {t5} {p3})
 RSRC src pad0 10k
 
@@ -32,8 +32,8 @@ set num_threads=1
 save v(out) v(src) v(x1.xb.vbn) v(x1.xb.xcore.dan) v(x1.xb.xcore.dap) v(x1.xb.xcore.dbn) v(x1.xb.xcore.dbp)
 
 * find the hand-over in each selection cell
-tran 10n 38u
-meas tran vbn_chk find v(x1.xb.vbn) at=4u
+tran 10n 13u
+meas tran vbn_chk find v(x1.xb.vbn) at=3.9u
 if vbn_chk < 0.5
   echo "log: the reference did not start; no figure"
   quit 1
@@ -43,10 +43,15 @@ end
 * more than once; the last change, before the p pair's tail collapses, is one that every sample has.
 let da = v(x1.xb.xcore.dan) - v(x1.xb.xcore.dap)
 let db = v(x1.xb.xcore.dbn) - v(x1.xb.xcore.dbp)
-meas tran ta when da=0 cross=last from=5u to=38u
-meas tran tb when db=0 cross=last from=5u to=38u
+meas tran ta when da=0 cross=last from=4u to=13u
+meas tran tb when db=0 cross=last from=4u to=13u
 meas tran cma find v(src) at=ta
 meas tran cmb find v(src) at=tb
+* check that the hand-over lies inside the sweep, 0.1 V clear of its ends
+if ta < 5u or tb < 5u or ta > 11u or tb > 11u
+  echo "log: a hand-over at $&cma V or $&cmb V lies outside the sweep's inner part; no figure"
+  quit 1
+end
 let cmh = (cma + cmb)/2
 let cml = cma - 0.1
 let cmu = cmb + 0.1
