@@ -80,7 +80,9 @@ Rsw3 swd3 SW3 1k
 
 .control
 save v(OUT) v(src0) v(src1) v(src2) v(src3) v(rdy) v(x1.on0) v(x1.on1) v(x1.on2) v(x1.on3) v(x1.bus)
-tran 1n $&tstop
+* step at most 5 ns
+* Against 1 ns steps at tt: err_mv alike to 1e-6 mV, bbm_ns 0.15 ns shorter, a fifth less time.
+tran 5n $&tstop
 
 * find the ten rising edges of rdy, one a dwell
 meas tran t_rdy1 when v(rdy)=$&vlo rise=1
