@@ -193,7 +193,10 @@ def xtalk_case(name, ki, kq, about, drift=0.0, a3=0.0, gates=0):
         case["fail"] = (["db", "src_vpp", "out_uvpp"],
                         "Error: xtalk: channel 0 not on, channel 1 not off")
     else:
-        k = abs(ki + kq * (1 - 1j) / 2)       # pin 1's source is 1 Vpp
+        # Pin 1's source is 1 Vpp; the pin sees it through 10 kOhm into its 5 pF (a cap_cmim 57.7 um
+        # square, 1.5 fF/um^2 at typical), so PAD1 carries the source through that pole.
+        h_pin = 1 / (1 + 2j * math.pi * 1e6 * 10e3 * 57.7 ** 2 * 1.5e-15)
+        k = abs((ki + kq * (1 - 1j) / 2) * h_pin)
         case["expect"] = {"db": (20 * math.log10(k), 0.02, "abs"),
                           "src_vpp": (1.0, 0.001, "rel"), "out_uvpp": (k * 1e6, 0.003, "rel")}
     return case
@@ -295,7 +298,7 @@ CASES = [
              "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V"),
     hbm_case("hbm_neg_no_node", "hbm_neg", -0.75, -0.4, 0.3, 150e-9, "x1.node0 missing: no figure",
              stub="hbm_nonode.sp"),
-    xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80 dB, 100 uVpp"),
+    xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80.4 dB, 95.4 uVpp behind the pin's 10 kOhm and 5 pF"),
     xtalk_case("xtalk_lagging", 2e-5, 6e-5, "2e-5 in phase and 6e-5 through a 1 MHz pole "
                "(3e-5 (1 - j)), 1 mV drift over the window, 30 uV at 3 MHz: -84.69 dB",
                drift=50.0, a3=30e-6),
