@@ -300,7 +300,7 @@ CASES = [
              stub="hbm_nonode.sp"),
     xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80.4 dB, 95.4 uVpp behind the pin's 10 kOhm and 5 pF"),
     xtalk_case("xtalk_lagging", 2e-5, 6e-5, "2e-5 in phase and 6e-5 through a 1 MHz pole "
-               "(3e-5 (1 - j)), 1 mV drift over the window, 30 uV at 3 MHz: -84.69 dB",
+               "(3e-5 (1 - j)), 1 mV drift over the window, 30 uV at 3 MHz: -85.09 dB behind the pin's pole",
                drift=50.0, a3=30e-6),
     xtalk_case("xtalk_ch0_off", 1e-4, 0.0, "ON0 held low: no figure", gates=1),
     xtalk_case("xtalk_ch1_on", 1e-4, 0.0, "ON1 held high: no figure", gates=2),
