@@ -38,11 +38,12 @@ XN5 VBPC VBN VSS VSS sg13_hv_nmos w=5u l=5u           $ half unit, 2.5 uA
 XP5 VBPC VBPC VDD VDD sg13_hv_pmos w=5u l=20u
 
 * make VBNF
-* A replica stack puts IA and IB at the selection output devices' own Vgs, so those stay saturated
-* under zebin_fold's cascodes.
+* A replica stack holds IA and IB near 1.0 V, some 0.3 V above the selection output devices'
+* Vdsat: low enough that X, a follower's Vgs above the output driver's gate, clears the fold
+* cascode at ff, and high enough that the selection outputs stay saturated.
 XP6 VBNF VBP VDD VDD sg13_hv_pmos w=5u l=5u           $ half unit, 2.5 uA
 XN6 VBNF VBNF NF1 VSS sg13_hv_nmos w=3.4u l=1u        $ fold cascode 10u/1u at 7.5 uA, scaled to 2.5 uA
-XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=1u l=8u            $ selection output 3u/8u at 7.5 uA, scaled
+XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=3u l=8u            $ selection output 3u/8u at 7.5 uA, at a third of its density
 
 * make VBNP
 * An NMOS diode on a PMOS diode: VBNP tracks |Vtp|, and holds the p pair's drains, under zebin_core's

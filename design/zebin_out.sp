@@ -1,26 +1,44 @@
 * ZEBIN output stage
 .subckt zebin_out X OUT VDD VSS VBP
 
-* drive OUT from X
+* copy the reference into an NMOS gate
+* The port stays VBP, as the gm bench and the model's blocks wire it.
+XO9 NL VBP VDD VDD sg13_hv_pmos w=10u l=5u            $ unit source, 5 uA
+XO10 NL NL VSS VSS sg13_hv_nmos w=10u l=5u            $ unit sink's diode
+
+* shift X down to the driver's gate
+* The driver is an NMOS on VSS, so supply ripple reaches OUT only through the cascoded source's
+* output impedance; a PMOS driver on VDD held X to OUT through Cc while its source moved with VDD
+* (PSRR 14.6 dB at 1 MHz, doc/failures.md). The follower puts X about 0.9 V above the driver's gate,
+* so the summing stage's NMOS cascode keeps its headroom at ff.
+XF VDD X G VSS sg13_hv_nmos w=20u l=1u ng=2           $ gm ~0.3 mS: its noise enters at X
+XFS G NL VSS VSS sg13_hv_nmos w=40u l=5u ng=4         $ 4 units, 20 uA: follower pole far above p2
+
+* drive OUT from G
 * OUT rises as X falls (sign chain, design review R1).
-XO1 OUT X VDD VDD sg13_hv_pmos w=60u l=0.5u ng=6   $ 50 uA at gm/ID ~10: p2 = gm/CL ~16 MHz
+XO1 OUT G VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6      $ 50 uA at gm/ID ~12: p2 = gm/CL ~20 MHz
 
-* bias the sink's mirror
-* Wide-swing cascode: the diode is taken at the cascode's drain, so XO4 and XO2 sit at equal Vds
-* whatever OUT does; a plain 12:1 mirror carried 113 uA at OUT = VDD - 0.2 V, ff (doc/failures.md).
-* XO4 and XO2 sit some 50 mV below saturation, both alike, so the ratio holds (53 uA at tt); a
-* higher NCG would put them in saturation but take XO5 out of it at OUT = 0.2 V, ss.
-XO3 NB VBP VDD VDD sg13_hv_pmos w=10u l=5u          $ unit source, 5 uA
-XO6 NB NCG NM VSS sg13_hv_nmos w=20u l=1u ng=2      $ cascode replica
-XO4 NM NB VSS VSS sg13_hv_nmos w=20u l=1u ng=2      $ Vov ~0.1 V: OUT reaches 0.2 V
-XO8 NCG VBP VDD VDD sg13_hv_pmos w=5u l=5u          $ half unit, 2.5 uA
-XO7 NCG NCG VSS VSS sg13_hv_nmos w=2u l=1u          $ an eighth of the density of XO4, at half its current
+* bias the source's mirror
+* Wide-swing cascode, the mirror image of a cascoded sink: the diode is taken at the cascode's drain
+* PB, so XO4 and XO2 sit at equal Vsd whatever OUT does, and the 10:1 ratio holds.
+XO3 PB NL VSS VSS sg13_hv_nmos w=10u l=5u             $ unit sink, 5 uA
+XO6 PB PCG PM VDD sg13_hv_pmos w=60u l=1u ng=2        $ cascode replica
+XO4 PM PB VDD VDD sg13_hv_pmos w=60u l=1u ng=2        $ Vov ~0.1 V: OUT reaches VDD-0.2 V
+XO8 PCG NL VSS VSS sg13_hv_nmos w=5u l=5u             $ half unit, 2.5 uA
+XO7 PCG PCG VDD VDD sg13_hv_pmos w=7.5u l=1u          $ an eighth of the density of XO4, at half its current
 
-* sink 50 uA from OUT
-XO2 OM NB VSS VSS sg13_hv_nmos w=200u l=1u ng=20    $ 10 x XO4: 50 uA
-XO5 OUT NCG OM VSS sg13_hv_nmos w=200u l=1u ng=20   $ 10 x XO6
+* filter PB
+* The mirror multiplies its bias chain's noise by 10 into OUT, where it peaks near the closed-loop
+* bandwidth; the low-pass (about 400 kHz at tt) stops it far below. The capacitor goes to VDD, so
+* PBF follows the supply and the source's current does not.
+XRF PB PBF VSS rppd w=0.5u l=200u                     $ ~100 kOhm
+XCF PBF VDD cap_cmim w=50u l=50u                      $ 3.75 pF
+
+* source 50 uA into OUT
+XO2 OP PBF VDD VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO4: 50 uA
+XO5 OUT PCG OP VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO6
 
 * compensate
-XRZ X XZ VSS rppd w=1u l=28u                        $ ~7 kOhm: nulling zero near GBW, lead at ff
-XCC XZ OUT cap_cmim w=50u l=50u                     $ 3.75 pF: GBW = gm1/(2 pi Cc) ~5 MHz
+XRZ X XZ VSS rppd w=1u l=20u                          $ ~5 kOhm: nulling zero near GBW, lead at ff
+XCC XZ OUT cap_cmim w=50u l=50u                       $ 3.75 pF: GBW = gm1/(2 pi Cc) ~5 MHz
 .ends zebin_out
