@@ -97,6 +97,26 @@ def bbm_answer(p, vdd=VDD):
     return ans
 
 
+KB, T27 = 1.380649e-23, 300.15         # the header's .temp 27
+
+
+def noise_answer(r1, c1, rn, k0, k1, vdd=VDD, rs=10e3):
+    """benches/noise.sp on tests/cases/noise_rc.sp: every source shares the lag of corner fc, and
+    the deck integrates from 1 Hz to 10 fc: 4kT R fc (atan(10) - atan(1/fc)) for each R."""
+    rt = rs + r1
+    fc = 1 / (2 * math.pi * rt * c1)
+    band = fc * (math.atan(10) - math.atan(1 / fc))
+    own = [4 * KB * T27 * (r1 + rn * (k0 + k1 * cm) ** 2 * rt ** 2) * band
+           for cm in (0.2, vdd / 2, vdd - 0.2)]
+    return {"out_uv": math.sqrt(max(own)) * 1e6, "src_uv": math.sqrt(4 * KB * T27 * rs * band) * 1e6,
+            "bw_mhz": fc / 1e6}
+
+
+def psrr_answer(a, fhp):
+    rej = lambda f: -20 * math.log10(abs(a) * (f / fhp) / math.sqrt(1 + (f / fhp) ** 2))
+    return {"psrr_1khz_db": rej(1e3), "psrr_1mhz_db": rej(1e6)}
+
+
 # ---- cases ------------------------------------------------------------------------------
 # params: header .param lines (the deck's row parameters, then the stubs' own).
 # expect: figure -> (known answer, tolerance, "abs" or "rel").
@@ -226,6 +246,26 @@ def scan_case(name, ea, eb, dfa, dfb, about, dead=-1, deadv=0.0, root=None, miss
     return case
 
 
+def noise_case(name, about, k0, k1, vref=0.9, bias="noise_bias.sp", fail=None):
+    p = dict(vref=vref, r1=10e3, c1=1e-12, rn=10e3, k0=k0, k1=k1)
+    case = dict(name=name, deck="noise", stubs=[bias, "noise_rc.sp"], about=about, params=p)
+    if fail:
+        case["fail"] = (["out_uv", "src_uv", "bw_mhz"], fail)
+    else:
+        case["expect"] = {k: (v, 0.01, "rel") for k, v in noise_answer(10e3, 1e-12, 10e3, k0, k1).items()}
+    return case
+
+
+def psrr_case(name, about, a, fhp, vref=0.9, vos=0.0, fail=None):
+    p = dict(cm="vdd/2", vref=vref, a=a, fhp=fhp, vos=vos)
+    case = dict(name=name, deck="psrr", stubs=["bias_ideal.sp", "psrr_hp.sp"], about=about, params=p)
+    if fail:
+        case["fail"] = (["psrr_1khz_db", "psrr_1mhz_db"], fail)
+    else:
+        case["expect"] = {k: (v, 0.05, "abs") for k, v in psrr_answer(a, fhp).items()}
+    return case
+
+
 CASES = [
     settle_case("settle_last_worst", (50e-9, 100e-9, 150e-9), "taus 50/100/150 ns: step 3 worst"),
     settle_case("settle_first_worst", (150e-9, 100e-9, 50e-9), "taus 150/100/50 ns: step 1 worst"),
@@ -325,6 +365,19 @@ CASES = [
              stuck=1, dfa=2e-9, dfb=2e-9, dsfa=0.3e-9, dsfb=0.3e-9, dsra=1e-9, dsrb=1e-9),
     bbm_case("bbm_never_opens", "ON held high from 10 ns after the first change: no figure",
              stuck=2, dfa=2e-9, dfb=2e-9, dsfa=0.3e-9, dsfb=0.3e-9, dsra=1e-9, dsrb=1e-9),
+    noise_case("noise_top_worst", "injected gain 3e-5 S/V x cm: VDD-0.2 V worst", 0.0, 3e-5),
+    noise_case("noise_bottom_worst", "injected gain 1e-4 - 3e-5 S/V x cm: 0.2 V worst", 1e-4, -3e-5),
+    noise_case("noise_noref", "reference never starts: no figure", 0.0, 3e-5, vref=0.0,
+               fail="the reference did not start; no figure"),
+    noise_case("noise_no_rppd", "reference resistor not the kit's rppd: no figure", 0.0, 3e-5,
+               bias="noise_bias_norppd.sp",
+               fail="the rppd's noise is missing from the noise summary; no figure"),
+    psrr_case("psrr_small", "a 1e-3, high-pass 100 kHz: 100.0 dB at 1 kHz, 60.04 dB at 1 MHz", 1e-3, 100e3),
+    psrr_case("psrr_large", "a 2e-2, high-pass 10 kHz: 54.02 dB at 1 kHz, 33.98 dB at 1 MHz", 2e-2, 10e3),
+    psrr_case("psrr_noref", "reference never starts: no figure", 1e-3, 100e3, vref=0.0,
+              fail="the reference did not start; no figure"),
+    psrr_case("psrr_not_following", "OUT 0.1 V off the source: no figure", 1e-3, 100e3, vos=0.1,
+              fail="OUT does not follow the source; no figure"),
 ]
 
 # ---- deck assembly and run ---------------------------------------------------------------
