@@ -223,3 +223,40 @@ floor that also rode an overfilled node lifted the drain where the transistors' 
 426 ns). A drain clamped only from below kept the cascode flipping between held and free each step
 (ss 451 ns). Fix: the drain set to the node's floor both ways while the cascode is held, the floor
 riding only below the node's level (the entry above).
+
+## 2026-12-24 psrr bench: supply rejection 14.6 dB at 1 MHz at tt (74 dB at 1 kHz)
+Cause: the PMOS output driver sat on VDD and the Miller capacitor held X to OUT, so supply ripple
+across Cc had to be supplied by the input stage: rejection f/GBW, whatever the sizes. Fix:
+design/zebin_out.sp drives OUT with an NMOS on VSS behind an NMOS follower from X, and sources its
+50 uA through a cascoded PMOS mirror whose gate filter returns to VDD: psrr_1mhz 39.1 / 39.8 /
+37.5 dB and psrr_1khz 98.9 / 99.8 / 96.7 dB, worst at cm = VDD-0.2 V, at tt / ss / ff (run:
+`signoff sim signoff/zebin.toml psrr --corner CORNER`, schematic).
+
+## 2026-12-24 zebin_out: the Miller current returned into the summing stage's cascode source rang
+Cause: Cc from OUT into IA (the source of XCA) sees 1/gm of a 7.5 uA cascode, about as large as
+1/gm1, so above gm_c/(2 pi Cc) (about 4 MHz) the loop gain stays flat near gm1/gm_c and a complex
+pole pair near 40 MHz lifts it above 0 dB (closed-loop peak 16.8 dB at tt; with the 7 kOhm nulling
+resistor in series, no margin at all). A separate common-gate return biased at 20 uA a side was
+stable (phase margin 85-88 deg, rejection 35-38 dB at 1 MHz) but drew 246 uA and raised the noise
+to 234-310 uV through its sinks, its mirror and the common-gate devices. Fix: dropped for the NMOS
+driver above (scratch decks of the pm, psrr and noise analyses at tt, VDD/2, schematic with the
+extracted core; not kept).
+
+## 2026-12-24 zebin_fold: the NMOS driver's X left the fold cascode XCA 0.03-0.12 V at ff
+Cause: X sits a follower's and a driver's Vgs above VSS (1.41 V at ff), while VBNF held IA at the
+selection output devices' own Vgs (1.30-1.33 V). Fix: design/zebin_bias.sp's XN7 runs at a third of
+the selection output's density, so IA sits near 1.0 V and X - IA is 0.34-0.49 V at ff (scratch
+operating points at cm 0.2 V and VDD-0.2 V, schematic with the extracted core; not kept).
+
+## 2026-12-24 noise bench: out_uv 137.7 / 117.5 / 158.5 uV at tt / ss / ff against 120 uV
+Before the output stage changed: 155 / 129 / 183 uV. Cause: the input stage alone gives 86 uV at
+tt and 99 uV at ff (24.5 nV/rtHz input-referred at mid-band, over a closed-loop bandwidth of 8-12
+MHz); the nulling resistor gives 46 uV and the follower with its sink 56 uV; the output source's
+bias chain, now filtered, under 10 uV. Fix: none yet; the row stands in pending (run: `signoff sim
+signoff/zebin.toml noise --corner CORNER`, schematic).
+
+## 2026-12-24 model bench: model_settling 53.5 % at tt after the output stage changed
+Steps 1-4: transistors 279 / 261 / 175 / 452 ns, model 185 / 184 / 268 / 513 ns; model_gbw 5.23
+MHz. Cause: not found yet; the transistors' step up from 0.2 V is now slower and the step down from
+VDD-0.2 V faster, the model the other way round. Fix: none yet (run: `signoff sim
+signoff/zebin.toml model --corner tt`, schematic).
