@@ -4,8 +4,8 @@
 * hold IA and IB under cascodes
 * X carries IB - IA, so X falls as INP rises (sign chain, design review R1). The cascodes keep both
 * selection outputs and both mirror halves at equal Vds, whatever X does.
-* VBNF (a replica stack) puts IA and IB at the selection output devices' own Vgs (~1.2 V); on VBNC
-* they sat at 0.45 V, in triode, and the stage lost a quarter of its gm (doc/failures.md).
+* VBNF (a replica stack) holds IA and IB near 1.0 V, about 0.3 V above the selection output devices'
+* Vdsat; on VBNC they sat at 0.45 V, in triode, and the stage lost a quarter of its gm (doc/failures.md).
 XCA X VBNF IA VSS sg13_hv_nmos w=10u l=1u             $ 7.5 uA
 XCB YB VBNF IB VSS sg13_hv_nmos w=10u l=1u
 
