@@ -48,8 +48,8 @@ XUB DBP VBP VDD VDD sg13_hv_pmos w=30.6u l=5u ng=3
 * carries its full tail.
 * Winner-take-all after Eltawil and Soliman, section II.B, modified: the inputs enter the drains of
 * XW1 and XW2 on one gate G; the followers XW3 and XW4 drive G from the higher drain. The smaller
-* input's device falls into triode and its follower turns off, so G carries the larger current and
-* XW5 copies it. Keep G's pole well above the drain's: with 5 uA followers and 10u/8u devices the
+* input's drain falls until its clamp (below) holds it and its follower turns off, so G carries the
+* larger current and XW5 copies it. Keep G's pole well above the drain's: with 5 uA followers and 10u/8u devices the
 * cell rang (doc/failures.md).
 XWA1 DAP GA VSS VSS sg13_hv_nmos w=3u l=8u            $ Vov ~0.7 V: mismatch a fifth input-referred; 24 um^2: G fast
 XWA2 DAN GA VSS VSS sg13_hv_nmos w=3u l=8u
@@ -58,6 +58,22 @@ XWA4 VDD DAN GA VSS sg13_hv_nmos w=10u l=1u
 XWA6 GA VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2      $ 2 units, 10 uA: G's pole high
 XWA5 IA GA VSS VSS sg13_hv_nmos w=3u l=8u
 
+* clamp branch A's losing drain near the winner's level
+* A losing drain fell into its sink's triode, 2 V under the winner, and climbed back only on the few
+* tenths of a uA between the inputs when the winner changed (doc/failures.md). Each clamp, a
+* follower from CLA, holds a losing drain 0.3 V under the winner (0.45 V at ss, where CLA meets VDD)
+* and sits 0.3 V under its threshold on the winning one, so it passes nothing into the branch.
+XWA7 VDD CLA DAP VSS sg13_hv_nmos w=2u l=1u     $ up to the tail's 15 uA into a starved loser's sink
+XWA8 VDD CLA DAN VSS sg13_hv_nmos w=2u l=1u
+
+* bias the clamps from a replica of the winning drain
+* CLA = the input's Vgs + the follower's + the clamp's, the first two at a quarter of their density:
+* that shortfall is the clamp's margin under the winner, and it tracks the winner over corners and cm.
+XWA9 CLA VBP VDD VDD sg13_hv_pmos w=5u l=5u     $ half unit, 2.5 uA
+XWA10 CLA CLA RA2 VSS sg13_hv_nmos w=2u l=1u    $ the clamps' Vgs
+XWA11 RA2 RA2 RA1 VSS sg13_hv_nmos w=10u l=1u   $ the follower's at a quarter of its 10 uA
+XWA12 RA1 RA1 VSS VSS sg13_hv_nmos w=2u l=8u    $ the input's at a quarter of its density: 0.25 V short
+
 * select the larger current, branch B: IB = max(In(INM), Ip(INP))
 XWB1 DBP GB VSS VSS sg13_hv_nmos w=3u l=8u
 XWB2 DBN GB VSS VSS sg13_hv_nmos w=3u l=8u
@@ -65,4 +81,14 @@ XWB3 VDD DBP GB VSS sg13_hv_nmos w=10u l=1u
 XWB4 VDD DBN GB VSS sg13_hv_nmos w=10u l=1u
 XWB6 GB VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2
 XWB5 IB GB VSS VSS sg13_hv_nmos w=3u l=8u
+
+* clamp branch B's losing drain near the winner's level
+XWB7 VDD CLB DBP VSS sg13_hv_nmos w=2u l=1u
+XWB8 VDD CLB DBN VSS sg13_hv_nmos w=2u l=1u
+
+* bias the clamps from a replica of the winning drain
+XWB9 CLB VBP VDD VDD sg13_hv_pmos w=5u l=5u
+XWB10 CLB CLB RB2 VSS sg13_hv_nmos w=2u l=1u
+XWB11 RB2 RB2 RB1 VSS sg13_hv_nmos w=10u l=1u
+XWB12 RB1 RB1 VSS VSS sg13_hv_nmos w=2u l=8u
 .ends zebin_core
