@@ -45,8 +45,13 @@ setplot const
 let cm_lo = 0.1
 let cm_hi = $vsupv - 0.1
 let npts = floor((cm_hi - cm_lo)/0.05 + 1.5)
-let gmv = vector(npts)
-let vidv = vector(npts)
+let nfine = 41
+let gmv = vector(npts + nfine)
+let vidv = vector(npts + nfine)
+let dav = vector(npts)
+let dbv = vector(npts)
+let cmv_k = vector(npts)
+let nall = 0
 let k = 0
 while k < npts
   let c = const.cm_lo + const.k*0.05
@@ -61,14 +66,66 @@ while k < npts
     echo "log: the reference did not start at cm = $&c; no figure"
     quit 1
   end
-  let const.vidv[const.k] = abs(v(inp) - v(inm))*1000
+  let const.vidv[const.nall] = abs(v(inp) - v(inm))*1000
+  let const.cmv_k[const.k] = c
+  let const.dav[const.k] = v(xcore.dan) - v(xcore.dap)
+  let const.dbv[const.k] = v(xcore.dbn) - v(xcore.dbp)
   ac lin 1 1k 1k
   let g = abs(i(VPA) - i(VPB))*1e6
-  let const.gmv[const.k] = g
+  let const.gmv[const.nall] = g
   echo "log: cm = $&c V  gm = $&g uS"
   setplot const
   let k = k + 1
+  let nall = nall + 1
 end
+
+* find each cell's last change of winner to the n side as cm rises
+* The change is sharp: between grid points gm can dip further than at either (design review R23).
+let hoa = -1
+let hob = -1
+let k = 1
+while k < npts
+  if dav[k - 1] <= 0 & dav[k] > 0
+    let hoa = cmv_k[k - 1] + 0.05*dav[k - 1]/(dav[k - 1] - dav[k])
+  end
+  if dbv[k - 1] <= 0 & dbv[k] > 0
+    let hob = cmv_k[k - 1] + 0.05*dbv[k - 1]/(dbv[k - 1] - dbv[k])
+  end
+  let k = k + 1
+end
+if hoa < 0 | hob < 0
+  echo "Error: gm: a cell never changed to the n side; no figure"
+  quit 1
+end
+let ho = (hoa + hob)/2
+echo "log: hand-over: branch A at $&hoa V, branch B at $&hob V"
+
+* sweep 100 mV either side of it in 5 mV steps
+let j = 0
+while j < nfine
+  let c = const.ho - 0.1 + const.j*0.005
+  if c >= const.cm_lo & c <= const.cm_hi
+    alterparam cmv = $&c
+    reset
+    op
+    let vbn_op = v(vbn)
+    if vbn_op < 0.5
+      echo "log: the reference did not start at cm = $&c; no figure"
+      quit 1
+    end
+    let const.vidv[const.nall] = abs(v(inp) - v(inm))*1000
+    ac lin 1 1k 1k
+    let g = abs(i(VPA) - i(VPB))*1e6
+    let const.gmv[const.nall] = g
+    echo "log: cm = $&c V  gm = $&g uS"
+    setplot const
+    let nall = nall + 1
+  end
+  let j = j + 1
+end
+let gmv = gmv[0, nall - 1]
+let vidv = vidv[0, nall - 1]
+
 * print the ripple over the sweep
 let gmax = vecmax(gmv)
 let gmin = vecmin(gmv)
@@ -80,5 +137,6 @@ echo "mean_us = $&gmean"
 echo "min_us = $&gmin"
 echo "max_us = $&gmax"
 echo "vid_max_mv = $&vidmax"
+echo "ho_v = $&ho"
 .endc
 .end

@@ -45,9 +45,41 @@ def lag_last_crossing(tau, step, edge=10e-9, band=0.5e-3):
     return edge + tau * math.log(e0 / band)
 
 
-def settle_answer(taus):
-    t = [lag_last_crossing(tau, 0.5) * 1e9 for tau in taus]
-    return {"t_ns": max(t), "t1_ns": t[0], "t2_ns": t[1], "t3_ns": t[2]}
+# Each pin carries a 57.7 um square cap_cmim (5 pF) beside its 10 kOhm source: 1.5 fF/um^2 of area
+# and 0.04 fF/um of edge, the kit's typical cmim figures, give 5.003 pF, a 50.03 ns pole ahead of
+# the stub's lag.
+PIN_RC = 10e3 * (1.5e-15 * 57.7 ** 2 + 40e-18 * 4 * 57.7)
+
+
+def lag2_last_crossing(tau, step, t1=PIN_RC, edge=10e-9, band=0.5e-3):
+    """Two first-order lags (t1, then tau) driven by a linear edge of `edge` s and height `step`
+    V: the last time, from the edge's start, that the error exceeds `band`. With the step
+    response's integral R(t) = t - t1 - tau + (t1^2 exp(-t/t1) - tau^2 exp(-t/tau))/(t1 - tau),
+    the error after the edge is step (1 - (R(t) - R(t - edge))/edge), a sum of two decaying
+    exponentials, found by bisection."""
+    def r(t):
+        return t - t1 - tau + (t1 ** 2 * math.exp(-t / t1) - tau ** 2 * math.exp(-t / tau)) / (t1 - tau)
+
+    def err(t):
+        return step * (1 - (r(t) - r(t - edge)) / edge)
+    lo, hi = edge, edge + 60 * max(t1, tau)
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if err(mid) > band else (lo, mid)
+    return lo
+
+
+def settle_answer(taus, near=None):
+    t = [lag2_last_crossing(tau, 0.5) * 1e9 for tau in taus]
+    ans = {"t_ns": max(t), "t1_ns": t[0], "t2_ns": t[1], "t3_ns": t[2],
+           "handover_ns": lag2_last_crossing(taus[2], 0.5) * 1e9}
+    if near:
+        # steps past the hand-over: down to 20 and 50 mV under it from 0.5 V over it, up likewise
+        names = ("down20_ns", "down50_ns", "up20_ns", "up50_ns")
+        tn = [lag2_last_crossing(tau, 0.5 + d) * 1e9 for tau, d in zip(near, (0.02, 0.05, 0.02, 0.05))]
+        ans.update(dict(zip(names, tn)))
+        ans["near_ns"] = max(tn)
+    return ans
 
 
 def gm_grid(vdd=VDD):
@@ -57,13 +89,37 @@ def gm_grid(vdd=VDD):
     return [min(lo + k * 0.05, hi) for k in range(n)]
 
 
-def gm_answer(g0, ga, vos):
-    g = [g0 * (1 + ga * math.cos(math.pi * (c - 1.0))) for c in gm_grid()]
+def gm_handover(hoa, hob):
+    """The bench's hand-over: each cell's last change to the n side on the coarse grid, linearly
+    interpolated (drains as tests/cases/gm_stages.sp draws them), and their mean; None if a cell
+    never changes."""
+    grid = gm_grid()
+    da = [math.sin(2 * math.pi * (c - hoa) / 0.4) if c < hoa else c - hoa for c in grid]
+    db = [c - hob for c in grid]
+    out = []
+    for d in (da, db):
+        h = None
+        for k in range(1, len(grid)):
+            if d[k - 1] <= 0 < d[k]:
+                h = grid[k - 1] + 0.05 * d[k - 1] / (d[k - 1] - d[k])
+        if h is None:
+            return None
+        out.append(h)
+    return sum(out) / 2
+
+
+def gm_answer(g0, ga, vos, hoa, hob, gd=0.0, hd=2.0):
+    lo, hi = 0.1, VDD - 0.1
+    ho = gm_handover(hoa, hob)
+    fine = [ho - 0.1 + j * 0.005 for j in range(41)]
+    cms = gm_grid() + [c for c in fine if lo <= c <= hi]
+    g = [g0 * (1 + ga * math.cos(math.pi * (c - 1.0))) * (1 - gd * math.exp(-((c - hd) / 0.01) ** 2))
+         for c in cms]
     # Servo loop gain: 1 kOhm x gm x rx (1 GOhm) x gout (1 mS); |INP - INM| = vos L/(1 + L).
     vid = [abs(vos) * (1e3 * x * 1e9 * 1e-3) / (1 + 1e3 * x * 1e9 * 1e-3) * 1e3 for x in g]
     mean = sum(g) / len(g)
     return {"ripple_pct": (max(g) - min(g)) / mean * 100, "mean_us": mean * 1e6,
-            "min_us": min(g) * 1e6, "max_us": max(g) * 1e6, "vid_max_mv": max(vid)}
+            "min_us": min(g) * 1e6, "max_us": max(g) * 1e6, "vid_max_mv": max(vid), "ho_v": ho}
 
 
 def pm_answer(a0, f1, f2):
@@ -102,11 +158,27 @@ def bbm_answer(p, vdd=VDD):
 # expect: figure -> (known answer, tolerance, "abs" or "rel").
 # fail: (figures that must not be printed with a value, a regular expression the log must match).
 
-def settle_case(name, taus, about):
-    return dict(name=name, deck="settle", stubs=["settle_lag.sp"], about=about,
-                params=dict(vref=0.9, tau1=taus[0], tau2=taus[1], tau3=taus[2],
-                            tw1=10.5e-6, tw2=16.5e-6),
-                expect={k: (v, 0.005, "rel") for k, v in settle_answer(taus).items()})
+def settle_case(name, taus, about, near=None, hoa=2.33, hob=2.31, busoff=0):
+    near = near or (taus[2],) * 4
+    params = dict(vref=0.9, tau1=taus[0], tau2=taus[1], tau3=taus[2], tw1=10.5e-6, tw2=16.5e-6,
+                  tau5=near[0], tau6=near[1], tau7=near[2], tau8=near[3], hoa=hoa, hob=hob,
+                  busoff=busoff)
+    case = dict(name=name, deck="settle", stubs=["settle_lag.sp"], about=about, params=params)
+    expect = {k: (v, 0.005, "rel") for k, v in settle_answer(taus, near).items()}
+    expect["ho_lo_v"] = (min(hoa, hob), 0.0005, "abs")
+    expect["ho_hi_v"] = (max(hoa, hob), 0.0005, "abs")
+    case["expect"] = expect
+    return case
+
+
+def settle_fail(name, about, message, vref=0.9, tau=None, guard=None, **kw):
+    case = settle_case(name, (40e-9, 100e-9, 150e-9), about, **kw)
+    case["params"]["vref"] = vref
+    if tau is not None:
+        case["params"].update({k: tau for k in ("tau1", "tau2", "tau3", "tau5", "tau6", "tau7", "tau8")})
+    expect = case.pop("expect")
+    case["fail"] = (guard or list(expect), message)
+    return case
 
 
 def idd_case(name, i, c, about):
@@ -116,15 +188,22 @@ def idd_case(name, i, c, about):
                 params=dict(vref=0.9, i1=i[0], i2=i[1], i3=i[2], c1=c[0], c2=c[1], c3=c[2]))
 
 
-def gm_case(name, g0, ga, vos, about):
-    ans = gm_answer(g0, ga, vos)
-    return dict(name=name, deck="gm", stubs=["bias_ideal.sp", "gm_stages.sp"], about=about,
-                params=dict(vref=0.9, g0=g0, ga=ga, vos=vos),
-                expect={"ripple_pct": (ans["ripple_pct"], 0.05, "abs"),
-                        "mean_us": (ans["mean_us"], 0.002, "rel"),
-                        "min_us": (ans["min_us"], 0.002, "rel"),
-                        "max_us": (ans["max_us"], 0.002, "rel"),
-                        "vid_max_mv": (ans["vid_max_mv"], 0.01, "rel")})
+def gm_case(name, g0, ga, vos, about, hoa=2.33, hob=2.31, gd=0.0, hd=2.0):
+    params = dict(vref=0.9, g0=g0, ga=ga, vos=vos, hoa=hoa, hob=hob, gd=gd, hd=hd)
+    case = dict(name=name, deck="gm", stubs=["bias_ideal.sp", "gm_stages.sp"], about=about,
+                params=params)
+    ans = gm_answer(g0, ga, vos, hoa, hob, gd, hd) if gm_handover(hoa, hob) is not None else None
+    if ans is None:
+        case["fail"] = (["ripple_pct", "mean_us", "min_us", "max_us", "vid_max_mv", "ho_v"],
+                        "Error: gm: a cell never changed to the n side; no figure")
+        return case
+    case["expect"] = {"ripple_pct": (ans["ripple_pct"], 0.05, "abs"),
+                      "mean_us": (ans["mean_us"], 0.002, "rel"),
+                      "min_us": (ans["min_us"], 0.002, "rel"),
+                      "max_us": (ans["max_us"], 0.002, "rel"),
+                      "vid_max_mv": (ans["vid_max_mv"], 0.01, "rel"),
+                      "ho_v": (ans["ho_v"], 0.0005, "abs")}
+    return case
 
 
 def bbm_case(name, about, **kw):
@@ -227,17 +306,28 @@ def scan_case(name, ea, eb, dfa, dfb, about, dead=-1, deadv=0.0, root=None, miss
 
 
 CASES = [
-    settle_case("settle_last_worst", (50e-9, 100e-9, 150e-9), "taus 50/100/150 ns: step 3 worst"),
-    settle_case("settle_first_worst", (150e-9, 100e-9, 50e-9), "taus 150/100/50 ns: step 1 worst"),
-    settle_case("settle_middle_worst", (50e-9, 150e-9, 100e-9), "taus 50/150/100 ns: step 2 worst"),
-    dict(name="settle_noref", deck="settle", stubs=["settle_lag.sp"],
-         about="reference never starts (VBN 0 V): no figure",
-         params=dict(vref=0.0, tau1=50e-9, tau2=100e-9, tau3=150e-9, tw1=10.5e-6, tw2=16.5e-6),
-         fail=(["t_ns", "t1_ns", "t2_ns", "t3_ns"], "the reference did not start; no figure")),
-    dict(name="settle_stuck", deck="settle", stubs=["settle_lag.sp"],
-         about="OUT never moves (tau 1 s): the crossing measures fail, no figure",
-         params=dict(vref=0.9, tau1=1, tau2=1, tau3=1, tw1=10.5e-6, tw2=16.5e-6),
-         fail=(["t_ns", "t1_ns", "t2_ns", "t3_ns"], r"meas tran tl1 .* failed")),
+    settle_case("settle_last_worst", (40e-9, 100e-9, 150e-9), "taus 40/100/150 ns: step 3 worst"),
+    settle_case("settle_first_worst", (150e-9, 100e-9, 40e-9), "taus 150/100/40 ns: step 1 worst"),
+    settle_case("settle_middle_worst", (40e-9, 150e-9, 100e-9), "taus 40/150/100 ns: step 2 worst"),
+    settle_case("settle_near_down20_worst", (40e-9, 100e-9, 150e-9),
+                "near the hand-over, taus 160/60/70/80 ns: the step down to 20 mV under it worst; "
+                "hand-over A 2.33 V above B 2.31 V", near=(160e-9, 60e-9, 70e-9, 80e-9)),
+    settle_case("settle_near_up20_worst", (40e-9, 100e-9, 150e-9),
+                "near the hand-over, taus 60/70/170/80 ns: the step up to 20 mV over it worst; "
+                "hand-over B 2.29 V above A 2.24 V", near=(60e-9, 70e-9, 170e-9, 80e-9),
+                hoa=2.24, hob=2.29),
+    settle_case("settle_near_up50_worst", (40e-9, 100e-9, 150e-9),
+                "near the hand-over, taus 90/100/60/120 ns: the step up to 50 mV over it worst",
+                near=(90e-9, 100e-9, 60e-9, 120e-9)),
+    settle_fail("settle_no_handover", "branch B never changes to the n side (hob above VDD-0.8 V): "
+                "no figure", "Error: settle: a cell did not hand over", hob=2.6),
+    settle_fail("settle_channel_off", "BUS held at 0 V in the first pass: no figure",
+                "Error: settle: channel 0 was not on in the first pass", busoff=1),
+    settle_fail("settle_noref", "reference never starts (VBN 0 V): no figure",
+                "the reference did not start; no figure", vref=0.0),
+    settle_fail("settle_stuck", "OUT never moves (tau 1 s): the crossing measures fail, no figure",
+                r"meas tran tl1 .* failed", tau=1,
+                guard=["t_ns", "t1_ns", "t2_ns", "t3_ns", "handover_ns", "near_ns"]),
     idd_case("idd_rising", (100e-6, 150e-6, 200e-6), (30e-6, 20e-6, 10e-6),
              "VDD 100/150/200 uA, VCORE 30/20/10 uA"),
     idd_case("idd_falling", (230e-6, 150e-6, 100e-6), (10e-6, 20e-6, 35e-6),
@@ -262,7 +352,13 @@ CASES = [
          params=dict(cm="vdd-0.2", vref=0.9, vos=-2.5e-3, iin=20e-9, vrip=2e-3, frip=5e6),
          expect={"vos_mv": (-2.5 - 0.2, 0.01, "abs")}),
     gm_case("gm_bump", 100e-6, 0.05, 0.4e-3, "gm 100 uS x (1 + 0.05 cos): max at 1.0 V, min at 2.0 V"),
-    gm_case("gm_dip", 100e-6, -0.08, -0.3e-3, "gm 100 uS x (1 - 0.08 cos): min at 1.0 V, max at 2.0 V"),
+    gm_case("gm_dip", 100e-6, -0.08, -0.3e-3, "gm 100 uS x (1 - 0.08 cos): min at 1.0 V, max at 2.0 V; "
+            "hand-over B below A", hoa=2.21, hob=2.26),
+    gm_case("gm_narrow_dip", 100e-6, 0.02, 0.4e-3, "a 10 mV wide 12 % dip at 2.372 V, between the coarse "
+            "points, found by the fine sweep around the hand-over (A 2.36 V, B 2.38 V)",
+            hoa=2.36, hob=2.38, gd=0.12, hd=2.372),
+    gm_case("gm_no_handover", 100e-6, 0.05, 0.4e-3, "branch B never changes to the n side: no figure",
+            hob=3.5),
     dict(name="pm_two_pole", deck="pm", stubs=["bias_ideal.sp", "pm_twopole.sp"],
          about="A0 1000, poles 10 kHz and 20 MHz",
          params=dict(cm="vdd/2", vref=0.9, ibias=150e-6, a0=1000, f1=10e3, f2=20e6),

@@ -5,11 +5,19 @@
 * cm = 1.0 V and least at 2.0 V when ga > 0, the other way round when ga < 0 (both on the bench's
 * 50 mV grid). The core has an input offset {vos}; the bench's servo cancels it, so |INP - INM| is
 * vos L/(1 + L), with the servo's loop gain L = 1 kOhm x gm x rx x gout (1e5 at gm = 100 uS).
+* A narrow dip of depth gd and width 10 mV at hd multiplies gm (gd = 0: none).
+* Selection drains: branch A's DAN - DAP is sin(2 pi (cm - hoa)/0.4 V) below hoa and cm - hoa above
+* it, so it changes to the n side at hoa - 0.8, hoa - 0.4 and last at hoa; branch B's is cm - hob
+* (hob above the sweep: never). DAP and DBP are 0 V.
 
 * Core: IA = I0 + gm/2 (INP - INM + vos) out of the core into IA, IB = I0 - gm/2 (...), I0 = 10 uA.
 .subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC VBNP
-BIA VDD IA I = 10u + 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(v(INP) - v(INM) + {vos})
-BIB VDD IB I = 10u - 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(v(INP) - v(INM) + {vos})
+BIA VDD IA I = 10u + 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(1 - {gd}*exp(-((v(INP) - {hd})/0.01)^2))*(v(INP) - v(INM) + {vos})
+BIB VDD IB I = 10u - 0.5*{g0}*(1 + {ga}*cos(3.141592653589793*(v(INP) - 1)))*(1 - {gd}*exp(-((v(INP) - {hd})/0.01)^2))*(v(INP) - v(INM) + {vos})
+BDAN DAN VSS V = v(INP) < {hoa} ? sin(2*3.141592653589793*(v(INP) - {hoa})/0.4) : v(INP) - {hoa}
+BDBN DBN VSS V = v(INP) - {hob}
+RDAP DAP VSS 1k
+RDBP DBP VSS 1k
 .ends zebin_core
 
 * Summing stage: IA and IB sink into 1 kOhm each; X gets (IB - IA) into rx = 1 GOhm from 1.2 V,
