@@ -36,7 +36,8 @@ SMALL_WIN = 400e-9   # s, the small step's window for the fit
 FLIP_T0 = 0.5e-6     # s, the flip block's step
 STARVE_T0 = 2.5e-6   # s, the flip block's starving pulse on INP, its start
 STARVE_T1 = 2.65e-6  # s, and its end
-FEED_T1 = 3.15e-6    # s, the end of the pulse that pushes INP over INM
+FEED_T0 = 3.0e-6     # s, the start of the pulse that pushes INP over INM
+FEED_T1 = 3.15e-6    # s, and its end
 SLOPE_N = 1.3        # the cells' sink devices' slope factor in weak inversion
 K_Q = 8.617e-5       # V/K, Boltzmann's constant over the electron charge
 
@@ -163,17 +164,32 @@ def block_runs(run, vdd):
     t = d[:, 0]
     p["NUT"] = SLOPE_N * K_Q * (temperature(run.subs["HEADER"]) + 273.15)
     settled = int(np.searchsorted(t, STARVE_T0 - 50e-9))
-    full = int(np.searchsorted(t, STARVE_T1 - 1e-9))
 
-    # take the p side's excess from branch B while INP is pushed over INM: both its pairs' inputs starve
-    iex = float(d[int(np.searchsorted(t, FEED_T1 - 1e-9)), 8])
-    p["IEX_R"] = iex / p["IT"]
-    # take each pair's tail from what a balanced cell passes: In/2 at the start, Ip/2 + IEX before the pulse
-    # While INP starves, branch B passes its unfold source whole: the fold's cascode is off.
+    # fit the cells' clamps on the n drains, whose inputs are known: In/2 while balanced, none while starved
+    # A losing drain sits on its clamp, which feeds its sink what its input lacks; the cell's sinks and
+    # its output device pass one current. The n input starves in branch A while INP is pulled under INM,
+    # in branch B while INP is pushed over it.
+    full = int(np.searchsorted(t, STARVE_T1 - 1e-9))
+    fed = int(np.searchsorted(t, FEED_T1 - 1e-9))
     p["IT_N"] = float(np.mean(d[0, [4, 8]])) * 2
+    cl = [fit.fit_clamp(float(d[settled, k]), float(d[settled, k + 3]) - p["IT_N"] / 2,
+                        float(d[s, k]), float(d[s, k + 3]), p["NUT"]) for k, s in ((1, full), (5, fed))]
+    p["BCL"] = float(np.mean([c["b"] for c in cl]))
+    p["VCL"] = float(np.mean([c["vcl"] for c in cl]))
+
+    # take the p side's excess from the starved p drain: what its sink passes beyond its clamp
+    def clamp_i(v):
+        return float(fit.diode_current(-v, p["BCL"], -p["VCL"], p["NUT"]))
+    iex = float(np.mean([d[full, 4] - clamp_i(d[full, 2]), d[fed, 8] - clamp_i(d[fed, 6])]))
+    if iex <= 0:
+        raise fit.FitError("flip: the starved p drains show no excess over their clamps")
+    p["IEX_R"] = iex / p["IT"]
+    # take the p tail from what a balanced cell passes: Ip/2 + IEX before the pulse
+    # While INP starves, branch B passes its unfold source whole: the fold's cascode is off.
     p["IT_P"] = (float(np.mean(d[settled, [4, 8]])) - iex) * 2
     p["IU"] = float(d[full, 8])
-    fig.update(iex_ua=iex * 1e6, it_n_ua=p["IT_N"] * 1e6, it_p_ua=p["IT_P"] * 1e6, iu_ua=p["IU"] * 1e6)
+    fig.update(iex_ua=iex * 1e6, it_n_ua=p["IT_N"] * 1e6, it_p_ua=p["IT_P"] * 1e6, iu_ua=p["IU"] * 1e6,
+               bcl_uav2=p["BCL"] * 1e6, vcl_v=p["VCL"])
 
     # fill INP's fold node: TP drops with INP and its charge overfills DPP; the node empties at the pulse's end
     # With INP's p device off the node empties at IF over its capacitance; TP's share is in the rise.
@@ -198,31 +214,32 @@ def block_runs(run, vdd):
     i_f = p["IU"] - iex
     c = fit.fit_diode(0.0, i_f - p["IT_P"] / 2, float(d[settled, 13] - d[full, 13]), i_f, p["NUT"])
     p.update(BC=float(c["b"]), VTC=float(c["vt"]))
-    # take the collapse from the start: the common mode over the hand-over, the p pair off
-    p["EFMIN"] = float(d[0, 12] - d[settled, 12])
+    # take the fold nodes' lowest level in the block under their level
+    # Its p device off, a node falls until its cascode passes the whole sink; its drain, on the clamp,
+    # keeps the cascode saturated, so the node goes no deeper.
+    p["EFMIN"] = float(min(np.min(d[:, 12]), np.min(d[:, 13])) - d[settled, 12])
     if p["EFMIN"] >= 0:
         raise fit.FitError("flip: DPP did not fall under its level with the p pair off")
     fig.update(bc_uav2=p["BC"] * 1e6, vtc_mv=p["VTC"] * 1e3)
 
-    # fit each cell's sinks, follower and drains; the drains climb at the p side's excess over their capacitance
-    iex = p["IT_P"] / 2 + iex - p["IT_N"] / 2
-    flip = t < STARVE_T0
+    # fit each cell's sinks on their output: half the tail while balanced, the whole tail while fed
+    # Take the p drain's floor as its fold node's level (the cascode in triode); the clamp keeps the
+    # drain far above it. Take both drains' capacitance from the p drain's steepest fall as the pulse
+    # starves it, while its sink still passes about what it passed.
     cells = []
-    for k in (1, 5):
+    for k, s_full in ((1, fed), (5, full)):
         vn, vp, g, i = d[:, k], d[:, k + 1], d[:, k + 2], d[:, k + 3]
-        # take the p side winning before the starving pulse, the n side's current from the start
-        c = fit.fit_cell(g[settled], vp[settled], i[settled], vn[settled], i[0], p["NUT"])
+        c = fit.fit_diode(g[settled], i[settled], g[s_full], i[s_full], p["NUT"])
         c["vgsf"] = vp[settled] - g[settled]
-        c["vfp"] = vp[0]
-        c["cp"] = fit.ramp_capacitance(t[flip], vp[flip], FLIP_T0, STARVE_T0 - 50e-9, iex)
-        c["cn"] = fit.ramp_capacitance(t[flip], vn[flip], FLIP_T0, STARVE_T0 - 50e-9, iex)
-        c["flip"] = fit.first_fall(t[flip], vn[flip] - vp[flip], FLIP_T0)
+        c["cd"] = fit.fall_capacitance(t, vp, STARVE_T0 if k == 1 else FEED_T0, i[settled])
+        c["flip"] = fit.first_fall(t[t < STARVE_T0], (vn - vp)[t < STARVE_T0], FLIP_T0)
         cells.append(c)
-    p.update(BW=float(np.mean([c["bw"] for c in cells])), VTW=float(np.mean([c["vt"] for c in cells])),
-             VGSF=float(np.mean([c["vgsf"] for c in cells])), VFP=float(np.mean([c["vfp"] for c in cells])),
-             CP=float(np.mean([c["cp"] for c in cells])), CN=float(np.mean([c["cn"] for c in cells])))
-    fig.update(flip_ns=float(np.mean([c["flip"] for c in cells])) * 1e9, bw_uav2=p["BW"] * 1e6,
-               vtw_v=p["VTW"], vgsf_v=p["VGSF"], vfp_v=p["VFP"], cp_ff=p["CP"] * 1e15, cn_ff=p["CN"] * 1e15)
+    p.update(BW=float(np.mean([c["b"] for c in cells])), VTW=float(np.mean([c["vt"] for c in cells])),
+             VGSF=float(np.mean([c["vgsf"] for c in cells])))
+    p["VFP"] = float(np.mean(d[settled, [12, 13]])) + p["EFMIN"]
+    p["CP"] = p["CN"] = float(np.mean([c["cd"] for c in cells]))
+    fig.update(flip_ns=float(np.mean([c["flip"] for c in cells])) * 1e9, bw_uav2=p["BW"] * 1e6, vtw_v=p["VTW"], vgsf_v=p["VGSF"], vfp_v=p["VFP"],
+               cp_ff=p["CP"] * 1e15, cn_ff=p["CN"] * 1e15)
 
     # fit the n pair's mirror: the full tail on DNM while INP starves, half on DNP before, DNP's return after
     m = fit.fit_diode(vdd - d[settled, 9], p["IT_N"] / 2, vdd - d[full, 10], p["IT_N"], p["NUT"])
@@ -278,7 +295,7 @@ def write_params(path, p):
     """Write the parameter list that the model's benches include."""
     keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
             "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM",
-            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP",
+            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP", "BCL", "VCL",
             "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
             "FZ_N", "P2_N", "P3_N", "P4_N"]
     keys += [k for k in ("DT",) if k in p]

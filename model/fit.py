@@ -336,35 +336,6 @@ def sink_current(g, v, bw, vt, nut):
     return fwd(g - vt) - fwd(g - vt - v)
 
 
-def fit_cell(g, v_win, i_win, v_lose, i_lose, nut):
-    """Gain factor and threshold of a cell's sink devices from one settled cell.
-
-    On the one gate g the higher drain v_win passes i_win and the lower drain v_lose passes i_lose.
-    The ratio i_lose / i_win fixes the threshold (it falls as the overdrive grows); bisect on it,
-    then scale the gain factor to i_win.
-    """
-    if not (0 < i_lose < i_win and 0 < v_lose < v_win and nut > 0):
-        raise FitError(f"cell: need 0 < i_lose < i_win and 0 < v_lose < v_win, got {i_lose:.4g} A, "
-                       f"{i_win:.4g} A, {v_lose:.4g} V, {v_win:.4g} V")
-
-    def ratio(vt):
-        return float(sink_current(g, v_lose, 1.0, vt, nut) / sink_current(g, v_win, 1.0, vt, nut))
-
-    target = i_lose / i_win
-    lo, hi = g - 3.0, g + 0.3          # strong inversion ... weak inversion
-    if not ratio(lo) < target < ratio(hi):
-        raise FitError(f"cell: current ratio {target:.4g} out of the device law's reach")
-    for _ in range(100):
-        mid = 0.5 * (lo + hi)
-        if ratio(mid) < target:
-            lo = mid
-        else:
-            hi = mid
-    vt = 0.5 * (lo + hi)
-    bw = i_win / float(sink_current(g, v_win, 1.0, vt, nut))
-    return {"bw": bw, "vt": vt}
-
-
 def diode_current(v, b, vt, nut):
     """Current of a diode-connected device at gate drive v (the forward half of sink_current)."""
     return 2.0 * b * nut ** 2 * np.logaddexp(0.0, (np.asarray(v, dtype=float) - vt) / (2.0 * nut)) ** 2
@@ -391,6 +362,34 @@ def fit_diode(v1, i1, v2, i2, nut):
             hi = mid
     vt = 0.5 * (lo + hi)
     return {"b": i1 / (2.0 * nut ** 2 * fwd(v1 - vt)), "vt": vt}
+
+
+def fit_clamp(v1, i1, v2, i2, nut):
+    """Gain factor and gate level (its threshold under its gate) of a clamp, a follower that sources
+    ekv(b, vcl - v) into a drain at v, from two points: (v1, i1) higher and passing less."""
+    if not (v1 > v2 and 0 < i1 < i2):
+        raise FitError(f"clamp: need v1 > v2 and 0 < i1 < i2, got {v1:.4g} V, {v2:.4g} V, "
+                       f"{i1:.4g} A, {i2:.4g} A")
+    c = fit_diode(-v1, i1, -v2, i2, nut)
+    return {"b": c["b"], "vcl": -c["vt"]}
+
+
+def fall_capacitance(t, v, t0, i, window=5e-9):
+    """Capacitance of a node that a current i starts to discharge at t0: i over its steepest fall
+    within the window."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not i > 0:
+        raise FitError("fall: the current must be positive")
+    m = np.where((t >= t0) & (t <= t0 + window))[0]
+    if len(m) < 3:
+        raise FitError(f"fall: too few points between {t0:.4g} s and {t0 + window:.4g} s")
+    dt = np.diff(t[m])
+    keep = dt > 0
+    slope = -np.diff(v[m])[keep] / dt[keep]
+    if not np.max(slope) > 0:
+        raise FitError(f"fall: the node did not fall after {t0:.4g} s")
+    return i / float(np.max(slope))
 
 
 def decay_time(t0, y0, t1, y1):

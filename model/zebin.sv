@@ -46,6 +46,8 @@ module zebin #(
     parameter real VFP     = 0.1955,    // V, the p side's drain floor (its fold cascode leaves saturation)
     parameter real CN      = 82.27e-15, // F, the n side's drain (DAN, DBN)
     parameter real CP      = 122.9e-15, // F, the p side's drain (DAP, DBP)
+    parameter real BCL     = 20.0e-6,   // A/V^2, each drain's clamp, a follower from a replica of the winning drain
+    parameter real VCL     = 2.2,       // V, its gate less its threshold: it sources ekv(BCL, VCL - v) into a drain at v
     // slew limits, each side
     parameter real SR_UP_P = 3.874e6,   // V/s
     parameter real SR_DN_P = 4.048e6,   // V/s
@@ -114,6 +116,11 @@ module zebin #(
     // return a sink device's current at gate g and drain v
     function automatic real sink(input real g, input real v);
         return ekv(BW, g - VTW) - ekv(BW, g - VTW - v);
+    endfunction
+
+    // return what a drain's clamp sources into it at v: up to the tail into a starved drain, nothing into the winner
+    function automatic real clampi(input real v);
+        return ekv(BCL, VCL - v);
     endfunction
 
     // return the mirror diode's current at source-gate voltage v
@@ -237,11 +244,12 @@ module zebin #(
 
         // charge each drain with its input less its sink
         // The higher drain holds G so that its sink passes its input; the lower one's sink, on the same G,
-        // pulls it down. A lower drain fed more current climbs at the excess over its capacitance.
-        dan = clamp(dan + H * (inpm - sink(ga, dan)) / CN, 0.0, VDD);
-        dap = ridem ? floor_p(efm) : clamp(dap + H * (IU - icm - sink(ga, dap)) / CP, floor_p(efm), VDD);
-        dbn = clamp(dbn + H * (inmm - sink(gb, dbn)) / CN, 0.0, VDD);
-        dbp = ridep ? floor_p(efp) : clamp(dbp + H * (IU - icp - sink(gb, dbp)) / CP, floor_p(efp), VDD);
+        // pulls it down onto its clamp. A lower drain fed more current climbs at the excess over its capacitance.
+        // A losing drain stops on its clamp, a few tenths under the winner.
+        dan = clamp(dan + H * (inpm + clampi(dan) - sink(ga, dan)) / CN, 0.0, VDD);
+        dap = ridem ? floor_p(efm) : clamp(dap + H * (IU - icm + clampi(dap) - sink(ga, dap)) / CP, floor_p(efm), VDD);
+        dbn = clamp(dbn + H * (inmm + clampi(dbn) - sink(gb, dbn)) / CN, 0.0, VDD);
+        dbp = ridep ? floor_p(efp) : clamp(dbp + H * (IU - icp + clampi(dbp) - sink(gb, dbp)) / CP, floor_p(efp), VDD);
 
         // copy each gate's saturated sink into the summing stage
         ia = ekv(BW, ga - VTW);

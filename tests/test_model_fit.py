@@ -166,21 +166,40 @@ class Inputs(unittest.TestCase):
 class SelectionCell(unittest.TestCase):
     NUT = 0.0335
 
-    def test_cell_known_law(self):
-        # a cell on gate 1.27 V: the winner's drain high, the loser's in triode
-        i_win = float(fit.sink_current(1.27, 2.3, 60e-6, 0.75, self.NUT))
-        i_lose = float(fit.sink_current(1.27, 0.4, 60e-6, 0.75, self.NUT))
-        c = fit.fit_cell(1.27, 2.3, i_win, 0.4, i_lose, self.NUT)
-        self.assertAlmostEqual(c["vt"], 0.75, delta=1e-3)
-        self.assertAlmostEqual(c["bw"] / 60e-6, 1.0, delta=0.01)
+    def test_sinks_from_output(self):
+        # a cell's sinks, saturated: half the tail (7.6 uA) at one gate, the whole tail at the next
+        i1 = float(fit.diode_current(1.267, 40e-6, 0.63, self.NUT))
+        i2 = float(fit.diode_current(1.52, 40e-6, 0.63, self.NUT))
+        self.assertAlmostEqual(i2 / i1, 2.0, delta=0.3)
+        m = fit.fit_diode(1.267, i1, 1.52, i2, self.NUT)
+        self.assertAlmostEqual(m["vt"], 0.63, delta=1e-3)
+        self.assertAlmostEqual(m["b"] / 40e-6, 1.0, delta=0.01)
 
-    def test_cell_sides_swapped_fail(self):
-        i_win = float(fit.sink_current(1.27, 2.3, 60e-6, 0.75, self.NUT))
-        i_lose = float(fit.sink_current(1.27, 0.4, 60e-6, 0.75, self.NUT))
+    def test_clamp_known_law(self):
+        # a clamp with its gate drive 2.02 V over the drain's zero: 0.5 uA at 2.03 V, 3 uA at 1.93 V
+        def clamp(v):
+            return float(fit.diode_current(-v, 500e-6, -2.02, self.NUT))
+        c = fit.fit_clamp(2.03, clamp(2.03), 1.93, clamp(1.93), self.NUT)
+        self.assertAlmostEqual(c["vcl"], 2.02, delta=1e-3)
+        self.assertAlmostEqual(c["b"] / 500e-6, 1.0, delta=0.01)
+        # more current at the higher drain passes nothing through a follower: it fails, in either order
         with self.assertRaises(fit.FitError):
-            fit.fit_cell(1.27, 0.4, i_lose, 2.3, i_win, self.NUT)
+            fit.fit_clamp(1.93, clamp(1.93), 2.03, clamp(2.03), self.NUT)
         with self.assertRaises(fit.FitError):
-            fit.fit_cell(1.27, 2.3, -i_win, 0.4, i_lose, self.NUT)
+            fit.fit_clamp(2.03, clamp(1.93), 1.93, clamp(2.03), self.NUT)
+
+    def test_fall_capacitance(self):
+        # 8 uA into 100 fF after t0 = 1 us: 80 mV/ns down to a clamp 0.4 V lower, then flat
+        t = np.arange(0, 2e-6, 0.1e-9)
+        v = 2.3 - np.clip(t - 1e-6, 0, 5e-9) * 8e7
+        self.assertAlmostEqual(fit.fall_capacitance(t, v, 1e-6, 8e-6) / 100e-15, 1.0, delta=0.01)
+        # a node that rises, or no current, fails; a window outside the run fails
+        with self.assertRaises(fit.FitError):
+            fit.fall_capacitance(t, 4.6 - v, 1e-6, 8e-6)
+        with self.assertRaises(fit.FitError):
+            fit.fall_capacitance(t, v, 1e-6, 0.0)
+        with self.assertRaises(fit.FitError):
+            fit.fall_capacitance(t, v, 3e-6, 8e-6)
 
     def test_sink_triode_below_saturation(self):
         # a drain below the overdrive passes less than the saturated current, none at 0 V
