@@ -155,23 +155,25 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 
 | Bench | Drives and loads | Prints (figures, with units and meaning) |
 |---|---|---|
-| scan | The whole circuit, each pin with the kit's bond pad and primary diodes. Pins 0-3 at 0.2, 1.2, 2.1 V and VDD-0.2 V; later pin 0 goes to 0 V and pin 3 to VDD. The control logic (SETTLE = 100) runs in Icarus with the bench's sequencer: clock 50 MHz, rst_n low until 2 us, each switch select through 1 kOhm. Channel order 0 3 0 1 2 3, then 0 2 3 1. | `err_mv` (mV): worst \|OUT - selected pin's source\| at the rising edges of rdy; the two dwells with a pin at a rail are left out. `bbm_ns` (ns): least time from one channel's T-switch gate falling through VDD/2 to the next one's rising through VDD/2, over the 9 channel changes. The run is void (an Error line) if the expected channel is not the one closed at an rdy. |
-| offset | The whole circuit, channel 0 on, pin 0 at the common mode cm, the other pins at VDD/2. | `vos_mv` (mV): mean of OUT minus pin 0's source over 7-8 us. The sign is OUT minus the pin source, as everywhere; the offset row takes its sigma over 30 mismatch samples. |
-| handover | The whole circuit, channel 0 on. Pass 1 sweeps pin 0 from 0.2 V to VDD-0.2 V at 100 mV/us to find where each selection cell's winner last changes to the n side; pass 2 holds the pin 0.1 V below, at and 0.1 V above that point, 3 us each. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
-| gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 50 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over the sweep. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. |
-| settle | The whole circuit, channel 0 on. Pin 0 steps 0.2 to 0.7 V, VDD/2-0.25 to VDD/2+0.25 V, VDD-0.2 to VDD-0.7 V, then VDD-0.7 to VDD-1.2 V across the input stage's hand-over; 10 ns edges, 3 us a level. The other pins at VDD/2. | `t_ns` (ns): worst of the first three steps, each the last time \|OUT - final\| exceeds 0.5 mV, from the edge's start (final: OUT 2.9 us after the edge). `t1_ns`, `t2_ns`, `t3_ns` (ns): each step. `handover_ns` (ns): the fourth step, across the hand-over. |
+| scan | The whole circuit, each pin with the kit's bond pad and primary diodes and 5 pF of pad, package and board. Pins 0-3 at 0.2, 1.2, 2.1 V and VDD-0.2 V; later pin 0 goes to 0 V and pin 3 to VDD. The control logic (SETTLE = 100) runs in Icarus with the bench's sequencer: clock 50 MHz, rst_n low until 2 us, each switch select through 1 kOhm. Channel order 0 3 0 1 2 3, then 0 2 3 1. Steps of at most 5 ns. | `err_mv` (mV): worst \|OUT - selected pin's source\| at the rising edges of rdy; the two dwells with a pin at a rail are left out. `bbm_ns` (ns): least time from one channel's T-switch gate falling through VDD/2 to the next one's rising through VDD/2, over the 9 channel changes. The run is void (an Error line) if the expected channel is not the one closed at an rdy. |
+| offset | The whole circuit, channel 0 on, pin 0 at the common mode cm, the other pins at VDD/2. | `vos_mv` (mV): mean of OUT minus pin 0's source over 5-6 us. The sign is OUT minus the pin source, as everywhere; the offset rows take its sigma over 30 mismatch samples, and offset_nominal prints it with no mismatch. |
+| handover | The whole circuit, channel 0 on. Pass 1 sweeps pin 0 from VDD-1.4 V to VDD-0.6 V at 100 mV/us to find where each selection cell's winner last changes to the n side (void if that lies within 0.1 V of the sweep's ends); pass 2 holds the pin 0.1 V below, at and 0.1 V above that point, 3 us each. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
+| gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 50 mV steps; then, around the hand-over that this coarse pass finds (each cell's last change of winner to the n side), 100 mV either side in 5 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over both passes. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. `ho_v` (V): the hand-over. |
+| settle | The whole circuit, channel 0 on, 5 pF of pad, package and board at each pin. A first pass, a DC sweep of pin 0 from VDD-1.3 V to VDD-0.8 V in 2 mV steps, finds each selection cell's hand-over (its last change of winner to the n side). Pin 0 then steps 0.2 to 0.7 V, VDD/2-0.25 to VDD/2+0.25 V, VDD-0.2 to VDD-0.7 V, VDD-0.7 to VDD-1.2 V across the hand-over (3 us a level), then down from 0.5 V above the lower hand-over to 20 and 50 mV below it and up from 0.5 V below the upper one to 20 and 50 mV above it (2 us at the start level, 3 us after the step); 10 ns edges. The other pins at VDD/2. | `t_ns` (ns): worst of the first three steps, each the last time \|OUT - final\| exceeds 0.5 mV, from the edge's start (final: OUT 2.9 us after the edge). `t1_ns`, `t2_ns`, `t3_ns` (ns): each step. `handover_ns` (ns): the fourth step, across the hand-over. `near_ns` (ns): worst of the four steps that end past the hand-over; `down20_ns`, `down50_ns`, `up20_ns`, `up50_ns`: each. `ho_lo_v`, `ho_hi_v` (V): the two cells' hand-overs. |
 | pm | The buffer with its own reference, INP at the common mode cm through 10 kOhm. A source in series between OUT and INM injects the test signal; INM is a gate, so the operating point is the closed loop's and -v(OUT)/v(INM) is the loop gain at every frequency. | `pm_deg` (degrees): 180 plus the phase of the loop gain T = -v(OUT)/v(INM) where \|T\| = 1. `ugf_mhz` (MHz): the loop's unity-gain frequency. `a0_db` (dB): T at 1 Hz. No figure unless the supply current is above 100 uA and T at 1 Hz is real and above 1 (negative feedback). |
+| noise | The buffer with its own reference, closed as a follower into 5 pF, INP at 0.2 V, VDD/2 and VDD-0.2 V through the 10 kOhm source; .noise on the sparse solver (KLU refuses .noise). The run is void unless the reference started and the reference resistor's noise appears in the summary. | `out_uv` (uV rms): OUT's noise less the source resistor's own, integrated from 1 Hz to 10 times the closed-loop bandwidth found in the same run, worst common mode. `src_uv`: the source resistor's share, printed apart. |
+| psrr | The buffer with its own reference, closed as a follower into 5 pF, INP at the common mode cm through 10 kOhm; VDD carries the AC. Void unless the reference started and OUT is within 20 mV of the source. | `psrr_1khz_db`, `psrr_1mhz_db` (dB): VDD's ripple over OUT's at 1 kHz and 1 MHz. |
 | leak | The whole circuit at 85 C and 3.6 V at every corner, channels 1-3 off, each pin with the kit's pad model. Pin 0 climbs from 0 V to VDD in 36 steps with channel 0 off, then descends with it on (4 us holds, 100 ns edges); the other pins at VDD/2. | `max_na` (nA): the largest \|current\| into the circuit's PAD0 port over the last quarter of every hold of both runs; the primary diodes are outside the figure. `off_na`, `on_na` (nA): each run alone. The run is void unless channel 0 was off in the first run and on in the second. |
 | idd | The whole circuit, channel 0 on. Pin 0 at 0.2 V, VDD/2 and VDD-0.2 V, 5 us each; the other pins at VDD/2. | `i_ua` (uA): the worst of the mean VDD currents over the last 1 us of each level. `i1_ua`, `i2_ua`, `i3_ua` (uA): each level. `icore_ua` (uA): the worst VCORE current, which feeds the level shifters' input side. |
 | startup | The whole circuit; VDD and VCORE ramp up over 1 us or 100 us, and channel 0 turns on with VCORE. All pins at VDD/2. | `t_us` (us): the last time \|OUT - final\| exceeds 0.5 mV, from the ramp's end (0 if OUT was already within the band; final: OUT 25 us after the ramp's end). `vbn_v` (V): the reference's NMOS gate voltage at the end. |
 | vcore_off | The whole circuit, each pin with the kit's pad model. VDD ramps over 20 us; VCORE stays at 0 V until 100 us, then ramps over 10 us; no channel is requested. Pins 0 and 2 at 0.2 V, pins 1 and 3 at VDD-0.2 V, so two channels closed together would pass about 140 uA. | `max_na` (nA): the largest \|current\| into any PAD port over 50-100 us (VCORE absent) and 160-200 us (VCORE present). `absent_na`, `present_na` (nA): each window. `on_max_v` (V): the highest T-switch gate voltage over the whole run, ramps included. |
 | hbm_pos | The whole circuit, powered and settled, channel 0 on. VDD through 1 Ohm and 5 nH (the supply's pad, bond wire and board), held by the kit's rail clamp; VSS is the bench ground. Each pin at VDD/2 with the kit's bond pad and primary diodes. 100 pF charged to +1 kV discharges at 100 ns through 1.5 kOhm and 7.5 uH into pin 0. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `rail_rise_v` (V): the peak rise of VDD over its nominal during the pulse. |
 | hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `rail_rise_v` (V): as for hbm_pos. |
-| xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
+| xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model and 5 pF of pad, package and board. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
 | vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
 | model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); 0.5 V steps each way and 20 mV steps on each pair's side (slew); a common-mode step across the hand-over, then INP pulled 0.4 V under INM and pushed 0.4 V over it, with the selection cells' drains and gates, the n mirrors' gates and the p tail and fold nodes saved (flip). model/fit.py fits the model's parameters; the model (Icarus) and the transistors (ngspice, step.sp) then take the settle bench's four steps. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. Every fitted parameter beside them, among them `ron_kohm` (at VDD/2), `resd_kohm`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vho_v`, `vos_*_uv`, `gbw_mhz`, `cc_pf`, `pm_*_deg`, `sr_up_p_vus`.. (V/us), `it_ua`, `iex_ua`, `fz_*_mhz`, `p2_*_mhz`.., the cells' `bw_uav2`, `vtw_v`, `cn_ff`, `cp_ff`, the mirrors' `bm_uav2`, `cm_pf`, the folds' `cf_pf`, `ct_pf`, `efmax_v`. |
-| thd | Command (model/bench.py thd): the same block runs and fit, run again; then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. |
+| thd | Command (model/bench.py thd): the block runs that a 10 kHz sine depends on (ron, gm, buf) and their fit; the slew and the cells' transients keep the model's defaults (the tt fit); then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. |
 | ctrl_bench | Command (scripts/ctrl_sim.sh, Icarus): zebin_ctrl (SETTLE = 100, 50 MHz clock) drives the real-number model (model/zebin.sv, typical-corner parameters) with its pins at 0.2, 1.2, 2.1 and 3.1 V; directed requests, then 80 random ones (fixed seed): changes and repeats while settling and ready, a change in the dead clock, en falling and rising. | `failures` (count): failed checks at every clock edge: sw known and one-hot or zero; one dead clock on every new channel or rising en; every switch open the clock after en falls; rdy low at the edge after a change of ch, held on a repeated request, never sooner than 2000 ns after its switch closed; the model's OUT within 0.8 mV of the selected source when rdy rises. The run is void if a directed case was never reached. |
 | ctrl_reset | Command (Icarus): zebin_ctrl alone from three power-ups: rst_n from 1 to 0 with the clock stopped low, and from x to 0 with the clock stopped low and high; then the clock runs in reset, reset is released, channel 2 settles, and reset is asserted again with the clock stopped. | `unknown` (count): nanoseconds, from rst_n's first fall, with an X or Z on sw or rdy, or a closed switch while rst_n is low. |
 | flow | Command (flow/flow.sh): zebin_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) at 50 MHz, repaired at the slow and fast Liberty corners with a 5 % derate, then timed by OpenSTA with each corner loaded alone (slow_1p08V_125C, fast_1p32V_m40C) and the routed parasitics. | `violations` (count): the detailed router's violations, from its metrics and its report, which must agree. `slack_slow_ns`, `slack_fast_ns` (ns): the worst of setup and hold slack at that corner. |
