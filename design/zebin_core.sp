@@ -30,9 +30,9 @@ XP2 DPM INM TP TP sg13_hv_pmos w=80u l=1u ng=8        $ gm/ID ~16 at 7.5 uA: mat
 * fold the p pair's currents
 * Each drain sits on a 15 uA sink, held near 0.5 V by VBNP (zebin_bias), so the p pair stays
 * saturated at cm = 0.1 V (its drain may rise to cm + |Vtp|). The cascode passes 15 uA - Ip upward.
-XFA1 DPM VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3     $ 3 units, 15 uA
+XFA1 DPM VBN VSS VSS sg13_hv_nmos w=78.8u l=14u ng=3   $ 15.6 uA, W trimmed to L 14u; 1103 um^2: 0.19 mV of step
 XFA2 DAP VBNP DPM VSS sg13_hv_nmos w=15u l=1u ng=3
-XFB1 DPP VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3
+XFB1 DPP VBN VSS VSS sg13_hv_nmos w=78.8u l=14u ng=3
 XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 
 * unfold them into the cells
@@ -40,8 +40,8 @@ XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 * Ip(INM) into branch A, Ip(INP) into branch B. Keep the 2% excess: it makes the p side win the
 * mid-range decisions by a set margin.
 * Unfold before selecting: a maximum taken after a fold would be a minimum.
-XUA DAP VBP VDD VDD sg13_hv_pmos w=30.6u l=5u ng=3    $ 2% over the fold sink
-XUB DBP VBP VDD VDD sg13_hv_pmos w=30.6u l=5u ng=3
+XUA DAP VBP VDD VDD sg13_hv_pmos w=62.7u l=10u ng=3   $ 15.9 uA, 2% over the fold sink at L 10u: 0.10 mV of step
+XUB DBP VBP VDD VDD sg13_hv_pmos w=62.7u l=10u ng=3
 
 * select the larger current, branch A: IA = max(In(INP), Ip(INM))
 * IA rises and IB falls with INP - INM, so IA - IB = gm (INP - INM), with the gm of whichever pair
@@ -69,6 +69,8 @@ XWA8 VDD CLA DAN VSS sg13_hv_nmos w=2u l=1u
 * bias the clamps from a replica of the winning drain
 * CLA = the input's Vgs + the follower's + the clamp's, the first two at a quarter of their density:
 * that shortfall is the clamp's margin under the winner, and it tracks the winner over corners and cm.
+* XWA9 is in triode: CLA sits 0.21 V under VDD at tt and 0.04 V at ss, so it passes 2.3 uA at tt and
+* 0.7 uA at ss, and CLA follows VDD there. It biases the clamps only, not the signal path.
 XWA9 CLA VBP VDD VDD sg13_hv_pmos w=5u l=5u     $ half unit, 2.5 uA
 XWA10 CLA CLA RA2 VSS sg13_hv_nmos w=2u l=1u    $ the clamps' Vgs
 XWA11 RA2 RA2 RA1 VSS sg13_hv_nmos w=10u l=1u   $ the follower's at a quarter of its 10 uA

@@ -25,7 +25,7 @@ XO3 PB NL VSS VSS sg13_hv_nmos w=10u l=5u             $ unit sink, 5 uA
 XO6 PB PCG PM VDD sg13_hv_pmos w=60u l=1u ng=2        $ cascode replica
 XO4 PM PB VDD VDD sg13_hv_pmos w=60u l=1u ng=2        $ Vov ~0.1 V: OUT reaches VDD-0.2 V
 XO8 PCG NL VSS VSS sg13_hv_nmos w=5u l=5u             $ half unit, 2.5 uA
-XO7 PCG PCG VDD VDD sg13_hv_pmos w=7.5u l=1u          $ an eighth of the density of XO4, at half its current
+XO7 PCG PCG VDD VDD sg13_hv_pmos w=1.8u l=1u          $ 1.8u: XO4 and XO2 0.05-0.06 V over Vdsat
 
 * filter PB
 * The mirror multiplies its bias chain's noise by 10 into OUT, where it peaks near the closed-loop
@@ -35,6 +35,8 @@ XRF PB PBF VSS rppd w=0.5u l=200u                     $ ~100 kOhm
 XCF PBF VDD cap_cmim w=50u l=50u                      $ 3.75 pF
 
 * source 50 uA into OUT
+* At OUT = VDD-0.2 V, XO2 and XO5 share 0.2 V: XO2 stays saturated and XO5 enters triode
+* (0.03-0.06 V against Vdsat 0.09-0.17 V); the current holds within 1%.
 XO2 OP PBF VDD VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO4: 50 uA
 XO5 OUT PCG OP VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO6
 

@@ -260,3 +260,68 @@ Steps 1-4: transistors 279 / 261 / 175 / 452 ns, model 185 / 184 / 268 / 513 ns;
 MHz. Cause: not found yet; the transistors' step up from 0.2 V is now slower and the step down from
 VDD-0.2 V faster, the model the other way round. Fix: none yet (run: `signoff sim
 signoff/zebin.toml model --corner tt`, schematic).
+
+## 2026-12-24 zebin_core: hand-over step 1.72 mV sigma from threshold terms alone, against a 1.5 mV budget
+Each device's threshold moved by one sigma (hv NMOS 7 mV, hv PMOS 4.5 mV over sqrt(W L / um^2)), the
+follower's offset read 0.1 V below and above the hand-over (2.374 V), tt, schematic; terms in
+quadrature (beta mismatch left out). Before:
+
+| Device | sigma Vt (mV) | Step per sigma (mV) | Share |
+|---|---|---|---|
+| XN1, XN2 (n pair) | 0.730 | 0.737 each | 18.4 % each |
+| XFA1, XFB1 (fold sinks, 30u/5u) | 0.572 | 0.534 each | 9.6 % each |
+| XP1, XP2 (p pair) | 0.503 | 0.510 each | 8.8 % each |
+| XSN1-XSN4 (sense mirrors) | 0.503 | 0.310-0.313 each | 3.2-3.3 % each |
+| XWA1, XWB1, XWA2, XWB2 (selection inputs, 3u/8u) | 1.429 | 0.271-0.285 each | 2.5-2.7 % each |
+| XUA, XUB (unfold sources, 30.6u/5u) | 0.364 | 0.206 each | 1.4 % each |
+| every other device | | under 0.015 | |
+
+Sum 1.72 mV (below the hand-over 1.24 mV, above it 1.35 mV); the pairs alone 1.27 mV. Cause: the
+fold sinks carry twice the p pair's current at a lower gm/ID, so their threshold error enters the p
+side at about the p pair's own weight; the selection inputs, at a fifth, are small devices.
+Fix: design/zebin_core.sp's fold sinks 78.8u/14u (W trimmed so the sink still carries 15.5 uA at the
+longer L), unfold sources 62.7u/10u (15.9 uA, the 0.37 uA excess kept). After:
+
+| Device | sigma Vt (mV) | Step per sigma (mV) | Share |
+|---|---|---|---|
+| XN1, XN2 | 0.730 | 0.737 each | 22.6 % each |
+| XP1, XP2 | 0.503 | 0.510 each | 10.8 % each |
+| XSN1-XSN4 | 0.503 | 0.310-0.313 each | 4.0-4.1 % each |
+| XWA1, XWB1, XWA2, XWB2 | 1.429 | 0.271-0.285 each | 3.1-3.4 % each |
+| XFA1, XFB1 | 0.211 | 0.192 each | 1.5 % each |
+| XUA, XUB | 0.180 | 0.102 each | 0.4 % each |
+
+Sum 1.55 mV (below 0.99 mV, above 1.35 mV), 0.05 mV over the budget. With the selection inputs also
+at 4.2u/11.2u the sum was 1.50 mV and the sampled step fell from 1.16 to 1.01 mV sigma (same 10
+seeds, tt, schematic; run: `signoff sim signoff/zebin.toml handover --corner tt --schematic
+--samples 10 -j 2`), but the output noise rose from 135.5 to 181-191 uV at tt (next entries), so
+the selection stays at 3u/8u. Sense-node poles at tt, cm 2.27 V / 2.47 V (driving-point impedance,
+loop broken for AC), before -> after: DNP/DNM 24-25 / 26-27 MHz, unchanged (already under 10 GBW,
+so the sense mirrors were not enlarged); DAP/DBP 146 / 100 -> about 107 / 84 MHz; DPP/DPM 425 / 487
+-> about 305 / 353 MHz (both read with the larger selection; the sinks and sources alone load them
+less). The hand-over stays at 2.373 V. The rest of the step is the pairs (1.27 mV) and the sense
+mirrors (0.62 mV); a 0.8 mV step would need both at about 4x their area.
+
+## 2026-12-24 noise bench: selection inputs at 4.2u/11.2u raised out_uv to 181 uV at tt
+With the fold sinks and unfold sources enlarged as above and XO7 at 1.8u, out_uv is 135.5 uV at tt;
+with the selection devices also at 4.2u/11.2u (XWA12/XWB12 2.8u/11.2u, zebin_bias XN7 4.2u/11.2u)
+it is 181.1 uV, worst at cm 0.2 V. Cause: not isolated; the gm and W/L are unchanged, so the larger
+gates on G (a lower G pole) are the likely path. Fix: the selection kept at 3u/8u (run: `signoff
+sim signoff/zebin.toml noise --corner tt --schematic`, on copies of the tree with one change each).
+
+## 2026-12-24 zebin_core: selection inputs at 6u/16u made the cell ring near 30 MHz
+Cause: three 96 um^2 gates on G put its pole near the drain's, as with the 10u/8u devices before
+(the driving-point impedance of DPP dipped at 30 MHz, its pole read 33 MHz against 367). Fix: the
+selection devices at 4.2u/11.2u (above), no dip (scratch pole deck, tt, schematic).
+
+## 2026-12-24 zebin_out: output source XO2 and its mirror XO4 in triode at every corner and cm
+Vsd 0.053-0.083 V against Vsdsat 0.094-0.145 V (tt, ss, ff). Cause: XO7 at 7.5u/1u set the cascode
+gate PCG only 0.07 V under what XO4's saturation needs. Fix: design/zebin_out.sp's XO7 at 1.8u/1u:
+XO4 and XO2 0.05-0.06 V over Vsdsat (tt 64, ss 51, ff 21-36 mV at the worst cm); at OUT = VDD-0.2 V
+the cascode XO5 enters triode instead, as the stack's 0.2 V cannot hold both (run: `signoff sim
+records/op.toml op --corner tt,ss_3v0_m40,ff_3v6_85 --schematic --out build/op`).
+
+## 2026-12-24 zebin_core: the clamps' bias source XWA9/XWB9 in triode
+Vsd 0.21 V at tt (2.3 uA), 0.04 V at ss (0.68 uA) against Vsdsat 0.24-0.30 V. Cause: the clamps'
+replica stacks three gate-source drops and meets VDD. Fix: none; it biases the clamps, not the
+signal path, and the op record prints it without judging it.
