@@ -12,6 +12,7 @@
 #   make crossings each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
 #   make model-linearity, make model-spectrum  the model's long records (doc/model_records.md)
 #   make thd-mismatch  the model's THD over 10 mismatch samples at tt (doc/model_records.md)
+#   make op       each signal-path device's margin to saturation, three corners and common modes
 #   make curves   the datasheet's curves: bench runs into build/curves/, then doc/curve_*.png (outside CI)
 #   make plots    the same pictures again from the runs already in build/curves/
 # Tools: signoff (the project's sign-off, installed on the machine), ngspice 45, Icarus Verilog,
@@ -32,7 +33,7 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum thd-mismatch clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum thd-mismatch op clean
 
 all: scan
 
@@ -109,6 +110,11 @@ MM_JOBS ?= 2
 thd-mismatch: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 10 -j $(MM_JOBS) --out build/thd_mismatch
 	$(PYTHON) model/records.py mismatch build/thd_mismatch/spec/thd
+
+# The operating-point record: every signal-path device's margin to saturation at the three corners and
+# common modes (schematic, so that device names stay), outside CI.
+op:
+	$(SIGNOFF) sim records/op.toml op --corner tt,ss_3v0_m40,ff_3v6_85 --schematic -j 3 --out build/op
 
 # The datasheet's curves: the benches' runs into build/curves/, then doc/*.png by scripts/curves.py
 # (about 11 min on 2 cores). matplotlib comes from PyPI into a virtual environment under build/.
