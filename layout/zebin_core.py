@@ -3,9 +3,9 @@
 # Run from the project's root (writes build/gds/zebin_core.gds; -rd png=PATH adds a picture):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zebin_core.py
 # Sizes and nets are read from the schematic; placement is the table below. Each row of fingers
-# has a bus of Metal3 tracks above it (drains, gates) and one below it (sources), a track a net,
-# reached by straight Metal2 stubs; nets in more than one bus, and the tap rows, meet on
-# vertical Metal2 spines at the left edge.
+# has a bus of Metal3 tracks above it (drains, gates) and one below it (sources), reached by
+# straight Metal2 stubs; nets in more than one bus meet on vertical Metal2 spines at the left.
+# Every matched group is centred on one vertical line, so an x gradient cancels between rows too.
 import os
 import re
 import sys
@@ -15,18 +15,39 @@ SCHEMATIC = "design/zebin_core.sp"
 GDS = "build/gds/zebin_core.gds"
 CELL = "zebin_core"
 
-# place the rows from the bottom: (device type, body and tap net, groups)
-# A group (devices, dummy net) is interleaved finger by finger, reversed every other finger (ABBA
-# for a pair), in one orientation; with a dummy net it gets a dummy finger at both ends, every
-# terminal on that net.
+# Matched nets: each pair's two tracks lie side by side between two shield tracks, and its two
+# spines between two shield spines, so both see the same neighbours.
+PAIRS = [("INP", "INM"), ("IA", "IB"), ("DNP", "DNM"), ("DAP", "DBP"), ("DAN", "DBN"),
+         ("GA", "GB"), ("DPP", "DPM")]
+SHIELD = {"nmos": "VSS", "pmos": "VDD"}
+SPINE_SHIELD = "VSS"
+# GDS property of an n-well shape that names its net (read by scripts/wells.py)
+NET_PROP = 1
+
+
+def group(*pairs, centre=False):
+    """A matched group: tuples of devices (a pair on one line), interleaved finger by finger."""
+    return dict(devs=[d for p in pairs for d in p], pairs=[p for p in pairs if len(p) == 2],
+                centre=centre)
+
+
+def centred(*pairs):
+    return group(*pairs, centre=True)
+
+
+# place the rows from the bottom: (device type, body and tap net, groups from left to right)
+# A group of pairs has a dummy finger at both ends. Even finger counts go A B .. B A (common
+# centroid, mirrored about the group's centre); three fingers go A B B - A A B about a centre dummy.
+# Single fingers cannot share a centroid: they go A B A B, so that every A-to-A distance equals its
+# B-to-B one and a gradient moves IA and IB alike.
 ROWS = [
-    ("nmos", "VSS", [(["XWA1", "XWB1"], None), (["XWA2", "XWB2"], None), (["XWA5", "XWB5"], None)]),
-    ("nmos", "VSS", [(["XWA3", "XWB3"], None), (["XWA4", "XWB4"], None), (["XWA6", "XWB6"], None)]),
-    ("nmos", "VSS", [(["XFA1", "XFB1"], None), (["XFA2", "XFB2"], None)]),
-    ("nmos", "VSS", [(["XTN1"], None), (["XTN2"], None), (["XN1", "XN2"], "VSS")]),
-    ("pmos", "VDD", [(["XSN1", "XSN3", "XSN2", "XSN4"], None)]),
-    ("pmos", "VDD", [(["XUA", "XUB"], None), (["XTP1"], None), (["XTP2"], None)]),
-    ("pmos", "TP", [(["XP1", "XP2"], "TP")]),
+    ("nmos", "VSS", [centred(("XWA1", "XWB1"), ("XWA5", "XWB5"), ("XWA2", "XWB2"))]),
+    ("nmos", "VSS", [group(("XWA3", "XWB3")), centred(("XWA6", "XWB6")), group(("XWA4", "XWB4"))]),
+    ("nmos", "VSS", [group(("XFA2", "XFB2")), centred(("XFA1", "XFB1"))]),
+    ("nmos", "VSS", [group(("XTN1",)), centred(("XN1", "XN2")), group(("XTN2",))]),
+    ("pmos", "VDD", [centred(("XSN1", "XSN2"), ("XSN3", "XSN4"))]),
+    ("pmos", "VDD", [group(("XTP1",)), centred(("XUA", "XUB")), group(("XTP2",))]),
+    ("pmos", "TP", [centred(("XP1", "XP2"))]),
 ]
 
 # layers (GDS layer, datatype)
@@ -40,6 +61,7 @@ L = {name: (n, d) for name, n, d in [
 GAP = 1.0        # active to active inside a group
 GROUP_GAP = 2.0  # between groups
 TAP_GAP = 1.2    # tap row to device active (TGO.b beyond the oxide margin)
+TAP_END = 1.2    # n-well tap row beyond the outer fingers
 TGO_M = 0.7      # thick-gate oxide margin around a row's actives (the pmos cell has 0.62)
 NW_M = 1.0       # n-well margin around a pmos row and its tap
 W2 = 0.3         # Metal2 stub
@@ -47,6 +69,7 @@ W3 = 0.4         # Metal3 track
 PITCH3 = 0.9     # track pitch
 WS = 0.4         # Metal2 spine
 PITCHS = 1.0     # spine pitch
+SPINE_GAP = 3.0  # last spine to the leftmost finger
 BUS_GAP = 1.2    # row edge to its first track
 ROW_GAP = 1.5    # between one row's upper bus and the next row's lower bus
 V = 0.19         # Via1, Via2
@@ -91,17 +114,31 @@ def read_devices(path, cell):
     return ports, devs
 
 
-def interleave(names, devs):
-    """Order a group's fingers: names forward, then reversed, finger by finger."""
-    left = {n: devs[n]["ng"] for n in names}
-    order, k = [], 0
-    while any(left.values()):
-        for n in (names if k % 2 == 0 else names[::-1]):
-            if left[n]:
-                order.append(n)
-                left[n] -= 1
-        k += 1
-    return order
+def fingers(g, devs):
+    """Order a group's fingers; None is a dummy."""
+    names = g["devs"]
+    ngs = {devs[n]["ng"] for n in names}
+    if len(ngs) != 1:
+        fail(f"group {names} mixes finger counts {sorted(ngs)}")
+    n = ngs.pop()
+    if not g["pairs"]:
+        return names * n
+    if n % 2 == 0:
+        return [None] + (names + names[::-1]) * (n // 2) + [None]
+    if n == 1:
+        return [None] + names + [None]
+    # split the offsets 1..n from the centre dummy into two sets of equal sum (n = 3, 7, 11 ..)
+    if len(g["pairs"]) != 1 or n % 4 != 3:
+        fail(f"no common centroid for {names} with {n} fingers each")
+    a, b = names
+    left, rest = set(), n * (n + 1) // 4
+    for k in range(n, 0, -1):
+        if k <= rest:
+            left.add(k)
+            rest -= k
+    lhalf = [a if k in left else b for k in range(n, 0, -1)]
+    rhalf = [b if k in left else a for k in range(1, n + 1)]
+    return [None] + lhalf + [None] + rhalf + [None]
 
 
 if pya.Library.library_by_name("SG13_dev") is None:
@@ -114,13 +151,17 @@ li = {k: ly.layer(*v) for k, v in L.items()}
 if os.path.exists(GDS):
     os.remove(GDS)
 ports, devs = read_devices(SCHEMATIC, CELL)
-placed = {n for _, _, groups in ROWS for names, _ in groups for n in names}
-if placed != set(devs):
-    fail(f"placement table and schematic differ: {sorted(placed ^ set(devs))}")
+placed = [n for _, _, groups in ROWS for g in groups for n in g["devs"]]
+if sorted(placed) != sorted(devs):
+    fail(f"placement table and schematic differ: {sorted(set(placed) ^ set(devs))}")
 
 
-def box(layer, x0, y0, x1, y1):
-    top.shapes(li[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+def box(layer, x0, y0, x1, y1, net=None):
+    b = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    if net is None:
+        top.shapes(li[layer]).insert(b)
+    else:
+        top.shapes(li[layer]).insert(b, ly.properties_id([[NET_PROP, net]]))
 
 
 def via(layer, x, y):
@@ -146,90 +187,158 @@ def unit_cell(kind, w, l):
     return pcells[key]
 
 
-# ---- place the rows, each between its two buses ----
-stubs = []      # (net, x, y of its Via1, bus)
-taps = []       # (net, device type, x of the row's end, y of the tap row, y of the row's top)
-track_y = {}    # (bus, net) -> y; bus 2r lies below row r, bus 2r+1 above it
-y = 0.0
+# ---- order each row's fingers and centre its centred group on x = 0 ----
+plan = []       # per row: [(x of active left, device or None, unit device, group index)]
 for r, (kind, tapnet, groups) in enumerate(ROWS):
-    lo, hi = [], []
-    for names, dummy in groups:
-        for n in names:
-            d = devs[n]
+    slots, x, centre = [], 0.0, None
+    for k, g in enumerate(groups):
+        ref = devs[g["devs"][0]]
+        x_g = x
+        for n in fingers(g, devs):
+            d = devs[n] if n else ref
             if d["type"] != kind or d["b"] != tapnet:
                 fail(f"{n} is a {d['type']} with its body on {d['b']}, not for this row")
-            lo += [d["s"]]
-            hi += [d["d"], d["g"]]
-        lo += [dummy] if dummy else []
-        hi += [dummy] if dummy else []
-    # lower bus, tracks from the top down
-    lo = list(dict.fromkeys(lo))
+            wu = round(d["w"] / d["ng"], 3)
+            act = unit_cell(kind, wu, d["l"])[1]
+            slots.append((x, n, d, wu))
+            x += act.width() + GAP
+        if g["centre"]:
+            centre = (x_g + x - GAP) / 2
+        x += GROUP_GAP - GAP
+    if centre is None:
+        fail(f"row {r} has no centred group")
+    plan.append([(xs - centre, n, d, wu) for xs, n, d, wu in slots])
+x_left = min(s[0][0] for s in plan)
+
+# ---- place the rows, each between its two buses ----
+stubs = []      # (net, x, y of its Via1, bus)
+rows = []       # per row: dict of its geometry
+for r, (kind, tapnet, groups) in enumerate(ROWS):
+    shield = SHIELD[kind]
+    row = dict(kind=kind, tap=tapnet, shield=shield)
+    # collect each finger's nets: sources below, drains and gates above
+    lo, hi = [], []
+    for _, n, d, _ in plan[r]:
+        lo.append(tapnet if n is None else d["s"])
+        hi += [tapnet] * 2 if n is None else [d["d"], d["g"]]
+    if kind == "pmos":
+        lo.append(tapnet)
+    row["lo"], row["hi"] = lo, hi
+    rows.append(row)
+
+
+def allot(nets, shield):
+    """Order a bus's tracks from the row outward: shield, each pair and a shield, then the rest."""
+    present = list(dict.fromkeys(nets))
+    order = [shield] if shield in present else []
+    for a, b in PAIRS:
+        if a in present and b in present:
+            if not order:
+                order.append(shield)
+            order += [a, shield, b, shield]
+    done = set(order)
+    order += [n for n in present if n not in done]
+    return order
+
+
+track_y = {}    # (bus, net) -> y of the net's own track (the first one, nearest the row)
+shields = []    # (bus, y) of every shield track after the first
+y = 0.0
+for r, row in enumerate(rows):
+    kind, tapnet = row["kind"], row["tap"]
+    lo = allot(row["lo"], row["shield"])
     y += len(lo) * PITCH3 + BUS_GAP
-    track_y.update({(2 * r, net): y - BUS_GAP - i * PITCH3 - W3 / 2 for i, net in enumerate(lo)})
+    for i, net in enumerate(lo):
+        ty = y - BUS_GAP - i * PITCH3 - W3 / 2
+        if (2 * r, net) in track_y:
+            shields.append((2 * r, net, ty))
+        else:
+            track_y[(2 * r, net)] = ty
     tap_y = y + 0.5
     y_dev = tap_y + 0.5 + TAP_GAP
-    # place fingers left to right, one orientation: source left, drain right, gate up
-    x = 0.0
     hmax = 0.0
-    for names, dummy in groups:
-        ref = devs[names[0]]
-        for n in [None] * bool(dummy) + interleave(names, devs) + [None] * bool(dummy):
-            d = devs[n] if n else ref
-            wu = round(d["w"] / d["ng"], 3)
-            c, act, xs, xd, poly = unit_cell(kind, wu, d["l"])
-            x0, y0 = x - act.left, y_dev - act.bottom
-            top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0, y0)))
-            s_net, d_net, g_net = (dummy,) * 3 if n is None else (d["s"], d["d"], d["g"])
-            sx, dx, gx = x0 + xs, x0 + xd, x0 + poly.center().x
-            # tap the source strip at its foot, stub down
-            box("Metal1", sx - 0.15, y_dev + 0.05, sx + 0.15, y_dev + 0.35)
-            via("Via1", sx, y_dev + 0.2)
-            stubs.append((s_net, sx, y_dev + 0.2, 2 * r))
-            # tap the drain strip at its head, stub up
-            box("Metal1", dx - 0.15, y_dev + wu - 0.35, dx + 0.15, y_dev + wu - 0.05)
-            via("Via1", dx, y_dev + wu - 0.2)
-            stubs.append((d_net, dx, y_dev + wu - 0.2, 2 * r + 1))
-            # contact the gate on a poly head above the active, stub up
-            gy = y_dev + wu
-            box("GatPoly", x0 + poly.left, gy, x0 + poly.right, gy + 0.55)
-            box("Cont", gx - 0.08, gy + 0.30, gx + 0.08, gy + 0.46)
-            box("Metal1", gx - 0.15, gy + 0.20, gx + 0.15, gy + 0.56)
-            via("Via1", gx, gy + 0.38)
-            stubs.append((g_net, gx, gy + 0.38, 2 * r + 1))
-            hmax = max(hmax, wu)
-            x += act.width() + GAP
-        x += GROUP_GAP - GAP
-    x_end = x - GROUP_GAP
-    box("ThickGateOx", -TGO_M, y_dev - TGO_M, x_end + TGO_M, y_dev + hmax + TGO_M)
-    taps.append((tapnet, kind, x_end, tap_y, y_dev + hmax + 0.56))
-    # upper bus, tracks from the bottom up
-    hi = list(dict.fromkeys(hi))
-    y = y_dev + hmax + 0.56 + BUS_GAP
-    track_y.update({(2 * r + 1, net): y + i * PITCH3 + W3 / 2 for i, net in enumerate(hi)})
+    x_first, x_last = None, None
+    for x, n, d, wu in plan[r]:
+        c, act, xs, xd, poly = unit_cell(kind, wu, d["l"])
+        x0, y0 = x - act.left, y_dev - act.bottom
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0, y0)))
+        s_net, d_net, g_net = (tapnet,) * 3 if n is None else (d["s"], d["d"], d["g"])
+        sx, dx, gx = x0 + xs, x0 + xd, x0 + poly.center().x
+        # tap the source strip at its foot, stub down
+        box("Metal1", sx - 0.15, y_dev + 0.05, sx + 0.15, y_dev + 0.35)
+        via("Via1", sx, y_dev + 0.2)
+        stubs.append((s_net, sx, y_dev + 0.2, 2 * r))
+        # tap the drain strip at its head, stub up
+        box("Metal1", dx - 0.15, y_dev + wu - 0.35, dx + 0.15, y_dev + wu - 0.05)
+        via("Via1", dx, y_dev + wu - 0.2)
+        stubs.append((d_net, dx, y_dev + wu - 0.2, 2 * r + 1))
+        # contact the gate on a poly head above the active, stub up
+        gy = y_dev + wu
+        box("GatPoly", x0 + poly.left, gy, x0 + poly.right, gy + 0.55)
+        box("Cont", gx - 0.08, gy + 0.30, gx + 0.08, gy + 0.46)
+        box("Metal1", gx - 0.15, gy + 0.20, gx + 0.15, gy + 0.56)
+        via("Via1", gx, gy + 0.38)
+        stubs.append((g_net, gx, gy + 0.38, 2 * r + 1))
+        hmax = max(hmax, wu)
+        x_first = x if x_first is None else x_first
+        x_last = x + act.width()
+    y_top = y_dev + hmax + 0.56
+    box("ThickGateOx", x_first - TGO_M, y_dev - TGO_M, x_last + TGO_M, y_dev + hmax + TGO_M)
+    row.update(tap_y=tap_y, x_first=x_first, x_last=x_last, y_top=y_top)
+    # upper bus, tracks from the row up
+    hi = allot(row["hi"], row["shield"])
+    y = y_top + BUS_GAP
+    for i, net in enumerate(hi):
+        ty = y + i * PITCH3 + W3 / 2
+        if (2 * r + 1, net) in track_y:
+            shields.append((2 * r + 1, net, ty))
+        else:
+            track_y[(2 * r + 1, net)] = ty
     y += len(hi) * PITCH3 + ROW_GAP
 
-# ---- give a spine to each net in more than one bus, and to each tap net ----
+# ---- give a spine to each net in more than one bus, and to the substrate taps ----
 buses = {}
 for b, net in track_y:
     buses.setdefault(net, set()).add(b)
-tap_nets = [t[0] for t in taps]
-spine_nets = [n for n in dict.fromkeys(tap_nets + ports + sorted(buses))
-              if len(buses.get(n, ())) > 1 or n in tap_nets]
-spine_x = {net: 1.0 + i * PITCHS for i, net in enumerate(spine_nets)}
-x_shift = 1.0 + len(spine_nets) * PITCHS + 2.0
-top.transform(pya.DTrans(x_shift, 0))
-stubs = [(net, sx + x_shift, sy, b) for net, sx, sy, b in stubs]
+multi = [n for n in dict.fromkeys(["VSS", "VDD"] + ports + sorted(buses)) if len(buses.get(n, ())) > 1
+         or n == "VSS"]
+spine_nets = [n for n in ["VSS", "VDD"] if n in multi]
+paired = [p for p in PAIRS if p[0] in multi and p[1] in multi]
+for a, b in paired:
+    spine_nets += [SPINE_SHIELD, a, SPINE_SHIELD, b]
+spine_nets += [SPINE_SHIELD] if paired else []
+spine_nets += [n for n in multi if n not in spine_nets]
+x0_spine = x_left - SPINE_GAP - (len(spine_nets) - 1) * PITCHS
+spines = [(net, x0_spine + i * PITCHS) for i, net in enumerate(spine_nets)]
+spine_x = {}
+for net, x in spines:
+    spine_x.setdefault(net, x)
 
-# ---- lay the tap rows, from left of their spine to the row's end, Via1 onto the spine ----
-for tapnet, kind, x_end, tap_y, y_top in taps:
-    x_tap0 = spine_x[tapnet] - 0.6
-    length = x_end + x_shift + 0.5 - x_tap0
-    tap = ly.create_cell("ptap1" if kind == "nmos" else "ntap1", "SG13_dev",
+# ---- lay the tap rows ----
+# A substrate tap runs from left of the spines to the row's end, Via1 onto each VSS spine; an
+# n-well tap runs only along its devices, inside their well, with a stub at each end down to the
+# well net's track: the well stays off the spines and the routing channel.
+for r, row in enumerate(rows):
+    tap_y = row["tap_y"]
+    if row["kind"] == "nmos":
+        x_tap0, x_end = x0_spine - 0.6, row["x_last"] + 0.5
+    else:
+        x_tap0, x_end = row["x_first"] - TAP_END, row["x_last"] + TAP_END
+    length = x_end - x_tap0
+    x_tap1 = x_tap0 + length
+    tap = ly.create_cell("ptap1" if row["kind"] == "nmos" else "ntap1", "SG13_dev",
                          {"w": f"{length:.2f}u", "l": "1u"})
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x_tap0, tap_y - 0.5)))
-    via("Via1", spine_x[tapnet], tap_y)
-    if kind == "pmos":
-        box("NWell", x_tap0 - NW_M, tap_y - 0.5 - NW_M, x_end + x_shift + NW_M, y_top + NW_M)
+    if row["kind"] == "nmos":
+        for net, x in spines:
+            if net == row["tap"]:
+                via("Via1", x, tap_y)
+    else:
+        for x in (x_tap0 + 0.4, x_tap1 - 0.4):
+            via("Via1", x, tap_y)
+            stubs.append((row["tap"], x, tap_y, 2 * r))
+        box("NWell", x_tap0 - NW_M, tap_y - 0.5 - NW_M, x_end + NW_M, row["y_top"] + NW_M,
+            net=row["tap"])
 
 # ---- run the stubs to their tracks, Via2 at the crossing ----
 reach = {}
@@ -240,19 +349,35 @@ for net, sx, sy, b in stubs:
     via("Via2", sx, ty)
     reach.setdefault((b, net), []).append(sx)
 
-# ---- draw the tracks, to the spine where the net has one ----
-for (b, net), xs in reach.items():
-    ty = track_y[(b, net)]
-    xa = spine_x[net] if net in spine_x else min(xs)
-    box("Metal3", xa - 0.3, ty - W3 / 2, max(xs) + 0.3, ty + W3 / 2)
-    if net in spine_x:
-        via("Via2", spine_x[net], ty)
+# ---- draw the tracks: from the spine where the net has one, a pair's two to one length ----
+partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+tracks = []     # (net, y, x0, x1)
+for (b, net), ty in track_y.items():
+    xs = list(reach.get((b, net), []))
+    if (b, partner.get(net)) in reach:
+        xs += reach[(b, partner[net])]
+    row = rows[b // 2]
+    if net == row["shield"] and any((b, p) in track_y for p in partner):
+        xs.append(row["x_last"])
+    xa = spine_x[net] - 0.3 if net in spine_x else min(xs) - 0.3
+    tracks.append((net, ty, xa, max(xs) + 0.3))
+for b, net, ty in shields:
+    tracks.append((net, ty, spine_x[net] - 0.3, rows[b // 2]["x_last"] + 0.3))
+for net, ty, xa, xb in tracks:
+    box("Metal3", xa, ty - W3 / 2, xb, ty + W3 / 2)
 
-# ---- draw the spines ----
-span = {net: [track_y[k] for k in reach if k[1] == net] + [t[3] for t in taps if t[0] == net]
-        for net in spine_x}
-for net, sx in spine_x.items():
-    box("Metal2", sx - WS / 2, min(span[net]) - 0.4, sx + WS / 2, max(span[net]) + 0.4)
+# ---- draw the spines, Via2 where a track of their net crosses ----
+span = {net: [ty for n, ty, _, _ in tracks if n == net] for net in spine_x}
+for r, row in enumerate(rows):
+    if row["kind"] == "nmos":
+        span[row["tap"]].append(row["tap_y"])
+full = [min(min(v) for v in span.values()), max(max(v) for v in span.values())]
+for i, (net, x) in enumerate(spines):
+    ys = span[net] if spine_x[net] == x else full
+    box("Metal2", x - WS / 2, min(ys) - 0.4, x + WS / 2, max(ys) + 0.4)
+    for n, ty, xa, xb in tracks:
+        if n == net and xa <= x - 0.3 + 1e-6 and x < xb and min(ys) <= ty <= max(ys):
+            via("Via2", x, ty)
 
 # ---- label the ports on their spine's top, or on their track ----
 for net in ports:
