@@ -50,4 +50,9 @@ XN7 NF1 NF1 VSS VSS sg13_hv_nmos w=1u l=8u            $ selection output 3u/8u a
 XP7 VBNP VBP VDD VDD sg13_hv_pmos w=5u l=5u           $ half unit, 2.5 uA
 XN8 VBNP VBNP QP VSS sg13_hv_nmos w=30u l=1u
 XP8 QP VSS VSS QP sg13_hv_pmos w=150u l=1u            $ well on its source QP
+* estimate XP8's well junction
+* Its own n-well on QP reaches the substrate through the kit's n-well junction (ddnwpsub), which no
+* device model holds and signoff does not take in a schematic: here its capacitance at QP = 1 V for
+* a well of 27 um x 19 um (ten 15 um fingers with their tap), an estimate until the block is drawn.
+Cwell_qp QP VSS 58f                                  $ 513 um^2, 92 um of edge
 .ends zebin_bias
