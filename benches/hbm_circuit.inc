@@ -1,17 +1,25 @@
 * ZEBIN HBM bench circuit
 
-* feed VDD through the supply's pad, bond wire and board
-* VSS is the bench ground and the HBM return.
-Vsup vsup 0 {vdd}
-Rsup vsup vsupl 1
+* feed VDD from a supply that cannot sink
+* The bench diode Dsup (is 1 mA) drops 5 mV at the idle 0.2 mA and sinks at most its 1 mA of
+* saturation current, so the pulse's charge leaves through the rail clamp, as from a board
+* regulator. Then the supply's pad, bond wire and board. VSS is the bench ground and the HBM return.
+Vsup vref 0 {vdd}
+Dsup vref vsup dsup
+.model dsup d(is=1m n=1)
+Vsupi vsup vsupm 0
+Rsup vsupm vsupl 1
 Lsup vsupl VDD 5n
 
 * hold VDD with the kit's rail clamp
-* Wired as the kit's sg13g2_IOPadIOVdd wires it. The RC resistor's rppd bodies sit on the kit's
-* global substrate node sub!, tied here to VSS.
+* Wired as the kit's sg13g2_IOPadIOVdd wires it: the RC resistor and the inverter's MOS capacitor
+* hold the inverter's input low for microseconds after VDD jumps, so its output drives the clamp's
+* 172 gates with VDD. Vclamp reads the clamp's own current. The RC resistor's rppd bodies sit on
+* the kit's global substrate node sub!, tied here to VSS.
 .global sub!
 Vsub sub! 0 0
-XRCL 0 VDD VDD rc_gate sg13g2_Clamp_N43N43D4R
+Vclamp VDD vclamp 0
+XRCL 0 VDD vclamp rc_gate sg13g2_Clamp_N43N43D4R
 XRCR VDD rc_res sg13g2_RCClampResistor
 XRCI VDD 0 rc_res rc_gate sg13g2_RCClampInverter
 
