@@ -43,6 +43,13 @@ XDN1 VDD PAD1 0 diodevss_2kv
 XDN2 VDD PAD2 0 diodevss_2kv
 XDN3 VDD PAD3 0 diodevss_2kv
 
+* load each pin with its pad, package and board, 5 pF
+* The kit's bond pad model is empty; a channel change draws its charge from this capacitance.
+XCP0 PAD0 0 cap_cmim w=57.7u l=57.7u
+XCP1 PAD1 0 cap_cmim w=57.7u l=57.7u
+XCP2 PAD2 0 cap_cmim w=57.7u l=57.7u
+XCP3 PAD3 0 cap_cmim w=57.7u l=57.7u
+
 * place the circuit, OUT into 5 pF
 x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
@@ -73,7 +80,9 @@ Rsw3 swd3 SW3 1k
 
 .control
 save v(OUT) v(src0) v(src1) v(src2) v(src3) v(rdy) v(x1.on0) v(x1.on1) v(x1.on2) v(x1.on3) v(x1.bus)
-tran 1n $&tstop
+* step at most 5 ns
+* Against 1 ns steps at tt: err_mv alike to 1e-6 mV, bbm_ns 0.15 ns shorter, a fifth less time.
+tran 5n $&tstop
 
 * find the ten rising edges of rdy, one a dwell
 meas tran t_rdy1 when v(rdy)=$&vlo rise=1
