@@ -18,7 +18,7 @@ CELL = "zebin_core"
 # Matched nets: each pair's two tracks lie side by side between two shield tracks, and its two
 # spines between two shield spines, so both see the same neighbours.
 PAIRS = [("INP", "INM"), ("IA", "IB"), ("DNP", "DNM"), ("DAP", "DBP"), ("DAN", "DBN"),
-         ("GA", "GB"), ("DPP", "DPM")]
+         ("GA", "GB"), ("DPP", "DPM"), ("CLA", "CLB")]
 SHIELD = {"nmos": "VSS", "pmos": "VDD"}
 SPINE_SHIELD = "VSS"
 # GDS property of an n-well shape that names its net (read by scripts/wells.py)
@@ -43,9 +43,12 @@ def centred(*pairs):
 ROWS = [
     ("nmos", "VSS", [centred(("XWA1", "XWB1"), ("XWA5", "XWB5"), ("XWA2", "XWB2"))]),
     ("nmos", "VSS", [group(("XWA3", "XWB3")), centred(("XWA6", "XWB6")), group(("XWA4", "XWB4"))]),
+    ("nmos", "VSS", [centred(("XWA7", "XWB7"), ("XWA8", "XWB8"), ("XWA10", "XWB10"),
+                             ("XWA11", "XWB11"), ("XWA12", "XWB12"))]),
     ("nmos", "VSS", [group(("XFA2", "XFB2")), centred(("XFA1", "XFB1"))]),
     ("nmos", "VSS", [group(("XTN1",)), centred(("XN1", "XN2")), group(("XTN2",))]),
     ("pmos", "VDD", [centred(("XSN1", "XSN2"), ("XSN3", "XSN4"))]),
+    ("pmos", "VDD", [centred(("XWA9", "XWB9"))]),
     ("pmos", "VDD", [group(("XTP1",)), centred(("XUA", "XUB")), group(("XTP2",))]),
     ("pmos", "TP", [centred(("XP1", "XP2"))]),
 ]

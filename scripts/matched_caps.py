@@ -11,7 +11,7 @@ import re
 import sys
 
 PAIRS = [("INP", "INM"), ("IA", "IB"), ("DNP", "DNM"), ("DAP", "DBP"), ("DAN", "DBN"),
-         ("GA", "GB"), ("DPP", "DPM")]
+         ("GA", "GB"), ("DPP", "DPM"), ("CLA", "CLB")]
 REL = 0.10
 ABS_FF = 0.5
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

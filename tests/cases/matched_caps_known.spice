@@ -10,6 +10,8 @@ X6 dan ga VSS VSS sg13_hv_nmos w=3u l=8u
 X7 dbn gb VSS VSS sg13_hv_nmos w=3u l=8u
 X8 IA ga VSS VSS sg13_hv_nmos w=3u l=8u
 X9 IB gb VSS VSS sg13_hv_nmos w=3u l=8u
+X10 VDD cla dap VSS sg13_hv_nmos w=2u l=1u
+X11 VDD clb dbp VSS sg13_hv_nmos w=2u l=1u
 Cw0 INP VSS 10f
 Cw1 INM VSS 1.0e-14
 Cw2 INP INM 2f
