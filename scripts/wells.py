@@ -6,7 +6,8 @@
 # merges them by net, and writes NETLIST with one capacitor a well, Cwell_<net> from the net to
 # VSS: the kit's n-well junction (ddnwpsub in the kit's diodes.lib, xd = 0) at the stated reverse
 # bias, by default the lowest that the net sees (largest capacitance). Prints "name = value"
-# lines; exits 2 on a missing or garbled input, a well with no net, or a net absent from NETLIST.
+# lines; exits 2 on a missing or garbled input, a well with no net, a net absent from NETLIST, or a
+# NETLIST that holds the wells already.
 import math
 import re
 import sys
@@ -89,6 +90,9 @@ def annotate(netlist_text, wells, bias, cell="zebin_core"):
             for t in tok[1:] if tok[0] != ".subckt" else tok[2:]:
                 if "=" not in t:
                     names.setdefault(t.upper(), t)
+    # refuse a netlist that holds the wells already: signoff extract copies the completed one
+    if any(l.split()[:1] and l.split()[0].lower().startswith("cwell_") for l in lines[start:end]):
+        raise Garbled(f"{cell} holds well junctions already: give Magic's own netlist")
     vss = names.get("VSS")
     if vss is None:
         raise Garbled(f"{cell} has no VSS")

@@ -98,6 +98,18 @@ class Wells(unittest.TestCase):
             self.assertEqual(r.returncode, 2)
             self.assertIn("QP", r.stderr)
 
+    def test_wells_twice_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            g, n, o, o2 = (os.path.join(d, f) for f in ("w.gds", "n.spice", "o.spice", "o2.spice"))
+            gds(g, [(0, 0, 30, 30, "TP")])
+            with open(n, "w") as f:
+                f.write(NETLIST)
+            self.assertEqual(run(g, n, o, "TP=1.0").returncode, 0)
+            r = run(g, o, o2, "TP=1.0")
+            self.assertEqual(r.returncode, 2)
+            self.assertIn("already", r.stderr)
+            self.assertFalse(os.path.exists(o2))
+
     def test_missing_inputs_fail(self):
         with tempfile.TemporaryDirectory() as d:
             g, n, o = (os.path.join(d, f) for f in ("w.gds", "n.spice", "o.spice"))
