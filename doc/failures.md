@@ -260,3 +260,33 @@ Steps 1-4: transistors 279 / 261 / 175 / 452 ns, model 185 / 184 / 268 / 513 ns;
 MHz. Cause: not found yet; the transistors' step up from 0.2 V is now slower and the step down from
 VDD-0.2 V faster, the model the other way round. Fix: none yet (run: `signoff sim
 signoff/zebin.toml model --corner tt`, schematic).
+
+## 2026-12-24 HBM benches: a supply behind a smooth-max current source stopped the operating point
+Cause: the source's current was written with `**2`; ngspice takes the power's derivative through
+log(x), which is not a number for x <= 0, and every node became NaN ("timestep too small" in the
+rail clamp's gate diode). Fix: the supply is an ideal source behind a bench diode Dsup (is 1 mA),
+which converges and sinks at most 1 mA (run: `signoff sim signoff/zebin.toml hbm_neg --corner tt
+--schematic`).
+
+## 2026-12-24 HBM benches: the supply diode dropped 0.22 V at ss, -40 C (rail_rise_v -0.219 V)
+Cause: the diode's default temperature law cut its saturation current by decades at -40 C, so VDD
+idled at 2.78 V. Fix: eg 0 and xti 0 hold it at 1 mA at every temperature; VDD idles 7 mV above
+3.0 V (run: `signoff sim signoff/zebin.toml hbm_neg --corner ss_3v0_m40 --schematic`).
+
+## 2026-12-24 hbm_pos: oxide_in_v 3.30 V where the stub test planted 5.5 V
+Cause: the deck's vector d (NODE0 - VDD) took the place of the define's parameter d inside gox(),
+so every |Vg - Vd| read |Vg - (NODE0 - VDD)|. Fix: the defines' parameters are named ox_g ... and
+mx_a, mx_b (run: `python3 tests/run_tests.py -k hbm`).
+
+## 2026-12-24 HBM benches: the worst gate-oxide voltage exceeds the kit's 3.3 V rating
+hbm_pos oxide_v 8.05 V at ss; hbm_neg 4.02 / 3.76 / 4.27 V at tt / ss / ff, all on a T-switch
+device. At ff the supply alone (3.6 V) is over the rating. Cause: positive, the kit's rail clamp
+carries 485 mA of the pulse at about 9 Ohm, so VDD reaches 7.37 V and NODE0 8.05 V against the
+pin-side PMOS gate (ONB0) at 0 V; negative, the secondary clamp lets NODE0 reach -0.7 V against the
+NMOS gate (ON0) at VDD. Fix: none yet; the rows hbm_oxide_pos and hbm_oxide_neg stand in pending
+(runs: `signoff sim signoff/zebin.toml hbm_pos|hbm_neg --corner CORNER --schematic`).
+
+## 2026-12-24 hbm_pos: no result at tt after 19 min (ss 3 min)
+Cause: not found yet; the run at tt with the kit's rail clamp and the non-sinking supply was still
+in its transient when stopped, while ss finished in about 3 min. Fix: none yet (run: `signoff sim
+signoff/zebin.toml hbm_pos --corner tt --schematic`).
