@@ -286,7 +286,7 @@ pin-side PMOS gate (ONB0) at 0 V; negative, the secondary clamp lets NODE0 reach
 NMOS gate (ON0) at VDD. Fix: none yet; the rows hbm_oxide_pos and hbm_oxide_neg stand in pending
 (runs: `signoff sim signoff/zebin.toml hbm_pos|hbm_neg --corner CORNER --schematic`).
 
-## 2026-12-24 hbm_pos: no result at tt after 19 min (ss 3 min)
-Cause: not found yet; the run at tt with the kit's rail clamp and the non-sinking supply was still
-in its transient when stopped, while ss finished in about 3 min. Fix: none yet (run: `signoff sim
-signoff/zebin.toml hbm_pos --corner tt --schematic`).
+## 2026-12-24 hbm_pos: no result at tt after 19 min or at ff after 20 min (ss 3 min)
+Cause: not found yet; the runs at tt and ff with the kit's rail clamp and the non-sinking supply
+were still in their transient when stopped, while ss finished in about 3 min. Fix: none yet (run:
+`signoff sim signoff/zebin.toml hbm_pos --corner tt --schematic`, and ff_3v6_85).
