@@ -29,11 +29,12 @@ export TMPDIR ?= /tmp
 # Every target that simulates signoff/zebin.toml needs the drawn core's GDS: its rows simulate the
 # extracted core.
 GDS := build/gds/zebin_core.gds
+WELLS := build/wells/zebin_core.spice
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 BENCHES := scan offset handover gm settle pm leak idd startup vcore_off hbm_pos hbm_neg xtalk
 
-.PHONY: all scan rtl lint-rtl ctrl flow layout rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum thd-mismatch op clean
+.PHONY: all scan rtl lint-rtl ctrl flow layout caps rules test own-tests corners crossings curves curve-runs plots model-linearity model-spectrum thd-mismatch op clean
 
 all: scan
 
@@ -42,7 +43,7 @@ rtl: build/cosim/scan_cosim.vvp
 build/cosim/scan_cosim.vvp: rtl/zebin_ctrl.sv benches/scan_seq.sv benches/scan_cosim.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
-scan: rtl $(GDS)
+scan: rtl $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) scan --corner tt
 
 lint-rtl:
@@ -58,6 +59,21 @@ flow:
 $(GDS): layout/zebin_core.py design/zebin_core.sp
 	$(KLAYOUT_RUN) layout/zebin_core.py
 
+# The drawn core's netlist for every run: Magic's extraction with the n-wells' junctions added by
+# scripts/wells.py (signoff/zebin.toml and zebin_core.toml name it). layout/magic_extract.toml
+# extracts: the signed-off configurations cannot before the completed netlist exists.
+$(WELLS): $(GDS) scripts/wells.py layout/magic_extract.toml
+	$(SIGNOFF) extract layout/magic_extract.toml zebin_core
+	@mkdir -p build/wells
+	$(KLAYOUT_PY) scripts/wells.py $(GDS) build/extracted/zebin_core.spice $@
+
+# Print the wells' junctions and the matched nets' extracted capacitance, every time.
+caps: $(GDS)
+	$(SIGNOFF) extract layout/magic_extract.toml zebin_core
+	@mkdir -p build/wells
+	$(KLAYOUT_PY) scripts/wells.py $(GDS) build/extracted/zebin_core.spice $(WELLS)
+	$(PYTHON) scripts/matched_caps.py build/extracted/zebin_core.spice
+
 layout:
 	$(KLAYOUT_RUN) layout/zebin_core.py -rd png=doc/zebin_core_layout.png
 
@@ -71,7 +87,7 @@ own-tests: lint-rtl rtl
 
 # signoff's verdict is the last line of each run: only SIGNOFF PASS is signed off. The pending list
 # (signoff/pending) is printed after them, whatever the verdicts.
-test: rtl layout own-tests rules
+test: rtl layout caps own-tests rules
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); start=$$(date +%s); \
@@ -84,36 +100,36 @@ test: rtl layout own-tests rules
 	cat signoff/pending; \
 	exit $$status
 
-corners: rtl $(GDS)
+corners: rtl $(WELLS)
 	@for b in $(BENCHES); do for c in tt ss_3v0_m40 ff_3v6_85; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/corners/$$b.$$c; done; done
 
 # The crossings of the specification's ranges, once outside CI (about 25 min on 2 cores)
 CROSSINGS_JOBS ?= 2
-crossings: rtl $(GDS)
+crossings: rtl $(WELLS)
 	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
 
 # The model's long records (doc/model_records.md): the thd bench fits the model at one corner,
 # then the record runs on its parameters.
 MODEL_CORNER ?= tt
-model-linearity: $(GDS)
+model-linearity: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 	$(PYTHON) model/records.py linearity build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
 
-model-spectrum: $(GDS)
+model-spectrum: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 	$(PYTHON) model/records.py spectrum build/model/$(MODEL_CORNER)/spec/thd/$(MODEL_CORNER)
 
 # THD over mismatch: the thd bench at tt on 10 fixed-seed samples, each sample's model fitted from its own
 # block runs, then one table (doc/model_records.md). A failed sample is listed and fails the target.
 MM_JOBS ?= 2
-thd-mismatch: $(GDS)
+thd-mismatch: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 10 -j $(MM_JOBS) --out build/thd_mismatch
 	$(PYTHON) model/records.py mismatch build/thd_mismatch/spec/thd
 
 # The operating-point record: every signal-path device's margin to saturation at the three corners and
 # common modes (schematic, so that device names stay), outside CI.
-op:
+op: $(WELLS)
 	$(SIGNOFF) sim records/op.toml op --corner tt,ss_3v0_m40,ff_3v6_85 --schematic -j 3 --out build/op
 
 # The datasheet's curves: the benches' runs into build/curves/, then doc/*.png by scripts/curves.py
@@ -127,7 +143,7 @@ curves: curve-runs $(VENV)/bin/python
 plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/curves.py build/curves doc
 
-curve-runs: $(GDS)
+curve-runs: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) gm --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/gm
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CURVE_CORNERS) -j 2 --out build/curves/settle
 	$(SIGNOFF) sim $(CONFIG) pm --corner $(CURVE_CORNERS) -j 2 --out build/curves/pm
