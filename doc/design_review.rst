@@ -2,7 +2,8 @@ ZEBIN design review
 ===================
 
 The findings of the design review of the architecture (R1-R12), of the second design review
-(cases 1-3) and of the review of the first cut (R13-R19), with what answers each. Figures are those
+(cases 1-3), of the review of the first cut (R13-R19), of the review of the signed-off circuit
+(R20-R33) and of the review of the plan beyond the specification (P2, P5), with what answers each. Figures are those
 of the CI run named in the README's results unless a row names another run; "schematic" and
 "extracted" say which netlist made them.
 
@@ -141,3 +142,119 @@ of the CI run named in the README's results unless a row names another run; "sch
      - minor
      - files stand alone; this table; comments rewritten as labels, benches described in the README
      - reading
+   * - R20
+     - A step that ends just past the hand-over settled late (1473, 1066, 969 ns at ss to 2.00,
+       1.97, 1.95 V): the losing selection drain climbed 2 V on the 0.3 uA excess
+     - serious
+     - each selection cell's two drains are clamped by followers (XWA7, XWA8, XWB7, XWB8) from a
+       replica of the winning drain (XWA9-XWA12, XWB9-XWB12), so a losing drain sits about 0.3 V
+       under the winner and the winner changes within the linear settling; the model has the clamp
+       as a follower law
+     - settle's four steps 20 and 50 mV past each cell's own hand-over (found by a DC sweep at the
+       corner); rows settling_near_handover (every corner) and settling_near_handover_mismatch (6
+       samples at ss)
+   * - R21
+     - Output noise 155 uV rms at tt (129 ss, 183 ff), dominated by the output sink's bias chain
+     - serious
+     - the output source's bias is filtered (rppd and cap_cmim, about 400 kHz, returned to VDD):
+       under 10 uV; what remains is the input stage (86-99 uV), the nulling resistor (46 uV) and the
+       output follower (56 uV). Three attempts are recorded (doc/failures.md); the row stays unmet and
+       pending, and noise enters the datasheet's error budget
+     - row noise (pending)
+   * - R22
+     - Supply rejection 14.6 dB at 1 MHz: Cc held X to OUT while the PMOS driver's source moved with VDD
+     - serious
+     - the output stage drives OUT with an NMOS on VSS behind a follower from X, its PMOS source's
+       bias filtered to VDD; returning Cc into a fold cascode's source rang, and a separate return
+       stage cost 246 uA and doubled the noise (doc/failures.md)
+     - rows psrr_1khz, psrr_1mhz (every corner, three common modes)
+   * - R23
+     - gm's 50 mV grid missed the dip at the hand-over (5.83 % against 4.38 % printed at tt)
+     - moderate
+     - gm finds the hand-over on its coarse pass, then sweeps 100 mV either side in 5 mV steps
+     - rows gm_ripple, gm_ripple_schematic, core_gm_ripple, gm_ripple_mismatch
+   * - R24
+     - The fold mirror's output cascode XMA2 in triode at ff
+     - serious
+     - VBNF holds IA and IB near 1.0 V; the output source's cascode replica XO7 resized; every
+       signal-path device saturated at the three corners and common modes, except the output
+       source's cascode XO5 at OUT = VDD-0.2 V, whose stack has only 0.2 V (stated beside it)
+     - the operating-point record, `make op` (records/op.toml, outside CI; doc/failures.md)
+   * - R25
+     - Matching in the drawn core ended at the pairs; extracted coupling asymmetric (INP-DNM 6.16 fF
+       against INM-DNP 0.49 fF)
+     - serious
+     - every matched row in common-centroid groups with end dummies, mirrored about one centre line,
+       tracks and spines in shielded mirrored pairs, wells drawn around their devices;
+       scripts/matched_caps.py prints each matched pair's extracted capacitance. Three cross
+       couplings stay outside 10 % or 0.5 fF (listed in signoff/pending)
+     - `make caps` in CI; row offset_nominal prints the extracted core's offset without mismatch
+   * - R26
+     - The p pair's n-well and the reference's XP8 well were in neither netlist
+     - moderate
+     - the drawn core is simulated from Magic's netlist with each n-well's junction added by
+       scripts/wells.py (the kit's ddnwpsub junction); XP8's well as a labelled estimate in zebin_bias;
+       settle and pm moved by under 1 % at tt (doc/failures.md)
+     - every row of signoff/zebin.toml and zebin_core.toml simulates that netlist
+   * - R27
+     - THD with a hand-over step of 2 sigma passes -60 dB; the step's terms unknown
+     - moderate
+     - the step's terms found by one-sigma threshold shifts (doc/failures.md): the fold sinks and
+       unfold sources, the cheap terms, were enlarged (sum 1.72 to 1.55 mV); the pairs and the sense
+       mirrors remain, and the sense nodes' pole is already near 10 GBW
+     - row handover_step (printed, every corner); `make thd-mismatch` (doc/model_records.md)
+   * - R28
+     - No circuit fault moved a figure of the model itself
+     - moderate
+     - planted fault circuit_rref_short (the reference resistor at two thirds of its squares): the
+       supply current reads 425 uA and the model's fit moves with it (gm 191 uS, GBW 7.9 MHz, THD
+       -95.1 dB against 126 uS, 5.2 MHz, -96.6 dB at tt); model_gbw gains its lower bound of 3.7 MHz
+       from the settling budget
+     - row supply_current catches the fault; row model_gbw
+   * - R29
+     - The HBM bench's supply sank the pulse; the rail clamp carried almost nothing; gate oxides saw
+       7.2-7.8 V
+     - serious
+     - the supply feeds VDD through a bench diode (it sinks at most 1 mA), the kit's rail clamp
+       carries the pulse (485 mA at ss); the benches print the absolute peaks and the worst gate-oxide
+       voltage. The oxide voltage misses the kit's 3.3 V rating (8.05 V at ss), which the
+       specification's own 3.6 V supply exceeds at rest: an IP rail clamp or a series element is the
+       fix, not built
+     - rows hbm_oxide_pos, hbm_oxide_neg (pending with their figures)
+   * - R30
+     - Bench pins had almost no capacitance
+     - moderate
+     - 5 pF (cap_cmim) of pad, package and board at each pin in scan, settle and xtalk; the
+       crosstalk tests take the pin's pole into their known answers
+     - rows function_tt, function, settling, settling_handover, settling_near_handover, crosstalk
+   * - R31
+     - Crosstalk is set by two hand-entered capacitors
+     - minor
+     - the datasheet states the figure's scope: estimated route coupling inside the IP, with package
+       and bond-wire coupling outside it; extraction of the top level replaces the estimate once it is
+       drawn
+     - row crosstalk (stretch); datasheet
+   * - R32
+     - Leakage is the PMOS clamps' junctions at pin 0 V
+     - minor
+     - no change for four channels: the HBM margin is worth more
+     - row leakage
+   * - R33
+     - The datasheet stated runs that were not made as described
+     - moderate
+     - curves and crossings rerun on one named commit; each statement names its run
+     - reading
+   * - P2
+     - A 0.8 mV hand-over step needs about 4x the one-sided area and moves DNP's pole under 10 GBW
+     - moderate
+     - only the cheap terms cut (R27); THD over mismatch a recorded make target and a datasheet figure
+     - row handover_step; `make thd-mismatch`
+   * - P5
+     - CI time: the new rows add about 150 CPU-minutes
+     - moderate
+     - the slow decks made shorter, each compared once with its longer form: handover's sweep
+       narrowed to VDD-1.4 to VDD-0.6 V (the same figures on two samples at tt), offset averaged over
+       5-6 us (within 0.8 uV of 7-8 us at ss and ff), scan at steps of at most 5 ns (err_mv alike,
+       bbm_ns 0.15 ns shorter at tt), thd fitted from the static blocks alone (0.02 dB at tt, 0.3 dB
+       at ss); no sample count cut
+     - the CI log's bench-time report; README, CI budget
