@@ -355,3 +355,12 @@ NMOS gate (ON0) at VDD. Fix: none yet; the rows hbm_oxide_pos and hbm_oxide_neg 
 Cause: not found yet; the runs at tt and ff with the kit's rail clamp and the non-sinking supply
 were still in their transient when stopped, while ss finished in about 3 min. Fix: none yet (run:
 `signoff sim signoff/zebin.toml hbm_pos --corner tt --schematic`, and ff_3v6_85).
+
+## 2026-12-24 settle: steps that end just past the hand-over took 1473, 1066 and 969 ns at ss
+Steps down to 2.00, 1.97 and 1.95 V with the hand-over at 2.02 V (runs outside CI). Cause: a losing
+selection drain fell into its sink's triode, 2 V under the winner, and climbed back only on the
+0.3 uA excess of the unfold sources when the winner changed. Fix: design/zebin_core.sp clamps each
+losing drain with a follower (XWA7, XWA8, XWB7, XWB8) from a replica of the winning drain's level
+(XWA9-XWA12, XWB9-XWB12), about 0.3 V under the winner; benches/settle.sp takes four steps 20 and
+50 mV past each cell's own hand-over: near_ns 481 ns at ss, 361 ns at ff (run: `signoff sim
+signoff/zebin.toml settle --corner ss_3v0_m40,ff_3v6_85 --samples 0 --schematic`).
