@@ -28,11 +28,12 @@ module settle_tb;
     integer fd;
 
     // record the source and OUT every 0.5 ns
+    // Seven digits: four would round the times past 10 us to whole ns.
     initial begin
         fd = $fopen("model_settle.dat", "w");
         $fwrite(fd, "time vsrc out\n");
         forever begin
-            $fwrite(fd, "%.4e %.9f %.9f\n", $realtime * 1.0e-9, vsrc, out);
+            $fwrite(fd, "%.7e %.9f %.9f\n", $realtime * 1.0e-9, vsrc, out);
             #0.5;
         end
     end
@@ -45,7 +46,8 @@ module settle_tb;
         step_to(15000.0, VDD - 0.2);
         step_to(18000.0, VDD - 0.7);
         step_to(21000.0, VDD - 1.2);
-        #(23900.0 - $realtime);
+        // run a sample past the last final-value time
+        #(23901.0 - $realtime);
         $fclose(fd);
         $finish;
     end
