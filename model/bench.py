@@ -165,9 +165,9 @@ def block_runs(run, vdd, dynamics=True):
 
     # step the input stage's common mode down across the hand-over, then starve and feed INP's side
     # Columns: time, each branch's n drain, p drain, gate and output current, the n mirror's gates, the p
-    # pair's tail and drains.
+    # pair's tail and drains, the summing stage's mirror gate.
     run.deck("flip", CHI=f"{vho + 0.2:.4f}", CLO=f"{vho - 0.2:.4f}")
-    d = fit.read_table(run.path("flip"), 14, min_rows=100)
+    d = fit.read_table(run.path("flip"), 15, min_rows=100)
     t = d[:, 0]
     p["NUT"] = SLOPE_N * K_Q * (temperature(run.subs["HEADER"]) + 273.15)
     settled = int(np.searchsorted(t, STARVE_T0 - 50e-9))
@@ -255,7 +255,23 @@ def block_runs(run, vdd, dynamics=True):
     p["CM"] = fit.ramp_capacitance(t[after], vdd - d[after, 9], STARVE_T1, t[-1], p["IT_N"] / 2, lo=0.1, hi=0.5)
     fig.update(bm_uav2=p["BM"] * 1e6, vtm_v=p["VTM"], cm_pf=p["CM"] * 1e12)
 
+    # fit the summing stage's mirror on IB: its diode at the balanced and the whole current (INP starved)
+    # While INP is fed, IB falls to what branch B's clamps pass and the diode's gate drifts off; take its
+    # capacitance from the charge that IB less the diode's own current brings it on the way back.
+    ib, vsg = d[:, 8], vdd - d[:, 14]
+    mf = fit.fit_diode(vsg[settled], ib[settled], vsg[full], ib[full], p["NUT"])
+    p.update(BMF=float(mf["b"]), VTMF=float(mf["vt"]))
+    back = (t >= FEED_T1) & (t <= FEED_T1 + 100e-9)
+    i_ex = ib[back] - fit.diode_current(vsg[back], p["BMF"], p["VTMF"], p["NUT"])
+    p["CMF"] = fit.charge_capacitance(t[back], i_ex, vsg[back], FEED_T1, FEED_T1 + 100e-9)
+    g_f = (fit.diode_current(vsg[settled] + 1e-3, p["BMF"], p["VTMF"], p["NUT"])
+           - fit.diode_current(vsg[settled] - 1e-3, p["BMF"], p["VTMF"], p["NUT"])) / 2e-3
+    f_fold = g_f / (2 * math.pi * p["CMF"])
+    fig.update(bmf_uav2=p["BMF"] * 1e6, vtmf_v=p["VTMF"], cmf_pf=p["CMF"] * 1e12,
+               vsgf_starved_v=float(np.min(vsg[back])), f_fold_mhz=f_fold / 1e6)
+
     # fit each side's zero and poles to its small step, the n side's through its mirror's known pole
+    # Only IB passes the summing stage's mirror: its pole comes with a zero at twice its frequency.
     g_m = (fit.diode_current(vdd - d[settled, 9] + 1e-3, p["BM"], p["VTM"], p["NUT"])
            - fit.diode_current(vdd - d[settled, 9] - 1e-3, p["BM"], p["VTM"], p["NUT"])) / 2e-3
     f_mirror = g_m / (2 * math.pi * p["CM"])
@@ -264,7 +280,8 @@ def block_runs(run, vdd, dynamics=True):
     for t0, side in SMALL:
         t, y = step_window(d, t0)
         lf = fit.fit_loop_step(t, y, (gm_p if side == "p" else gm_n) * 1e-6 / (2 * math.pi * p["CC"]),
-                               fixed=[] if side == "p" else [f_mirror])
+                               fixed=[f_fold] + ([] if side == "p" else [f_mirror]),
+                               fixed_zeros=[2 * f_fold])
         u = side.upper()
         p.update({f"FZ_{u}": lf["fz"], f"P2_{u}": lf["p2"], f"P3_{u}": lf["p3"], f"P4_{u}": lf["p4"]})
         fig.update({f"fz_{side}_mhz": lf["fz"] / 1e6, f"p2_{side}_mhz": lf["p2"] / 1e6,
@@ -305,7 +322,7 @@ def write_params(path, p):
     model's defaults; any other fit must hold every parameter.
     """
     keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
-            "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM",
+            "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM", "BMF", "VTMF", "CMF",
             "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP", "BCL", "VCL",
             "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
             "FZ_N", "P2_N", "P3_N", "P4_N"]

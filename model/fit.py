@@ -228,13 +228,16 @@ def input_tau(phase_rad, f):
 
 # ---- closed loop of the model's linear part --------------------------------------------------
 
-def closed_loop_step(t, gbw, fz, poles):
-    """Unit step response at t of the unity-gain loop gbw/s (1 + s/wz) / prod(1 + s/wk) (Hz).
+def closed_loop_step(t, gbw, fz, poles, zeros=()):
+    """Unit step response at t of the unity-gain loop gbw/s (1 + s/wz) prod(1 + s/wzj) / prod(1 + s/wk)
+    (Hz), the zeros wzj besides wz.
 
     None if the closed loop is unstable.
     """
     wg, wz = 2 * math.pi * gbw, 2 * math.pi * fz
     num = np.array([wg / wz, wg])
+    for fzj in zeros:
+        num = np.polymul(num, [1 / (2 * math.pi * fzj), 1.0])
     den = np.array([1.0, 0.0])
     for fp in poles:
         den = np.polymul(den, [1 / (2 * math.pi * fp), 1.0])
@@ -281,14 +284,16 @@ def nelder_mead(f, x0, step, iters=300):
     return pts[i], vals[i]
 
 
-def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=()):
+def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=(), fixed_zeros=()):
     """Fit the zero and three poles of closed_loop_step to a normalised small-step response y(t).
 
     The weight is the reciprocal of the remaining error (floored at 0.3 % of the step), so the
     slow tail that sets the settling time counts as much as the first edge. Starts are drawn
-    about gbw with a fixed seed. Poles in fixed (Hz) are known from elsewhere and kept in the loop.
+    about gbw with a fixed seed. Poles in fixed and zeros in fixed_zeros (Hz) are known from elsewhere
+    and kept in the loop.
     """
     fixed = list(fixed)
+    fixed_zeros = list(fixed_zeros)
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(t) < 20 or len(t) != len(y) or not np.all(np.isfinite(y)) or abs(y[-1] - 1) > 0.02:
@@ -297,7 +302,7 @@ def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=()):
 
     def cost(x):
         f = 10.0 ** x
-        ym = closed_loop_step(t, gbw, f[0], list(f[1:]) + fixed)
+        ym = closed_loop_step(t, gbw, f[0], list(f[1:]) + fixed, fixed_zeros)
         if ym is None:
             return 1e12
         return float(np.sum(((ym - y) * wt) ** 2))
@@ -313,7 +318,7 @@ def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=()):
         raise FitError("loop step: no stable fit")
     f = 10.0 ** best[0]
     poles = sorted(f[1:])
-    ym = closed_loop_step(t, gbw, f[0], poles + fixed)
+    ym = closed_loop_step(t, gbw, f[0], poles + fixed, fixed_zeros)
     return {"fz": f[0], "p2": poles[0], "p3": poles[1], "p4": poles[2],
             "err": float(np.max(np.abs(ym - y)))}
 
@@ -390,6 +395,22 @@ def fall_capacitance(t, v, t0, i, window=5e-9):
     if not np.max(slope) > 0:
         raise FitError(f"fall: the node did not fall after {t0:.4g} s")
     return i / float(np.max(slope))
+
+
+def charge_capacitance(t, i, v, t0, t1):
+    """Capacitance of a node from the charge that a current i(t) brings it between t0 and t1 over its
+    change in voltage v(t) then (trapezoids on the record's own points)."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    v = np.asarray(v, dtype=float)
+    m = (t >= t0) & (t <= t1)
+    if np.sum(m) < 3 or not t1 > t0:
+        raise FitError(f"charge: too few points between {t0:.4g} s and {t1:.4g} s")
+    q = float(np.sum(0.5 * (i[m][1:] + i[m][:-1]) * np.diff(t[m])))
+    dv = float(v[m][-1] - v[m][0])
+    if abs(dv) < 1e-3 or q / dv <= 0:
+        raise FitError(f"charge: {q:.4g} C over {dv:.4g} V is no capacitance")
+    return q / dv
 
 
 def decay_time(t0, y0, t1, y1):

@@ -13,56 +13,60 @@ module zebin #(
     parameter real GP_SW   = 1.981e-4,  // S/V, p side: g = GP_SW (v - VTP_SW)
     parameter real VTP_SW  = 0.64,      // V
     parameter real GMIN_SW = 1.0e-7,    // S, keeps Ron finite where neither side conducts
-    parameter real CIN     = 0.4104e-12,// F, pin node, BUS and buffer input, seen through the channel
+    parameter real CIN     = 0.378e-12, // F, pin node, BUS and buffer input, seen through the channel
     // input pairs
-    parameter real GM_P    = 126.3e-6,  // S, p pair
-    parameter real GM_N    = 127.8e-6,  // S, n pair
-    parameter real IT      = 15.16e-6,  // A, each pair's tail, as the slew sees it
-    parameter real IT_N    = 15.24e-6,  // A, the n pair's tail, as the cells see it
-    parameter real IT_P    = 15.41e-6,  // A, the p pair's tail
-    parameter real VOS_P   = 2.211e-6,  // V, OUT minus the pin source, p pair passing
-    parameter real VOS_N   = 1.709e-6,  // V, n pair passing
-    parameter real VHO     = 2.374,     // V, common mode of the static hand-over (near VDD - 1.0 V)
-    parameter real VHW     = 0.0065,    // V, logistic width of the p tail's collapse there
+    parameter real GM_P    = 126e-6,    // S, p pair
+    parameter real GM_N    = 127.5e-6,  // S, n pair
+    parameter real IT      = 12.16e-6,  // A, each pair's tail, as the slew sees it
+    parameter real IT_N    = 15.21e-6,  // A, the n pair's tail, as the cells see it
+    parameter real IT_P    = 15.38e-6,  // A, the p pair's tail
+    parameter real VOS_P   = -3.516e-6, // V, OUT minus the pin source, p pair passing
+    parameter real VOS_N   = -3.527e-6, // V, n pair passing
+    parameter real VHO     = 2.375,     // V, common mode of the static hand-over (near VDD - 1.0 V)
+    parameter real VHW     = 0.01232,   // V, logistic width of the p tail's collapse there
     // n pair's mirrors into the cells (XSN1..XSN4): each a diode on a large gate
-    parameter real BM      = 477.6e-6,  // A/V^2, the diode's gain factor (beta / n)
-    parameter real VTM     = 0.6195,    // V, its threshold magnitude
-    parameter real CM      = 0.4107e-12,// F, its gate node (DNP, DNM)
+    parameter real BM      = 485e-6,    // A/V^2, the diode's gain factor (beta / n)
+    parameter real VTM     = 0.6212,    // V, its threshold magnitude
+    parameter real CM      = 0.3817e-12,// F, its gate node (DNP, DNM)
     // p pair's tail node and folds into the cells (XFA1..XUB)
-    parameter real IEX_R   = 0.02722,   // the p side's excess into each cell, share of IT (the unfold over the fold)
-    parameter real IU      = 15.87e-6,  // A, each unfold source, what a cell's p input passes with its fold overfull
-    parameter real CT      = 0.2826e-12,// F, the tail node (TP and the pair's n-well), moved by the lower gate
-    parameter real CF      = 0.1075e-12,// F, each fold node (DPP, DPM)
-    parameter real EFMAX   = 0.9297,    // V, a fold node's highest rise over its level
-    parameter real GF      = 0.4434e-6, // S, how much less a p device passes a volt up its fold node (triode)
-    parameter real EFMIN   = -0.3394,   // V, a fold node's fall under its level with its p device off and its drain on the floor
-    parameter real BC      = 1993.0e-6, // A/V^2, each fold cascode (XFA2, XFB2) as (beta / n), its source the fold node
-    parameter real VTC     = -0.06711,  // V, its gate drive's offset: it passes IF - IT_P/2 with the node at its level
+    parameter real IEX_R   = 0.03379,   // the p side's excess into each cell, share of IT (the unfold over the fold)
+    parameter real IU      = 15.81e-6,  // A, each unfold source, what a cell's p input passes with its fold overfull
+    parameter real CT      = 0.2292e-12,// F, the tail node (TP and the pair's n-well), moved by the lower gate
+    parameter real CF      = 47.42e-15,  // F, each fold node (DPP, DPM)
+    parameter real EFMAX   = 1.706,     // V, a fold node's highest rise over its level
+    parameter real GF      = 0.3847e-6, // S, how much less a p device passes a volt up its fold node (triode)
+    parameter real EFMIN   = -0.08823,  // V, a fold node's fall under its level with its p device off and its drain on the floor
+    parameter real BC      = 2376e-6,   // A/V^2, each fold cascode (XFA2, XFB2) as (beta / n), its source the fold node
+    parameter real VTC     = -0.05638,  // V, its gate drive's offset: it passes IF - IT_P/2 with the node at its level
     // maximum-current selection, one cell a branch: two drains on one gate G, G a follower below the higher
-    parameter real BW      = 58.68e-6,  // A/V^2, each drain's sink device (3u/8u), as (beta / n)
-    parameter real VTW     = 0.7409,    // V, its threshold
+    parameter real BW      = 39.64e-6,  // A/V^2, each drain's sink device (3u/8u), as (beta / n)
+    parameter real VTW     = 0.6275,    // V, its threshold
     parameter real NUT     = 0.03362,   // V, slope factor times kT/q at the corner's temperature
     parameter real VGSF    = 1.029,     // V, the follower's drop from the higher drain to G
-    parameter real VFP     = 0.1955,    // V, the p side's drain floor (its fold cascode leaves saturation)
-    parameter real CN      = 82.27e-15, // F, the n side's drain (DAN, DBN)
-    parameter real CP      = 122.9e-15, // F, the p side's drain (DAP, DBP)
-    parameter real BCL     = 20.0e-6,   // A/V^2, each drain's clamp, a follower from a replica of the winning drain
-    parameter real VCL     = 2.2,       // V, its gate less its threshold: it sources ekv(BCL, VCL - v) into a drain at v
+    parameter real VFP     = 0.4359,    // V, the p side's drain floor (its fold cascode leaves saturation)
+    parameter real CN      = 36.54e-15, // F, the n side's drain (DAN, DBN)
+    parameter real CP      = 36.54e-15, // F, the p side's drain (DAP, DBP)
+    parameter real BCL     = 488.9e-6,  // A/V^2, each drain's clamp, a follower from a replica of the winning drain
+    parameter real VCL     = 2.023,     // V, its gate less its threshold: it sources ekv(BCL, VCL - v) into a drain at v
+    // summing stage's mirror (XMB1, XMA1): IB reaches X through its diode, IA directly
+    parameter real BMF     = 75.35e-6,  // A/V^2, the diode's gain factor (beta / n)
+    parameter real VTMF    = 0.6384,    // V, its threshold magnitude
+    parameter real CMF     = 0.4179e-12,// F, its gate node (YB): a pole near 14 MHz on IB alone
     // slew limits, each side
-    parameter real SR_UP_P = 3.874e6,   // V/s
-    parameter real SR_DN_P = 4.048e6,   // V/s
-    parameter real SR_UP_N = 3.667e6,   // V/s
-    parameter real SR_DN_N = 3.934e6,   // V/s
+    parameter real SR_UP_P = 3.126e6,   // V/s
+    parameter real SR_DN_P = 3.31e6,    // V/s
+    parameter real SR_UP_N = 2.986e6,   // V/s
+    parameter real SR_DN_N = 3.191e6,   // V/s
     // Miller integrator and what follows it: (1 + s/wz) / ((1 + s/w2) (1 + s/w3) (1 + s/w4)), each side
-    parameter real CC      = 3.907e-12, // F, as the loop sees it: GBW = gm/(2 pi CC)
-    parameter real FZ_P    = 7.764e6,   // Hz, zero (nulling resistor)
-    parameter real P2_P    = 13.25e6,   // Hz
-    parameter real P3_P    = 26.22e6,   // Hz
-    parameter real P4_P    = 26.22e6,   // Hz
-    parameter real FZ_N    = 7.881e6,   // Hz
-    parameter real P2_N    = 19.64e6,   // Hz
-    parameter real P3_N    = 19.64e6,   // Hz
-    parameter real P4_N    = 19.64e6,   // Hz
+    parameter real CC      = 3.857e-12, // F, as the loop sees it: GBW = gm/(2 pi CC)
+    parameter real FZ_P    = 14.21e6,   // Hz, zero (nulling resistor)
+    parameter real P2_P    = 50.8e6,    // Hz
+    parameter real P3_P    = 50.8e6,    // Hz
+    parameter real P4_P    = 50.8e6,    // Hz
+    parameter real FZ_N    = 13.64e6,   // Hz
+    parameter real P2_N    = 40.92e6,   // Hz
+    parameter real P3_N    = 40.92e6,   // Hz
+    parameter real P4_N    = 40.92e6,   // Hz
     parameter real OUT_LO  = 0.05,      // V, output swing above VSS
     parameter real OUT_HI  = 0.05,      // V, output swing below VDD
     // integration
@@ -90,6 +94,8 @@ module zebin #(
     real ga, gb;          // each branch's common gate, V
     real vsp, vsm;        // source-gate voltage of the n pair's mirror at INP and at INM, V
     real inpm, inmm;      // what the mirrors pass on to the cells, A
+    real vsf;             // source-gate voltage of the summing stage's mirror, V
+    real ibm;             // what it passes into X, A
     real vid, itp, inp_, inm_, ipp, ipm, ia, ib, w, i1, a, k2, k3, k4;
     real vlow, vlow0;     // the lower of the pair's gates, now and one step before, V
     real efm = 0.0;       // fold node at INM's p device (branch A) over its level, V
@@ -126,6 +132,11 @@ module zebin #(
     // return the mirror diode's current at source-gate voltage v
     function automatic real mirror(input real v);
         return ekv(BM, v - VTM);
+    endfunction
+
+    // return the summing stage's mirror current at source-gate voltage v
+    function automatic real mirror_f(input real v);
+        return ekv(BMF, v - VTMF);
     endfunction
 
     // return what the fold cascode passes with its source ef over the node's level
@@ -189,6 +200,7 @@ module zebin #(
         vsp  = VTM + $sqrt(IT_N / BM);
         vsm  = vsp;
         vlow0 = VDD / 2.0;
+        vsf  = VTMF + $sqrt(IT_N / BMF);
         dan  = 0.4;
         dap  = VGSF + VTW + 0.5;
         dbn  = 0.4;
@@ -255,8 +267,14 @@ module zebin #(
         ia = ekv(BW, ga - VTW);
         ib = ekv(BW, gb - VTW);
 
+        // pass IB through the summing stage's mirror
+        // IB starves while OUT slews up; the mirror's gate drifts off and returns late, so X meets IA with
+        // less than IB mirrored as the slew ends, and OUT runs on. Down steps starve IA, which meets no mirror.
+        vsf  = clamp(vsf + H * (ib - mirror_f(vsf)) / CMF, 0.0, VDD);
+        ibm  = mirror_f(vsf);
+
         // drive Cc with the clamped difference
-        i1   = clamp(ia - ib, -(SR_DN_P + (SR_DN_N - SR_DN_P) * w) * CC,
+        i1   = clamp(ia - ibm, -(SR_DN_P + (SR_DN_N - SR_DN_P) * w) * CC,
                                (SR_UP_P + (SR_UP_N - SR_UP_P) * w) * CC);
         vint = clamp(vint + H * i1 / CC, OUT_LO, VDD - OUT_HI);
 

@@ -94,6 +94,24 @@ class Loop(unittest.TestCase):
         tm = fit.settle_time(t, ym, t[0], t[-1], 1e-3)
         self.assertAlmostEqual(tm / ts, 1.0, delta=0.03)
 
+    def test_step_zero_cancels_its_pole(self):
+        # a zero on a pole leaves the loop as it was; off by a factor of 2 it does not
+        t = np.arange(1e-9, 400e-9, 1e-9)
+        y0 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6])
+        y1 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6, 14e6], zeros=[14e6])
+        y2 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6, 14e6], zeros=[28e6])
+        self.assertLess(np.max(np.abs(y1 - y0)), 1e-9)
+        self.assertGreater(np.max(np.abs(y2 - y0)), 0.005)
+
+    def test_step_doublet_lags(self):
+        # the summing mirror's doublet (pole at f, zero at 2f) slows the first edge; swapped, it speeds it
+        t = np.array([10e-9, 20e-9])
+        y0 = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12])
+        lag = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12, 14e6], zeros=[28e6])
+        lead = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12, 28e6], zeros=[14e6])
+        self.assertTrue(np.all(lag < y0 - 0.002))
+        self.assertTrue(np.all(lead > y0 + 0.002))
+
     def test_one_pole_step(self):
         # gbw with poles far out: 1 - exp(-2 pi gbw t)
         t = np.array([10e-9, 50e-9])
@@ -187,6 +205,18 @@ class SelectionCell(unittest.TestCase):
             fit.fit_clamp(1.93, clamp(1.93), 2.03, clamp(2.03), self.NUT)
         with self.assertRaises(fit.FitError):
             fit.fit_clamp(2.03, clamp(1.93), 1.93, clamp(2.03), self.NUT)
+
+    def test_charge_capacitance(self):
+        # 5 uA decaying in 20 ns into 0.42 pF: the node rises by 5u x 20n / 0.42p = 238 mV
+        t = np.arange(0, 200e-9, 0.05e-9)
+        i = 5e-6 * np.exp(-t / 20e-9)
+        v = 0.92 + 5e-6 * 20e-9 * (1 - np.exp(-t / 20e-9)) / 0.42e-12
+        self.assertAlmostEqual(fit.charge_capacitance(t, i, v, 0.0, 100e-9) / 0.42e-12, 1.0, delta=0.002)
+        # a current that runs against the node's change, or a window without points, fails
+        with self.assertRaises(fit.FitError):
+            fit.charge_capacitance(t, -i, v, 0.0, 100e-9)
+        with self.assertRaises(fit.FitError):
+            fit.charge_capacitance(t, i, v, 300e-9, 400e-9)
 
     def test_fall_capacitance(self):
         # 8 uA into 100 fF after t0 = 1 us: 80 mV/ns down to a clamp 0.4 V lower, then flat

@@ -38,6 +38,8 @@ VSTEP nstep 0 dc 0 pwl(0 0 0.5u 0 0.501u {@CLO@ - @CHI@})
 
 * start the reference in the operating point
 .nodeset v(xbias.n2)=0.75 v(vbn)=0.9
+* Gear and a tighter reltol: with the default trapezoid the run took 389 s at ss (23637 points).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -45,17 +47,18 @@ set wr_singlescale
 set wr_vecnames
 * time each cell's change to the p side after the step
 alter vinp dc = @CHI@
-save v(xcore.dan) v(xcore.dap) v(xcore.dbn) v(xcore.dbp) v(xcore.ga) v(xcore.gb) v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm) i(VPA) i(VPB) v(vbn)
+save v(xcore.dan) v(xcore.dap) v(xcore.dbn) v(xcore.dbp) v(xcore.ga) v(xcore.gb) v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm) v(xfold.yb) i(VPA) i(VPB) v(vbn)
 tran 1n 4u
 let vbn_tr = v(vbn)[0]
 if vbn_tr < 0.5
   echo "log: the reference did not start in the transient"
   quit 1
 end
-* write each cell's drains, gate and output current, the n pair's mirror gates, the p pair's tail and drains
+* write each cell's drains, gate and output current, the n pair's mirror gates, the p pair's tail and drains,
+* the summing stage's mirror gate
 let ia = -i(VPA)
 let ib = -i(VPB)
-wrdata flip v(xcore.dan) v(xcore.dap) v(xcore.ga) ia v(xcore.dbn) v(xcore.dbp) v(xcore.gb) ib v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm)
+wrdata flip v(xcore.dan) v(xcore.dap) v(xcore.ga) ia v(xcore.dbn) v(xcore.dbp) v(xcore.gb) ib v(xcore.dnp) v(xcore.dnm) v(xcore.tp) v(xcore.dpp) v(xcore.dpm) v(xfold.yb)
 quit 0
 .endc
 .end
