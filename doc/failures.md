@@ -260,3 +260,43 @@ Steps 1-4: transistors 279 / 261 / 175 / 452 ns, model 185 / 184 / 268 / 513 ns;
 MHz. Cause: not found yet; the transistors' step up from 0.2 V is now slower and the step down from
 VDD-0.2 V faster, the model the other way round. Fix: none yet (run: `signoff sim
 signoff/zebin.toml model --corner tt`, schematic).
+
+## 2026-12-24 model bench: model_settling 30.1 % at tt after the selection clamps and the NMOS output stage
+Steps 1-4: transistors 215 / 206 / 230 / 238 ns, model 268 / 268 / 246 / 256 ns; the small-step fits
+found pole-zero doublets at 4.2 MHz (p side) and 1.4 MHz (n side). Cause: the summing stage's PMOS
+mirror (XMB1, XMA1) starves while OUT slews up: IB falls to the 3 uA that branch B's clamps pass,
+the diode's gate drifts 0.18 V off and returns through 0.42 pF, so at the end of an up step X meets
+IA without the mirrored IB. The model passed IB to X at once, and the small steps' missing 13 MHz
+pole and 26 MHz zero on IB alone were fitted as doublets. Fix: model/zebin.sv passes IB through a
+mirror diode (BMF, VTMF, CMF), which model/bench.py fits from the flip block's YB at the balanced and
+the whole current and from the charge that returns it after the feeding pulse (0.420-0.429 pF over
+three windows and both pulses at tt); the step fits hold its pole and zero. The figures are tt 21.9 %
+(251 / 251 / 213 / 260 ns; fz 14.0 MHz, p2-p4 50 MHz). At ff the model was already too fast
+before this change, at 35.0 % (190 / 190 / 202 / 169 ns against 242 / 225 / 214 / 260 ns); after it,
+ff reads 35.5 % (173 / 173 / 189 / 168 ns, the p side's step fit 5.5 %) (run: `signoff sim
+signoff/zebin.toml model --corner CORNER --schematic`). At ss the figure is 36.0 % (322 / 322 / 298 / 335 ns
+against 261 / 237 / 317 / 303 ns); with no ss figure from before (the next entry), the change there is
+unknown. The row stands unmet at all three corners.
+
+## 2026-12-24 model bench: no figure at ss_3v0_m40; the command ran past its 8 minutes
+Cause: the flip block, run with the default trapezoidal integration, took 389 s at ss (23637
+points), against 32 s at tt and 4 s at ff. Fix: model/blocks/flip.sp runs with gear and reltol=1e-4
+like the other blocks; a hand run of the same ss deck then took 5 s (4162 points).
+
+## 2026-12-24 model bench: four rules tried and dropped while the up steps settle late at tt
+These were scratch runs of the model on one tt fit, with the new parameters set by hand. The output
+stage was modelled as its own nodes (X, Cc behind the 5.21 kOhm nulling resistor, OUT at 5.32 pF,
+and the follower and driver as one device fitted within 1 % from 6 to 200 uA) with one lumped pole
+ahead of X. This gave 55.9 % without the summing mirror and 20.6 % with it. X moved as the
+transistors' did (1.52 V against 1.55 V in the slew), but the tail after the slew stayed slow. The
+n pair's tail collapsing below about 1 V of common mode, as its mirror diodes show at cm 0.2 V,
+moved step 1 from 251 to 243 ns and left step 2 the worst. The driver's gate shift beyond its linear
+law was added to OUT, since the class-A driver's current falls while OUT rises. With the physical
+sign this gave 26.1 % (260 / 260 / 229 / 256 ns); only the reversed sign gave 14.7 %, which has no
+physical reading. With TP's capacitance at zero, so that branch A could not hand over to the n side
+in the mid-range up step, the figure was 27.5 %. None is in the model.
+
+## 2026-12-24 model settle bench: settling times rounded to whole ns after 10 us
+Cause: model/settle_tb.sv wrote its time stamps with four digits, so times from 10 us were
+rounded to 1 ns and two 0.5 ns samples shared one time. Fix: seven digits, and the record runs one
+sample past the last final-value time (step 2 read 267.73 ns, where it had read 268.00 ns).
