@@ -271,13 +271,30 @@ def vcore_case(name, a, b, g, about, stub="vcore_pins.sp"):
     return case
 
 
+def hbm_stiff_case(name, deck, f1, f2, r, trp, about, stub="hbm_forced.sp"):
+    """benches/hbm_pos.sp or hbm_neg.sp (the supply through its pad and bond wire) on
+    tests/cases/hbm_forced.sp, every oxide node at 0 V, the rail clamp open."""
+    pos = deck == "hbm_pos"
+    params = dict(rel=1 if pos else 0, fb=-VDD / 2 if pos else VDD / 2, f1=f1, f2=f2, r=r, trp=trp,
+                  ota=0, otb=0, otc=0)
+    case = dict(name=name, deck=deck, stubs=[stub, "hbm_clamp_open.sp"], about=about,
+                params=params, no_io=True)
+    fig = "over_v" if pos else "min_v"
+    if stub != "hbm_forced.sp":
+        case["fail"] = ([fig], r"x1\.node0")
+    else:
+        case["expect"] = {fig: (max(f1, f2) if pos else min(f1, f2), 0.002, "abs"),
+                          "rail_rise_v": (r, 0.002, "abs")}
+    return case
+
+
 def hbm_case(name, deck, f1, f2, r, trp, ot, about, stub="hbm_forced.sp"):
-    """benches/hbm_pos.sp or hbm_neg.sp on tests/cases/hbm_forced.sp. ot: the peaks (V) of
+    """benches/hbm_src_pos.sp or hbm_src_neg.sp on tests/cases/hbm_forced.sp. ot: the peaks (V) of
     T-switch 1's MID, level shifter 2's B and the buffer's DNP, every other judged node at 0 V;
     each is above any gate-to-terminal voltage of the rails and NODE0, so it is its group's worst.
     The rail clamp stub is 1 kOhm; the bench's supply diode (is 1 mA) sinks its saturation current
     while the rail stands r above the supply."""
-    pos = deck == "hbm_pos"
+    pos = deck == "hbm_src_pos"
     params = dict(rel=1 if pos else 0, fb=-VDD / 2 if pos else VDD / 2, f1=f1, f2=f2, r=r, trp=trp,
                   ota=ot[0], otb=ot[1], otc=ot[2])
     case = dict(name=name, deck=deck, stubs=[stub, "hbm_clamp_stub.sp"], about=about,
@@ -437,21 +454,33 @@ CASES = [
                "absent: pin 1 1 nA; present: pin 0 draws -3 nA; ON0 peaks 0.7 V"),
     vcore_case("vcore_no_gates", (0.5, 1.0, 0.2, 0.1), (-3.0, 0.1, 2.5, 0.2), (0.7, 0.1, 0, 0),
                "the gates x1.onK missing: no figure", stub="vcore_nogates.sp"),
-    hbm_case("hbm_pos_early", "hbm_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
+    hbm_stiff_case("hbm_pos_early", "hbm_pos", 0.8, 0.5, 0.4, 300e-9,
+                   "NODE0 - VDD peaks 0.8 V at 150 ns and 0.5 V at 300 ns, where VDD rises 0.4 V"),
+    hbm_stiff_case("hbm_pos_late", "hbm_pos", 0.45, 0.7, 0.35, 150e-9,
+                   "NODE0 - VDD peaks 0.45 V at 150 ns, where VDD rises 0.35 V, and 0.7 V at 300 ns"),
+    hbm_stiff_case("hbm_pos_no_node", "hbm_pos", 0.8, 0.5, 0.4, 300e-9,
+                   "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
+    hbm_stiff_case("hbm_neg_early", "hbm_neg", -0.75, -0.4, 0.3, 150e-9,
+                   "NODE0 dips to -0.75 V at 150 ns, where VDD rises 0.3 V, and to -0.4 V at 300 ns"),
+    hbm_stiff_case("hbm_neg_late", "hbm_neg", -0.3, -0.65, 0.5, 300e-9,
+                   "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V"),
+    hbm_stiff_case("hbm_neg_no_node", "hbm_neg", -0.75, -0.4, 0.3, 150e-9,
+                   "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
+    hbm_case("hbm_src_pos_early", "hbm_src_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
              "NODE0 - VDD peaks 0.8 V at 150 ns and 0.5 V at 300 ns, where VDD rises 0.4 V; "
              "oxide: T-switch 6.0 V worst"),
-    hbm_case("hbm_pos_late", "hbm_pos", 0.45, 0.7, 0.35, 150e-9, (5.0, 6.5, -5.5),
+    hbm_case("hbm_src_pos_late", "hbm_src_pos", 0.45, 0.7, 0.35, 150e-9, (5.0, 6.5, -5.5),
              "NODE0 - VDD peaks 0.45 V at 150 ns, where VDD rises 0.35 V, and 0.7 V at 300 ns; "
              "oxide: level shifter 6.5 V worst"),
-    hbm_case("hbm_pos_no_node", "hbm_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
+    hbm_case("hbm_src_pos_no_node", "hbm_src_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
              "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
-    hbm_case("hbm_neg_early", "hbm_neg", -0.75, -0.4, 0.3, 150e-9, (5.0, 5.5, 7.0),
+    hbm_case("hbm_src_neg_early", "hbm_src_neg", -0.75, -0.4, 0.3, 150e-9, (5.0, 5.5, 7.0),
              "NODE0 dips to -0.75 V at 150 ns, where VDD rises 0.3 V, and to -0.4 V at 300 ns; "
              "oxide: buffer input 7.0 V worst (DNP above its gate)"),
-    hbm_case("hbm_neg_late", "hbm_neg", -0.3, -0.65, 0.5, 300e-9, (6.2, 5.5, -5.0),
+    hbm_case("hbm_src_neg_late", "hbm_src_neg", -0.3, -0.65, 0.5, 300e-9, (6.2, 5.5, -5.0),
              "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V; "
              "oxide: T-switch 6.2 V worst"),
-    hbm_case("hbm_neg_no_node", "hbm_neg", -0.75, -0.4, 0.3, 150e-9, (6.0, 5.0, -5.5),
+    hbm_case("hbm_src_neg_no_node", "hbm_src_neg", -0.75, -0.4, 0.3, 150e-9, (6.0, 5.0, -5.5),
              "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
     xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80.4 dB, 95.4 uVpp behind the pin's 10 kOhm and 5 pF"),
     xtalk_case("xtalk_lagging", 2e-5, 6e-5, "2e-5 in phase and 6e-5 through a 1 MHz pole "

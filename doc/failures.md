@@ -404,3 +404,15 @@ in the mid-range up step, the figure was 27.5 %. None is in the model.
 Cause: model/settle_tb.sv wrote its time stamps with four digits, so times from 10 us were
 rounded to 1 ns and two 0.5 ns samples shared one time. Fix: seven digits, and the record runs one
 sample past the last final-value time (step 2 read 267.73 ns, where it had read 268.00 ns).
+
+## 2026-12-24 hbm_src_pos: no result at ff, 3.6 V, 85 C
+With the supply that cannot sink, the positive pulse at ff stalls in the pulse's first nanosecond
+(100.5 to 101 ns): at reltol 1e-4 no result after 20 min; at reltol 1e-3 (90 s at tt and ss, with
+the 1e-4 run's figures at ss to three digits), 1e-2, trap integration, itl4 = 100, gmin = 1e-10,
+without the supply's bond-wire inductance, with 10 pF on the supply diode, with 1 pF on the rail
+clamp's gate, and with a 3 or 5 ns pulse edge, none passed 101 ns within 60 to 200 s. Cause: not
+found. Fix: the locked HBM rows keep their benches (hbm_pos, hbm_neg: the supply through its pad and
+bond wire, which can sink) at every corner; the supply that cannot sink is in hbm_src_pos and
+hbm_src_neg, whose oxide rows run at tt and ss (positive) and at every corner (negative); the
+positive pulse at ff stands in signoff/pending (runs: `signoff sim signoff/zebin.toml hbm_src_pos
+--corner CORNER`, and scratch copies of its deck).
