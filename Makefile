@@ -145,10 +145,12 @@ plots: $(VENV)/bin/python
 
 curve-runs: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) gm --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/gm
-	$(SIGNOFF) sim $(CONFIG) settle --corner $(CURVE_CORNERS) -j 2 --out build/curves/settle
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/settle
 	$(SIGNOFF) sim $(CONFIG) pm --corner $(CURVE_CORNERS) -j 2 --out build/curves/pm
 	$(SIGNOFF) sim $(CONFIG) leak --corner ff_3v6_85 -j 1 --out build/curves/leak
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j 2 --out build/curves/offset
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(CURVE_CORNERS) -j 2 --out build/curves/noise
+	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CURVE_CORNERS) -j 2 --out build/curves/psrr
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

@@ -80,6 +80,13 @@ let fstop2 = 10*bw2
 set bw2 = $&bw2
 * integrate the output noise from 1 Hz to 10 times the bandwidth
 noise v(out) vsrc dec 20 1 $&fstop2 1
+* write OUT's noise density at VDD/2 for the datasheet's curves
+* Each noise analysis leaves its totals as the current plot, its densities the one before.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
+setplot next
 * check that the kit's resistor noise is there
 * The reference resistor's thermal noise must reach OUT; a zero means the resistors' noise is off.
 let rb2 = 0

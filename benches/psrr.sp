@@ -33,6 +33,10 @@ end
 * take OUT's ripple over VDD's
 ac dec 20 100 10meg
 let rej = -db(v(out)/v(vdd))
+* write the rejection for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rej
 meas ac rej_1k find rej at=1k
 meas ac rej_1m find rej at=1meg
 echo "psrr_1khz_db = $&rej_1k"

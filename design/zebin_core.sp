@@ -30,9 +30,9 @@ XP2 DPM INM TP TP sg13_hv_pmos w=80u l=1u ng=8        $ gm/ID ~16 at 7.5 uA: mat
 * fold the p pair's currents
 * Each drain sits on a 15 uA sink, held near 0.5 V by VBNP (zebin_bias), so the p pair stays
 * saturated at cm = 0.1 V (its drain may rise to cm + |Vtp|). The cascode passes 15 uA - Ip upward.
-XFA1 DPM VBN VSS VSS sg13_hv_nmos w=78.8u l=14u ng=3   $ 15.6 uA, W trimmed to L 14u; 1103 um^2: 0.19 mV of step
+XFA1 DPM VBN VSS VSS sg13_hv_nmos w=78.75u l=14u ng=3  $ 15.6 uA, W trimmed to L 14u (a finger on the 5 nm grid); 1103 um^2: 0.19 mV of step
 XFA2 DAP VBNP DPM VSS sg13_hv_nmos w=15u l=1u ng=3
-XFB1 DPP VBN VSS VSS sg13_hv_nmos w=78.8u l=14u ng=3
+XFB1 DPP VBN VSS VSS sg13_hv_nmos w=78.75u l=14u ng=3
 XFB2 DBP VBNP DPP VSS sg13_hv_nmos w=15u l=1u ng=3
 
 * unfold them into the cells

@@ -75,6 +75,7 @@ PITCHS = 1.0     # spine pitch
 SPINE_GAP = 3.0  # last spine to the leftmost finger
 BUS_GAP = 1.2    # row edge to its first track
 ROW_GAP = 1.5    # between one row's upper bus and the next row's lower bus
+TALL = 18.0      # LU.a, LU.b (20 um to a tie): a row taller than this gets a second tap above it
 V = 0.19         # Via1, Via2
 
 
@@ -287,7 +288,12 @@ for r, row in enumerate(rows):
         x_last = x + act.width()
     y_top = y_dev + hmax + 0.56
     box("ThickGateOx", x_first - TGO_M, y_dev - TGO_M, x_last + TGO_M, y_dev + hmax + TGO_M)
-    row.update(tap_y=tap_y, x_first=x_first, x_last=x_last, y_top=y_top)
+    # tie a tall row's far side too: the tap sits as far beyond the oxide as the lower one
+    taps = [tap_y]
+    if TAP_GAP + hmax > TALL:
+        taps.append(y_dev + hmax + TGO_M + 0.5 + 0.5)
+        y_top = taps[-1] + 0.5
+    row.update(tap_y=tap_y, taps=taps, x_first=x_first, x_last=x_last, y_top=y_top)
     # upper bus, tracks from the row up
     hi = allot(row["hi"], row["shield"])
     y = y_top + BUS_GAP
@@ -331,15 +337,21 @@ for r, row in enumerate(rows):
     x_tap1 = x_tap0 + length
     tap = ly.create_cell("ptap1" if row["kind"] == "nmos" else "ntap1", "SG13_dev",
                          {"w": f"{length:.2f}u", "l": "1u"})
-    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x_tap0, tap_y - 0.5)))
     if row["kind"] == "nmos":
-        for net, x in spines:
-            if net == row["tap"]:
-                via("Via1", x, tap_y)
+        for ty in row["taps"]:
+            top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x_tap0, ty - 0.5)))
+            for net, x in spines:
+                if net == row["tap"]:
+                    via("Via1", x, ty)
     else:
-        for x in (x_tap0 + 0.4, x_tap1 - 0.4):
-            via("Via1", x, tap_y)
-            stubs.append((row["tap"], x, tap_y, 2 * r))
+        # the lower tap's stubs run down to the lower bus, an upper tap's up to the upper one
+        for k, ty in enumerate(row["taps"]):
+            top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x_tap0, ty - 0.5)))
+            if k and (2 * r + 1, row["tap"]) not in track_y:
+                fail(f"row {r}'s upper tap has no {row['tap']} track above it")
+            for x in (x_tap0 + 0.4, x_tap1 - 0.4):
+                via("Via1", x, ty)
+                stubs.append((row["tap"], x, ty, 2 * r + min(k, 1)))
         box("NWell", x_tap0 - NW_M, tap_y - 0.5 - NW_M, x_end + NW_M, row["y_top"] + NW_M,
             net=row["tap"])
 
@@ -373,7 +385,7 @@ for net, ty, xa, xb in tracks:
 span = {net: [ty for n, ty, _, _ in tracks if n == net] for net in spine_x}
 for r, row in enumerate(rows):
     if row["kind"] == "nmos":
-        span[row["tap"]].append(row["tap_y"])
+        span[row["tap"]] += row["taps"]
 full = [min(min(v) for v in span.values()), max(max(v) for v in span.values())]
 for i, (net, x) in enumerate(spines):
     ys = span[net] if spine_x[net] == x else full

@@ -2,11 +2,11 @@
 """ZEBIN datasheet curves
 
 Generates doc/curve_gm.png, curve_settle.png, curve_settle_error.png, curve_loop.png,
-curve_leak.png and curve_offset.png (do not edit them) from the runs of `make curves`, which
-`signoff sim signoff/zebin.toml` writes into build/curves/: gm, settle and pm at tt, ss_3v0_m40
-and ff_3v6_85; leak at ff_3v6_85 (85 C, 3.6 V); offset at tt, 30 samples at each of the three
-common modes. Every run simulates the extracted input stage with every other block from its
-schematic.
+curve_leak.png, curve_offset.png, curve_noise.png and curve_psrr.png (do not edit them) from the
+runs of `make curves`, which `signoff sim signoff/zebin.toml` writes into build/curves/: gm,
+settle, pm, noise and psrr at tt, ss_3v0_m40 and ff_3v6_85; leak at ff_3v6_85 (85 C, 3.6 V);
+offset at tt, 30 samples at each of the three common modes. Every run simulates the extracted
+input stage with every other block from its schematic.
 
 Usage: curves.py RUNS DOC      (make curves: curves.py build/curves doc)
 Exits non-zero on a missing or garbled run folder, log or data file, or a PNG over 80 kB.
@@ -156,9 +156,9 @@ def sample_logs(runs, bench, corner):
 
 
 def least_margin(margins):
-    """Return the name with the least phase margin of [(name, degrees)]."""
+    """Return the name with the least value of [(name, value)]: phase margin or rejection."""
     if not margins:
-        raise CurveError("no phase margin to compare")
+        raise CurveError("no margin to compare")
     return min(margins, key=lambda nm: nm[1])[0]
 
 
@@ -243,6 +243,35 @@ def loop_data(runs):
     c, k = least_margin(others)
     tab, pm = one(c, k)
     curves.append((f"{c.split('_')[0]}, {CM_LABEL[k]} (least margin)", ("--", "tab:red"), tab, pm))
+    return curves
+
+
+def noise_data(runs):
+    """Return {corner: (density table at VDD/2, out_uv, bw_mhz)}."""
+    out = {}
+    for c in CORNERS:
+        d = run_dir(runs, "noise", c)
+        tab = read_table(os.path.join(d, "noise_density.txt"), ["frequency", "onoise_spectrum"])
+        log = os.path.join(d, "run.log")
+        out[c] = (tab, read_figure(log, "out_uv"), read_figure(log, "bw_mhz"))
+    return out
+
+
+def psrr_data(runs):
+    """Return [(label, style, rejection table, 1 MHz figure)]: tt at the three common modes, then
+    each other corner at its common mode of least rejection at 1 MHz."""
+    def one(corner, key):
+        d = run_dir(runs, "psrr", f"{corner}_cm_{key}")
+        return (read_table(os.path.join(d, "psrr_curve.txt"), ["frequency", "rej"]),
+                read_figure(os.path.join(d, "run.log"), "psrr_1mhz_db"))
+    curves = []
+    for key in CM_KEYS:
+        tab, r = one("tt", key)
+        curves.append((f"tt, {CM_LABEL[key]}", ("-", COLOUR[key]), tab, r))
+    for c in CORNERS[1:]:
+        k = least_margin([((c, k), one(c, k)[1]) for k in CM_KEYS])[1]
+        tab, r = one(c, k)
+        curves.append((f"{c.split('_')[0]}, {CM_LABEL[k]} (least at 1 MHz)", ("--", COLOUR[c]), tab, r))
     return curves
 
 
@@ -371,6 +400,37 @@ def draw_loop(plt, curves, path):
     return _save(fig, path, "make curves: build/curves/pm")
 
 
+def _one_axis(fig, ax, path, run, xlabel, ylabel, title, legend=7):
+    """Label, grid and save a plot of one axis."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=legend)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    return _save(fig, path, f"make curves: build/curves/{run}")
+
+
+def draw_noise(plt, data, path):
+    fig, ax = _figure(plt)
+    for c in CORNERS:
+        tab, out_uv, bw = data[c]
+        ax.loglog(tab["frequency"], [x * 1e9 for x in tab["onoise_spectrum"]], color=COLOUR[c], lw=1,
+                  label=f"{CORNER_LABEL[c]}: {out_uv:.0f} uV rms (worst cm), bandwidth {bw:.1f} MHz")
+    return _one_axis(fig, ax, path, "noise", "frequency (Hz)", "OUT noise density (nV/rtHz)",
+                     "Output noise of the follower into 5 pF, cm = VDD/2")
+
+
+def draw_psrr(plt, curves, path):
+    fig, ax = _figure(plt)
+    for label, (ls, col), tab, r in curves:
+        ax.semilogx(tab["frequency"], tab["rej"], ls=ls, color=col, lw=1,
+                    label=f"{label}: {r:.1f} dB at 1 MHz")
+    ax.axhline(30, color="k", ls=":", lw=0.8, label="30 dB at 1 MHz (row psrr_1mhz)")
+    return _one_axis(fig, ax, path, "psrr", "frequency (Hz)", "rejection, VDD over OUT (dB)",
+                     "Supply rejection of the follower into 5 pF", legend=6.5)
+
+
 def draw_leak(plt, data, path):
     off, on, off_na, on_na = data
     fig, ax = _figure(plt)
@@ -416,7 +476,8 @@ def main(argv):
     try:
         # read every input before drawing anything
         data = {"gm": gm_data(runs), "settle": settle_data(runs), "loop": loop_data(runs),
-                "leak": leak_data(runs), "offset": offset_data(runs)}
+                "leak": leak_data(runs), "offset": offset_data(runs),
+                "noise": noise_data(runs), "psrr": psrr_data(runs)}
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
@@ -425,7 +486,9 @@ def main(argv):
                 ("curve_settle_error.png", draw_settle_error, "settle"),
                 ("curve_loop.png", draw_loop, "loop"),
                 ("curve_leak.png", draw_leak, "leak"),
-                ("curve_offset.png", draw_offset, "offset")]
+                ("curve_offset.png", draw_offset, "offset"),
+                ("curve_noise.png", draw_noise, "noise"),
+                ("curve_psrr.png", draw_psrr, "psrr")]
         for name, draw, key in jobs:
             path = os.path.join(doc, name)
             size = draw(plt, data[key], path)

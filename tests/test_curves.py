@@ -32,6 +32,15 @@ def write(path, text):
         f.write(text)
 
 
+def assert_broken(test, bench, reader, edit):
+    """Copy a bench's case, edit its runs' folder and check that the reader fails."""
+    with tempfile.TemporaryDirectory() as tmp:
+        shutil.copytree(os.path.join(CASES, bench), os.path.join(tmp, bench))
+        edit(os.path.join(tmp, bench, "spec", bench))
+        with test.assertRaises(curves.CurveError):
+            reader(tmp)
+
+
 class GmLog(unittest.TestCase):
     def test_known_points(self):
         self.assertEqual(curves.read_gm_log(case("gm_ok.log")),
@@ -162,6 +171,63 @@ class Offset(unittest.TestCase):
         def edit(d):
             p = os.path.join(d, "spec", "offset", "tt_cm_0.2_sample_1", "run.log")
             write(p, "vos_mv = -1.0x\n")
+        self._broken(edit)
+
+
+class Noise(unittest.TestCase):
+    def test_known_densities_and_figures(self):
+        data = curves.noise_data(CASES)
+        tab, out_uv, bw = data["ss_3v0_m40"]
+        self.assertEqual(tab["frequency"], [1.0, 1e3, 1e6])
+        self.assertEqual(tab["onoise_spectrum"], [2e-6, 2e-7, 2e-8])
+        self.assertEqual((out_uv, bw), (132.5, 12.25))
+        self.assertEqual(data["tt"][1:], (131.5, 11.25))
+        self.assertEqual(data["ff_3v6_85"][0]["onoise_spectrum"][0], 3e-6)
+
+    def _broken(self, edit):
+        assert_broken(self, "noise", curves.noise_data, edit)
+
+    def test_missing_corner_fails(self):
+        self._broken(lambda d: shutil.rmtree(os.path.join(d, "ff_3v6_85")))
+
+    def test_missing_density_fails(self):
+        self._broken(lambda d: os.remove(os.path.join(d, "tt", "noise_density.txt")))
+
+    def test_garbled_density_fails(self):
+        def edit(d):
+            p = os.path.join(d, "tt", "noise_density.txt")
+            write(p, read(p).replace("1.0000000000e-06", "1.0e-06x"))
+        self._broken(edit)
+
+    def test_missing_figure_fails(self):
+        self._broken(lambda d: write(os.path.join(d, "ss_3v0_m40", "run.log"), "out_uv = 132.5\n"))
+
+
+class Psrr(unittest.TestCase):
+    def test_tt_then_least_common_mode_of_each_corner(self):
+        got = curves.psrr_data(CASES)
+        self.assertEqual([(c[0], c[3]) for c in got],
+                         [("tt, cm = 0.2 V", 50.0), ("tt, cm = VDD/2", 40.0),
+                          ("tt, cm = VDD-0.2 V", 45.0),
+                          # ss is least at its last common mode, ff at its first
+                          ("ss, cm = VDD-0.2 V (least at 1 MHz)", 33.0),
+                          ("ff, cm = 0.2 V (least at 1 MHz)", 31.0)])
+        self.assertEqual(got[4][2], {"frequency": [100.0, 1e6], "rej": [80.0, 31.0]})
+
+    def _broken(self, edit):
+        assert_broken(self, "psrr", curves.psrr_data, edit)
+
+    def test_missing_common_mode_fails(self):
+        self._broken(lambda d: shutil.rmtree(os.path.join(d, "ss_3v0_m40_cm_vdd_2")))
+
+    def test_garbled_figure_fails(self):
+        self._broken(lambda d: write(os.path.join(d, "tt_cm_0.2", "run.log"),
+                                     "psrr_1mhz_db = 5O\n"))
+
+    def test_other_header_fails(self):
+        def edit(d):
+            p = os.path.join(d, "ff_3v6_85_cm_0.2", "psrr_curve.txt")
+            write(p, read(p).replace("rej", "psrr"))
         self._broken(edit)
 
 

@@ -1,0 +1,1 @@
+* extracted zebin_core (test case: only its name is read)

@@ -279,8 +279,8 @@ quadrature (beta mismatch left out). Before:
 Sum 1.72 mV (below the hand-over 1.24 mV, above it 1.35 mV); the pairs alone 1.27 mV. Cause: the
 fold sinks carry twice the p pair's current at a lower gm/ID, so their threshold error enters the p
 side at about the p pair's own weight; the selection inputs, at a fifth, are small devices.
-Fix: design/zebin_core.sp's fold sinks 78.8u/14u (W trimmed so the sink still carries 15.5 uA at the
-longer L), unfold sources 62.7u/10u (15.9 uA, the 0.37 uA excess kept). After:
+Fix: design/zebin_core.sp's fold sinks 78.8u/14u (78.75u since the 5 nm grid fix below; W trimmed
+so the sink still carries 15.5 uA at the longer L), unfold sources 62.7u/10u (15.9 uA, the 0.37 uA excess kept). After:
 
 | Device | sigma Vt (mV) | Step per sigma (mV) | Share |
 |---|---|---|---|
@@ -416,3 +416,13 @@ bond wire, which can sink) at every corner; the supply that cannot sink is in hb
 hbm_src_neg, whose oxide rows run at tt and ss (positive) and at every corner (negative); the
 positive pulse at ff stands in signoff/pending (runs: `signoff sim signoff/zebin.toml hbm_src_pos
 --corner CORNER`, and scratch copies of its deck).
+
+## 2026-12-24 zebin_core layout: off the 5 nm grid, and tall rows too far from their ties
+The matched layout failed the kit's DRC deck (`signoff run signoff/zebin_core.toml --only drc,lvs`):
+every shape above the fold sinks' row off the 5 nm grid, and LU.a on the unfold sources' fingers;
+`make rules` failed LU.b on the fold sinks (worst 27.5 um to a tie; the CI run stopped there).
+Cause: the fold sinks' 78.8u in three fingers is 26.267 um a finger, which moved every row above
+off the grid; a row of 20.9 or 26.3 um fingers with its tap only below it puts the fingers' far end
+22 to 28 um from a tie. The layout had not been through DRC after the term-table resizing.
+Fix: the fold sinks 78.75u (26.25 um a finger, 0.06 % less W), and a second tap row above any row
+taller than 18 um (layout/zebin_core.py, TALL); DRC and LVS pass, LU.b worst 14.3 um.
