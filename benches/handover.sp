@@ -2,16 +2,16 @@ ZEBIN handover: offset at the input stage's hand-over
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
 
-* ramp the supplies
-VDD vdd 0 pwl(0 0 1u {vdd})
-VCORE vcore 0 pwl(0 0 1u {vcore})
-VSW0 sw0 0 pwl(0 0 1u {vcore})
+* power the circuit, channel 0 on
+* Both passes are DC: the offset is read at the operating point, with no settling tail.
+VDD vdd 0 {vdd}
+VCORE vcore 0 {vcore}
+VSW0 sw0 0 {vcore}
 
 * drive pin 0 through 10 kOhm
-* Pass 1 sweeps VDD-1.4 V to VDD-0.6 V at 100 mV/us to find the hand-over (near VDD-0.9 V at every
-* corner); pass 2 holds the pin 0.1 V below it, at it and 0.1 V above it, 3 us each.
-.param p1={vdd-1.4} p2={vdd-0.6} p3={vdd-0.6} t2=4u t3=12u t4=14u t5=15u
-VSRC src 0 pwl(0 {p1} {t2} {p1} {t3} {p2} {t4} {p2} {t5} {p3})
+* Pass 1 sweeps VDD-1.4 V to VDD-0.6 V in 2 mV steps to find the hand-over (near VDD-0.9 V at
+* every corner); pass 2 takes the pin 0.1 V below it, to it and to 0.1 V above it.
+VSRC src 0 {vdd-1}
 RSRC src pad0 10k
 
 * hold the other pins at VDD/2 through 10 kOhm
@@ -25,30 +25,44 @@ X1 pad0 pad1 pad2 pad3 sw0 0 0 0 out vdd 0 vcore zebin
 
 * load with the sampling capacitor
 XCL out 0 cap_cmim w=57.7u l=57.7u
-.option method=gear reltol=1e-4
+.option reltol=1e-4
+
+* start the reference in the operating point
+.nodeset v(x1.xb.xbias.n2)=0.75 v(x1.xb.vbn)=0.9
 
 .control
 set num_threads=1
-save v(out) v(src) v(x1.xb.vbn) v(x1.xb.xcore.dan) v(x1.xb.xcore.dap) v(x1.xb.xcore.dbn) v(x1.xb.xcore.dbp)
-
-* find the hand-over in each selection cell
-tran 10n 13u
-meas tran vbn_chk find v(x1.xb.vbn) at=3.9u
-if vbn_chk < 0.5
+save v(vdd) v(out) v(src) v(x1.xb.vbn) v(x1.xb.xcore.dan) v(x1.xb.xcore.dap) v(x1.xb.xcore.dbn) v(x1.xb.xcore.dbp)
+op
+let vsup = v(vdd)
+let vbn_op = v(x1.xb.vbn)
+if vbn_op < 0.5
   echo "log: the reference did not start; no figure"
   quit 1
 end
+
+* find the hand-over in each selection cell
 * Take the last change of each cell's winner to the n side as the pin rises: over mid-range both
 * pairs carry their full tails, so mismatch alone picks the winner and a sample may change sides
 * more than once; the last change, before the p pair's tail collapses, is one that every sample has.
+let p1lo = vsup - 1.4
+let p1hi = vsup - 0.6
+dc VSRC $&p1lo $&p1hi 2m
+let vbn_min = vecmin(v(x1.xb.vbn))
+if vbn_min < 0.5
+  echo "log: the reference did not start in the sweep; no figure"
+  quit 1
+end
 let da = v(x1.xb.xcore.dan) - v(x1.xb.xcore.dap)
 let db = v(x1.xb.xcore.dbn) - v(x1.xb.xcore.dbp)
-meas tran ta when da=0 cross=last from=4u to=13u
-meas tran tb when db=0 cross=last from=4u to=13u
-meas tran cma find v(src) at=ta
-meas tran cmb find v(src) at=tb
-* check that the hand-over lies inside the sweep, 0.1 V clear of its ends
-if ta < 5u or tb < 5u or ta > 11u or tb > 11u
+let cma = -1
+let cmb = -1
+meas dc cma when da=0 cross=last
+meas dc cmb when db=0 cross=last
+* check that the hand-over lies 0.1 V clear of the sweep's ends
+let in_lo = v(vdd)[0] - 1.3
+let in_hi = v(vdd)[0] - 0.7
+if cma < in_lo | cmb < in_lo | cma > in_hi | cmb > in_hi
   echo "log: a hand-over at $&cma V or $&cmb V lies outside the sweep's inner part; no figure"
   quit 1
 end
@@ -61,22 +75,23 @@ if cmb < cma
 end
 echo "log: hand-over: branch A at $&cma V, branch B at $&cmb V"
 set cmh_s = "$&cmh"
+set cml_s = "$&cml"
+set cmu_s = "$&cmu"
 
-* hold the pin below both, between and above both
-alterparam p1 = $&cml
-alterparam p2 = $&cmh
-alterparam p3 = $&cmu
-alterparam t2 = 7u
-alterparam t3 = 7.01u
-alterparam t4 = 10u
-alterparam t5 = 10.01u
-reset
-tran 10n 13u
-* average the offset over each hold's last 1 us
-let vos = (v(out) - v(src))*1000
-meas tran vlo avg vos from=6u to=7u
-meas tran vmid avg vos from=9u to=10u
-meas tran vhi avg vos from=12u to=13u
+* take the pin below both, between and above both
+alter VSRC dc = $cml_s
+op
+let vlo = (v(out) - v(src))*1000
+set vlo_s = "$&vlo"
+alter VSRC dc = $cmh_s
+op
+let vmid = (v(out) - v(src))*1000
+set vmid_s = "$&vmid"
+alter VSRC dc = $cmu_s
+op
+let vhi = (v(out) - v(src))*1000
+let vlo = $vlo_s
+let vmid = $vmid_s
 let step = vhi - vlo
 echo "vos_mv = $&vmid"
 echo "step_mv = $&step"

@@ -97,7 +97,8 @@ alterparam hlo = $&h1
 alterparam hhi = $&h2
 reset
 save v(out) v(src) v(x1.xb.vbn)
-tran 2n 44u
+* Steps of at most 5 ns read every step within 2 ns of 2 ns steps (ss, nominal).
+tran 5n 44u
 meas tran vbn_chk2 find v(x1.xb.vbn) at=5u
 if vbn_chk2 < 0.5
   echo "log: the reference did not start; no figure"

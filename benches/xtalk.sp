@@ -51,7 +51,8 @@ XCL OUT 0 cap_cmim w=57.7u l=57.7u
 
 .control
 save v(OUT) v(src1) v(srcm) v(x1.on0) v(x1.on1)
-tran 1n 40u 0 2n
+* Steps of at most 5 ns; linearize puts the window on the 1 ns grid of the first argument.
+tran 1n 40u 0 5n
 * check that channel 0 is on and channel 1 off through the window
 let on0_min = vecmin(v(x1.on0) + vtop * (time lt 20u))
 let on1_max = vecmax(v(x1.on1) * (time ge 20u))

@@ -41,6 +41,8 @@ XO2 OP PBF VDD VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO4: 50 uA
 XO5 OUT PCG OP VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO6
 
 * compensate
-XRZ X XZ VSS rppd w=1u l=20u                          $ ~5 kOhm: nulling zero near GBW, lead at ff
-XCC XZ OUT cap_cmim w=50u l=50u                       $ 3.75 pF: GBW = gm1/(2 pi Cc) ~5 MHz
+* The drawn core's selection drains (DAN, DAP: 145-170 fF of wiring) put two poles a few times
+* above GBW and cost 13-16 deg of margin against the schematic; the zero below GBW buys it back.
+XRZ X XZ VSS rppd w=1u l=30u                          $ ~7.5 kOhm: nulling zero below GBW, lead
+XCC XZ OUT cap_cmim w=52.5u l=52.5u                   $ 4.13 pF: GBW = gm1/(2 pi Cc) ~4.5 MHz
 .ends zebin_out

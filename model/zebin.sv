@@ -2,71 +2,72 @@
 `timescale 1ns/1ps
 
 module zebin #(
-    // Defaults: the model bench's fit at tt (3.3 V, 27 C); each corner's own fit overrides them.
+    // Defaults: the model bench's fit at tt (3.3 V, 27 C), its extracted core; each corner's own fit
+    // overrides them.
     // supply
     parameter real VDD     = 3.3,       // V
     // pin path: source, rppd, closed T-switch
     parameter real RSRC    = 10.0e3,    // ohm, the pin source's impedance
     parameter real RESD    = 3.007e3,   // ohm, zebin_esd's rppd
-    parameter real GN_SW   = 5.168e-4,  // S/V, n side of the T-switch: g = GN_SW (VDD - VTN_SW - v)
+    parameter real GN_SW   = 516.8e-6,  // S/V, n side of the T-switch: g = GN_SW (VDD - VTN_SW - v)
     parameter real VTN_SW  = 1.12,      // V, with the body effect folded in
-    parameter real GP_SW   = 1.981e-4,  // S/V, p side: g = GP_SW (v - VTP_SW)
+    parameter real GP_SW   = 198.1e-6,  // S/V, p side: g = GP_SW (v - VTP_SW)
     parameter real VTP_SW  = 0.64,      // V
     parameter real GMIN_SW = 1.0e-7,    // S, keeps Ron finite where neither side conducts
-    parameter real CIN     = 0.378e-12, // F, pin node, BUS and buffer input, seen through the channel
+    parameter real CIN     = 461.2e-15, // F, pin node, BUS and buffer input, seen through the channel
     // input pairs
-    parameter real GM_P    = 126e-6,    // S, p pair
+    parameter real GM_P    = 126.4e-6,  // S, p pair
     parameter real GM_N    = 127.5e-6,  // S, n pair
-    parameter real IT      = 12.16e-6,  // A, each pair's tail, as the slew sees it
+    parameter real IT      = 12.47e-6,  // A, each pair's tail, as the slew sees it
     parameter real IT_N    = 15.21e-6,  // A, the n pair's tail, as the cells see it
-    parameter real IT_P    = 15.38e-6,  // A, the p pair's tail
-    parameter real VOS_P   = -3.516e-6, // V, OUT minus the pin source, p pair passing
-    parameter real VOS_N   = -3.527e-6, // V, n pair passing
+    parameter real IT_P    = 15.7e-6,   // A, the p pair's tail
+    parameter real VOS_P   = -3.51e-6,  // V, OUT minus the pin source, p pair passing
+    parameter real VOS_N   = -3.526e-6, // V, n pair passing
     parameter real VHO     = 2.375,     // V, common mode of the static hand-over (near VDD - 1.0 V)
-    parameter real VHW     = 0.01232,   // V, logistic width of the p tail's collapse there
+    parameter real VHW     = 0.01225,   // V, logistic width of the p tail's collapse there
     // n pair's mirrors into the cells (XSN1..XSN4): each a diode on a large gate
-    parameter real BM      = 485e-6,    // A/V^2, the diode's gain factor (beta / n)
-    parameter real VTM     = 0.6212,    // V, its threshold magnitude
-    parameter real CM      = 0.3817e-12,// F, its gate node (DNP, DNM)
+    parameter real BM      = 467.4e-6,  // A/V^2, the diode's gain factor (beta / n)
+    parameter real VTM     = 0.6178,    // V, its threshold magnitude
+    parameter real CM      = 459.4e-15, // F, its gate node (DNP, DNM)
     // p pair's tail node and folds into the cells (XFA1..XUB)
-    parameter real IEX_R   = 0.03379,   // the p side's excess into each cell, share of IT (the unfold over the fold)
-    parameter real IU      = 15.81e-6,  // A, each unfold source, what a cell's p input passes with its fold overfull
-    parameter real CT      = 0.2292e-12,// F, the tail node (TP and the pair's n-well), moved by the lower gate
-    parameter real CF      = 47.42e-15,  // F, each fold node (DPP, DPM)
-    parameter real EFMAX   = 1.706,     // V, a fold node's highest rise over its level
-    parameter real GF      = 0.3847e-6, // S, how much less a p device passes a volt up its fold node (triode)
-    parameter real EFMIN   = -0.08823,  // V, a fold node's fall under its level with its p device off and its drain on the floor
-    parameter real BC      = 2376e-6,   // A/V^2, each fold cascode (XFA2, XFB2) as (beta / n), its source the fold node
-    parameter real VTC     = -0.05638,  // V, its gate drive's offset: it passes IF - IT_P/2 with the node at its level
+    parameter real IEX_R   = 0.02059,   // the p side's excess into each cell, share of IT (the unfold over the fold)
+    parameter real IU      = 15.84e-6,  // A, each unfold source, what a cell's p input passes with its fold overfull
+    parameter real CT      = 408.1e-15, // F, the tail node (TP and the pair's n-well), moved by the lower gate
+    parameter real CF      = 202.6e-15, // F, each fold node (DPP, DPM)
+    parameter real EFMAX   = 0.7098,    // V, a fold node's highest rise over its level
+    parameter real GF      = 234.3e-9,  // S, how much less a p device passes a volt up its fold node (triode)
+    parameter real EFMIN   = -0.06685,  // V, a fold node's fall under its level with its p device off and its drain on the floor
+    parameter real BC      = 2.436e-3,  // A/V^2, each fold cascode (XFA2, XFB2) as (beta / n), its source the fold node
+    parameter real VTC     = -0.05512,  // V, its gate drive's offset: it passes IF - IT_P/2 with the node at its level
     // maximum-current selection, one cell a branch: two drains on one gate G, G a follower below the higher
     parameter real BW      = 39.64e-6,  // A/V^2, each drain's sink device (3u/8u), as (beta / n)
     parameter real VTW     = 0.6275,    // V, its threshold
     parameter real NUT     = 0.03362,   // V, slope factor times kT/q at the corner's temperature
     parameter real VGSF    = 1.029,     // V, the follower's drop from the higher drain to G
-    parameter real VFP     = 0.4359,    // V, the p side's drain floor (its fold cascode leaves saturation)
-    parameter real CN      = 36.54e-15, // F, the n side's drain (DAN, DBN)
-    parameter real CP      = 36.54e-15, // F, the p side's drain (DAP, DBP)
-    parameter real BCL     = 488.9e-6,  // A/V^2, each drain's clamp, a follower from a replica of the winning drain
-    parameter real VCL     = 2.023,     // V, its gate less its threshold: it sources ekv(BCL, VCL - v) into a drain at v
+    parameter real VFP     = 0.4574,    // V, the p side's drain floor (its fold cascode leaves saturation)
+    parameter real CN      = 233.6e-15, // F, the n side's drain (DAN, DBN)
+    parameter real CP      = 233.6e-15, // F, the p side's drain (DAP, DBP)
+    parameter real BCL     = 487.5e-6,  // A/V^2, each drain's clamp, a follower from a replica of the winning drain
+    parameter real VCL     = 2.025,     // V, its gate less its threshold: it sources ekv(BCL, VCL - v) into a drain at v
     // summing stage's mirror (XMB1, XMA1): IB reaches X through its diode, IA directly
-    parameter real BMF     = 75.35e-6,  // A/V^2, the diode's gain factor (beta / n)
-    parameter real VTMF    = 0.6384,    // V, its threshold magnitude
-    parameter real CMF     = 0.4179e-12,// F, its gate node (YB): a pole near 14 MHz on IB alone
+    parameter real BMF     = 75.41e-6,  // A/V^2, the diode's gain factor (beta / n)
+    parameter real VTMF    = 0.6385,    // V, its threshold magnitude
+    parameter real CMF     = 418.3e-15, // F, its gate node (YB): a pole near 14 MHz on IB alone
     // slew limits, each side
-    parameter real SR_UP_P = 3.126e6,   // V/s
-    parameter real SR_DN_P = 3.31e6,    // V/s
-    parameter real SR_UP_N = 2.986e6,   // V/s
-    parameter real SR_DN_N = 3.191e6,   // V/s
+    parameter real SR_UP_P = 2.774e6,   // V/s
+    parameter real SR_DN_P = 3.152e6,   // V/s
+    parameter real SR_UP_N = 2.873e6,   // V/s
+    parameter real SR_DN_N = 2.924e6,   // V/s
     // Miller integrator and what follows it: (1 + s/wz) / ((1 + s/w2) (1 + s/w3) (1 + s/w4)), each side
-    parameter real CC      = 3.857e-12, // F, as the loop sees it: GBW = gm/(2 pi CC)
-    parameter real FZ_P    = 14.21e6,   // Hz, zero (nulling resistor)
-    parameter real P2_P    = 50.8e6,    // Hz
-    parameter real P3_P    = 50.8e6,    // Hz
-    parameter real P4_P    = 50.8e6,    // Hz
-    parameter real FZ_N    = 13.64e6,   // Hz
-    parameter real P2_N    = 40.92e6,   // Hz
-    parameter real P3_N    = 40.92e6,   // Hz
-    parameter real P4_N    = 40.92e6,   // Hz
+    parameter real CC      = 4.255e-12, // F, as the loop sees it: GBW = gm/(2 pi CC)
+    parameter real FZ_P    = 5.861e6,   // Hz, zero (nulling resistor)
+    parameter real P2_P    = 21.04e6,   // Hz
+    parameter real P3_P    = 21.04e6,   // Hz
+    parameter real P4_P    = 21.04e6,   // Hz
+    parameter real FZ_N    = 5.323e6,   // Hz
+    parameter real P2_N    = 21.62e6,   // Hz
+    parameter real P3_N    = 21.62e6,   // Hz
+    parameter real P4_N    = 21.62e6,   // Hz
     parameter real OUT_LO  = 0.05,      // V, output swing above VSS
     parameter real OUT_HI  = 0.05,      // V, output swing below VDD
     // integration

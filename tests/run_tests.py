@@ -83,10 +83,10 @@ def settle_answer(taus, near=None):
 
 
 def gm_grid(vdd=VDD):
-    """The bench's common-mode grid: 0.1 V to VDD - 0.1 V in 50 mV steps."""
+    """The bench's common-mode grid: 0.1 V to VDD - 0.1 V in 100 mV steps."""
     lo, hi = 0.1, vdd - 0.1
-    n = math.floor((hi - lo) / 0.05 + 1.5)
-    return [min(lo + k * 0.05, hi) for k in range(n)]
+    n = math.floor((hi - lo) / 0.1 + 1.5)
+    return [min(lo + k * 0.1, hi) for k in range(n)]
 
 
 def gm_handover(hoa, hob):
@@ -101,7 +101,7 @@ def gm_handover(hoa, hob):
         h = None
         for k in range(1, len(grid)):
             if d[k - 1] <= 0 < d[k]:
-                h = grid[k - 1] + 0.05 * d[k - 1] / (d[k - 1] - d[k])
+                h = grid[k - 1] + 0.1 * d[k - 1] / (d[k - 1] - d[k])
         if h is None:
             return None
         out.append(h)
@@ -206,6 +206,26 @@ def idd_case(name, i, c, about):
     exp.update({f"i{k + 1}_ua": (x * 1e6, 0.002, "rel") for k, x in enumerate(i)})
     return dict(name=name, deck="idd", stubs=["idd_levels.sp"], about=about, expect=exp,
                 params=dict(vref=0.9, i1=i[0], i2=i[1], i3=i[2], c1=c[0], c2=c[1], c3=c[2]))
+
+
+def handover_case(name, hoa, hob, about, vref=0.9, fail=None):
+    """The handover bench on a stub whose cells change at PAD0 = hoa, hob, with 20 nA into the pin
+    and OUT = PAD0 + 1 mV + 5 mV/V (PAD0 - 2.4 V)."""
+    iin, va, vb = 20e-9, 1e-3, 5e-3
+    params = dict(vref=vref, iin=iin, va=va, vb=vb, hoa=hoa, hob=hob)
+    case = dict(name=name, deck="handover", stubs=["handover_linear.sp"], about=about,
+                params=params)
+    if fail:
+        case["fail"] = (["vos_mv", "step_mv", "below_mv", "above_mv", "cm_v"], fail)
+        return case
+    drop = iin * 10e3
+    cma, cmb = hoa + drop, hob + drop             # the source where each pad voltage is reached
+    cml, cmu, cmh = min(cma, cmb) - 0.1, max(cma, cmb) + 0.1, (cma + cmb) / 2
+    vos = lambda src: (va + vb * (src - drop - 2.4) - drop) * 1e3
+    case["expect"] = {"vos_mv": (vos(cmh), 0.002, "abs"), "step_mv": (vos(cmu) - vos(cml), 0.002, "abs"),
+                      "below_mv": (vos(cml), 0.002, "abs"), "above_mv": (vos(cmu), 0.002, "abs"),
+                      "cm_v": (cmh, 0.0005, "abs")}
+    return case
 
 
 def gm_case(name, g0, ga, vos, about, hoa=2.33, hob=2.31, gd=0.0, hd=2.0):
@@ -423,15 +443,29 @@ CASES = [
          params=dict(ramp_us=1, vref=0.0, t_on=2e-6, tau=0.5e-6),
          fail=(["t_us"], "the reference did not start; no figure")),
     dict(name="offset_negative", deck="offset", stubs=["offset_shift.sp"],
-         about="cm VDD-0.2, vos -2.5 mV, 20 nA into 10 kOhm, 2 mV 5 MHz ripple",
-         params=dict(cm="vdd-0.2", vref=0.9, vos=-2.5e-3, iin=20e-9, vrip=2e-3, frip=5e6),
+         about="cm VDD-0.2, vos -2.5 mV, 20 nA into 10 kOhm",
+         params=dict(cm="vdd-0.2", vref=0.9, vos=-2.5e-3, iin=20e-9),
          expect={"vos_mv": (-2.5 - 0.2, 0.01, "abs")}),
+    dict(name="offset_noref", deck="offset", stubs=["offset_shift.sp"],
+         about="reference never starts: no figure",
+         params=dict(cm="vdd/2", vref=0.0, vos=-2.5e-3, iin=20e-9),
+         fail=(["vos_mv"], "the reference did not start; no figure")),
+    handover_case("handover_a_first", 2.35, 2.42, "branch A hands over at 2.35 V, B at 2.42 V"),
+    handover_case("handover_b_first", 2.45, 2.38, "branch B hands over at 2.38 V, A at 2.45 V"),
+    handover_case("handover_near_end", 2.35, 2.65, "branch B at 2.65 V, within 0.1 V of the sweep's "
+                  "top (VDD-0.6 V): no figure", fail="lies outside the sweep's inner part; no figure"),
+    handover_case("handover_noref", 2.35, 2.42, "reference never starts: no figure", vref=0.0,
+                  fail="the reference did not start; no figure"),
     gm_case("gm_bump", 100e-6, 0.05, 0.4e-3, "gm 100 uS x (1 + 0.05 cos): max at 1.0 V, min at 2.0 V"),
     gm_case("gm_dip", 100e-6, -0.08, -0.3e-3, "gm 100 uS x (1 - 0.08 cos): min at 1.0 V, max at 2.0 V; "
             "hand-over B below A", hoa=2.21, hob=2.26),
     gm_case("gm_narrow_dip", 100e-6, 0.02, 0.4e-3, "a 10 mV wide 12 % dip at 2.372 V, between the coarse "
             "points, found by the fine sweep around the hand-over (A 2.36 V, B 2.38 V)",
             hoa=2.36, hob=2.38, gd=0.12, hd=2.372),
+    dict(name="gm_noref", deck="gm", stubs=["bias_ideal.sp", "gm_stages.sp"],
+         about="reference never starts: no figure",
+         params=dict(vref=0.0, g0=100e-6, ga=0.05, vos=0.4e-3, hoa=2.33, hob=2.31, gd=0.0, hd=2.0),
+         fail=(["ripple_pct", "mean_us", "ho_v"], "the reference did not start in the coarse pass; no figure")),
     gm_case("gm_no_handover", 100e-6, 0.05, 0.4e-3, "branch B never changes to the n side: no figure",
             hob=3.5),
     dict(name="pm_two_pole", deck="pm", stubs=["bias_ideal.sp", "pm_twopole.sp"],

@@ -3,7 +3,7 @@
 * zebin_fold and zebin_out with the ports of design/, to go with bias_ideal.sp.
 * Known curve (global parameters): gm(cm) = g0 (1 + ga cos(2 pi (cm - 1 V)/2 V)), largest at
 * cm = 1.0 V and least at 2.0 V when ga > 0, the other way round when ga < 0 (both on the bench's
-* 50 mV grid). The core has an input offset {vos}; the bench's servo cancels it, so |INP - INM| is
+* 100 mV grid). The core has an input offset {vos}; the bench's servo cancels it, so |INP - INM| is
 * vos L/(1 + L), with the servo's loop gain L = 1 kOhm x gm x rx x gout (1e5 at gm = 100 uS).
 * A narrow dip of depth gd and width 10 mV at hd multiplies gm (gd = 0: none).
 * Selection drains: branch A's DAN - DAP is sin(2 pi (cm - hoa)/0.4 V) below hoa and cm - hoa above

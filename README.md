@@ -156,9 +156,9 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | Bench | Drives and loads | Prints (figures, with units and meaning) |
 |---|---|---|
 | scan | The whole circuit, each pin with the kit's bond pad and primary diodes and 5 pF of pad, package and board. Pins 0-3 at 0.2, 1.2, 2.1 V and VDD-0.2 V; later pin 0 goes to 0 V and pin 3 to VDD. The control logic (SETTLE = 100) runs in Icarus with the bench's sequencer: clock 50 MHz, rst_n low until 2 us, each switch select through 1 kOhm. Channel order 0 3 0 1 2 3, then 0 2 3 1. Steps of at most 5 ns. | `err_mv` (mV): worst \|OUT - selected pin's source\| at the rising edges of rdy; the two dwells with a pin at a rail are left out. `bbm_ns` (ns): least time from one channel's T-switch gate falling through VDD/2 to the next one's rising through VDD/2, over the 9 channel changes. The run is void (an Error line) if the expected channel is not the one closed at an rdy. |
-| offset | The whole circuit, channel 0 on, pin 0 at the common mode cm, the other pins at VDD/2. | `vos_mv` (mV): mean of OUT minus pin 0's source over 5-6 us. The sign is OUT minus the pin source, as everywhere; the offset rows take its sigma over 30 mismatch samples, and offset_nominal prints it with no mismatch. |
-| handover | The whole circuit, channel 0 on. Pass 1 sweeps pin 0 from VDD-1.4 V to VDD-0.6 V at 100 mV/us to find where each selection cell's winner last changes to the n side (void if that lies within 0.1 V of the sweep's ends); pass 2 holds the pin 0.1 V below, at and 0.1 V above that point, 3 us each. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
-| gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 50 mV steps; then, around the hand-over that this coarse pass finds (each cell's last change of winner to the n side), 100 mV either side in 5 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over both passes. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. `ho_v` (V): the hand-over. |
+| offset | The whole circuit, channel 0 on, pin 0 at the common mode cm, the other pins at VDD/2; an operating point (the reference's start checked). | `vos_mv` (mV): OUT minus pin 0's source. The sign is OUT minus the pin source, as everywhere; the offset rows take its sigma over 30 mismatch samples, and offset_nominal prints it with no mismatch. |
+| handover | The whole circuit, channel 0 on, at DC. Pass 1 sweeps pin 0 from VDD-1.4 V to VDD-0.6 V in 2 mV steps to find where each selection cell's winner last changes to the n side (void if that lies within 0.1 V of the sweep's ends); pass 2 takes three operating points, the pin 0.1 V below the lower cell's change, midway between the two and 0.1 V above the upper one. | `vos_mv` (mV): offset at the hand-over. `step_mv` (mV): offset above less offset below. `below_mv`, `above_mv` (mV): the offsets 0.1 V either side. `cm_v` (V): the hand-over's common mode. |
+| gm | The input stage with its own reference, loaded by the summing stage through zero-volt probes at IA and IB, and the output stage with OUT held at VDD/2. INP at the common mode; a servo of explicit sign moves INM to hold X at its quiescent voltage, and X is grounded for AC. Common mode 0.1 V to VDD-0.1 V in 100 mV steps; then, around the hand-over that this coarse pass finds (each cell's last change of winner to the n side), 100 mV either side in 5 mV steps. | `ripple_pct` (%): (max - min)/mean of gm = \|d(IA - IB)/dVid\| at 1 kHz over both passes. `mean_us`, `min_us`, `max_us` (uS): gm's mean and extremes. `vid_max_mv` (mV): the largest \|INP - INM\| the servo needed, which should be small against n UT. `ho_v` (V): the hand-over. |
 | settle | The whole circuit, channel 0 on, 5 pF of pad, package and board at each pin. A first pass, a DC sweep of pin 0 from VDD-1.3 V to VDD-0.8 V in 2 mV steps, finds each selection cell's hand-over (its last change of winner to the n side). Pin 0 then steps 0.2 to 0.7 V, VDD/2-0.25 to VDD/2+0.25 V, VDD-0.2 to VDD-0.7 V, VDD-0.7 to VDD-1.2 V across the hand-over (3 us a level), then down from 0.5 V above the lower hand-over to 20 and 50 mV below it and up from 0.5 V below the upper one to 20 and 50 mV above it (2 us at the start level, 3 us after the step); 10 ns edges. The other pins at VDD/2. | `t_ns` (ns): worst of the first three steps, each the last time \|OUT - final\| exceeds 0.5 mV, from the edge's start (final: OUT 2.9 us after the edge). `t1_ns`, `t2_ns`, `t3_ns` (ns): each step. `handover_ns` (ns): the fourth step, across the hand-over. `near_ns` (ns): worst of the four steps that end past the hand-over; `down20_ns`, `down50_ns`, `up20_ns`, `up50_ns`: each. `ho_lo_v`, `ho_hi_v` (V): the two cells' hand-overs. |
 | pm | The buffer with its own reference, INP at the common mode cm through 10 kOhm. A source in series between OUT and INM injects the test signal; INM is a gate, so the operating point is the closed loop's and -v(OUT)/v(INM) is the loop gain at every frequency. | `pm_deg` (degrees): 180 plus the phase of the loop gain T = -v(OUT)/v(INM) where \|T\| = 1. `ugf_mhz` (MHz): the loop's unity-gain frequency. `a0_db` (dB): T at 1 Hz. No figure unless the supply current is above 100 uA and T at 1 Hz is real and above 1 (negative feedback). |
 | noise | The buffer with its own reference, closed as a follower into 5 pF, INP at 0.2 V, VDD/2 and VDD-0.2 V through the 10 kOhm source; .noise on the sparse solver (KLU refuses .noise). The run is void unless the reference started and the reference resistor's noise appears in the summary. | `out_uv` (uV rms): OUT's noise less the source resistor's own, integrated from 1 Hz to 10 times the closed-loop bandwidth found in the same run, worst common mode. `src_uv`: the source resistor's share, printed apart. |

@@ -426,3 +426,28 @@ off the grid; a row of 20.9 or 26.3 um fingers with its tap only below it puts t
 22 to 28 um from a tie. The layout had not been through DRC after the term-table resizing.
 Fix: the fold sinks 78.75u (26.25 um a finger, 0.06 % less W), and a second tap row above any row
 taller than 18 um (layout/zebin_core.py, TALL); DRC and LVS pass, LU.b worst 14.3 um.
+
+## 2026-12-24 phase_margin: 48.9 deg at ff, cm = VDD-0.2 V, with the matched core drawn
+The CI run on 74d44bb failed phase_margin (48.9 deg at ff, VDD-0.2 V; 55.4 deg at tt there) where
+the schematic gave 63.7 deg. Cause: found by deleting one group of the extracted core's wiring
+capacitors at a time from the ff deck (`signoff sim signoff/zebin.toml pm --corner ff_3v6_85` and
+copies of its run folder): all of them gave 65.5 deg, DAN and DBN alone 63.2 deg, DNP and DNM 51.4
+deg, every other group under 0.5 deg. The winning selection drain (DAN on the n side, DAP on the p
+side) carries 145-170 fF of shielded track and spine from four rows; with its cell's gate node it
+puts two poles a few times above GBW. Fix: the nulling resistor 7.5 kOhm (w=1u l=30u) and Cc 4.13
+pF (52.5 um square), chosen over a grid of nine (Rz 20-35 um, Cc 50-55 um) at the nine pm cases:
+least margin 61.9 deg (ff, VDD-0.2 V), unity-gain frequency 4.8-6.4 MHz. Rz 30u with Cc 55 um gave
+66.7 deg but the ss near-hand-over step 960 ns; the noise rises by about 8 % (already unmet). A
+layout whose selection drains run shorter is the better fix and is not drawn yet.
+
+## 2026-12-24 CI: signoff/zebin.toml alone took 2132 s
+The clean-clone CI run on 74d44bb ran past its 30 minutes (bench-time report: gm 3882 s in 13 runs,
+handover 2944 s in 90, settle 1321 s in 9, offset 1109 s in 93). Cause: gm rebuilt the circuit
+and solved two operating points at each of 104 common modes (2.9 s a point); handover and offset
+read DC figures from transients (a sweep at 100 mV/us and 3 us holds; 6 us of power-up); settle
+and xtalk took steps of at most 2 ns. Fix: gm takes its operating values from two DC sweeps and
+one AC run a point, on a 100 mV coarse grid (the 50 mV grid gave the same ripple within 0.04 % over
+the 13 runs), 77 s at tt; handover and offset are DC (13 s and 2 s; the offsets move by 12-33 uV
+against the transients' windows, and the hand-over by up to 28 mV, the ramp's lag); settle and
+xtalk take steps of at most 5 ns (settle within 2 ns at ss, xtalk within 0.01 dB at tt), 55 s and
+49 s. No sample count cut.
