@@ -187,7 +187,10 @@ of the CI run named in the README's results unless a row names another run; "sch
      - every matched row in common-centroid groups with end dummies, mirrored about one centre line,
        tracks and spines in shielded mirrored pairs, wells drawn around their devices;
        scripts/matched_caps.py prints each matched pair's extracted capacitance. Three cross
-       couplings stay outside 10 % or 0.5 fF (listed in signoff/pending)
+       couplings stay outside 10 % or 0.5 fF (listed in signoff/pending). The shielded tracks put
+       145-170 fF on the selection drains, which cost 13-16 deg of phase margin; the nulling
+       resistor and Cc were retuned for it (doc/failures.md), and shorter drain routes are not
+       drawn yet
      - `make caps` in CI; row offset_nominal prints the extracted core's offset without mismatch
    * - R26
      - The p pair's n-well and the reference's XP8 well were in neither netlist
@@ -215,12 +218,14 @@ of the CI run named in the README's results unless a row names another run; "sch
      - The HBM bench's supply sank the pulse; the rail clamp carried almost nothing; gate oxides saw
        7.2-7.8 V
      - serious
-     - the supply feeds VDD through a bench diode (it sinks at most 1 mA), the kit's rail clamp
-       carries the pulse (485 mA at ss); the benches print the absolute peaks and the worst gate-oxide
-       voltage. The oxide voltage misses the kit's 3.3 V rating (8.05 V at ss), which the
+     - the locked rows keep the supply through its pad and bond wire (hbm_pos, hbm_neg); two more
+       benches feed VDD through a bench diode that sinks at most 1 mA, so the kit's rail clamp
+       carries the pulse (about 480 mA), and print the absolute peaks and the worst gate-oxide
+       voltage. The oxide voltage misses the kit's 3.3 V rating (8.16 V at tt), which the
        specification's own 3.6 V supply exceeds at rest: an IP rail clamp or a series element is the
-       fix, not built
-     - rows hbm_oxide_pos, hbm_oxide_neg (pending with their figures)
+       fix, not built; the positive pulse at ff does not finish (doc/failures.md)
+     - benches hbm_src_pos, hbm_src_neg; rows hbm_oxide_pos, hbm_oxide_neg (pending with their
+       figures)
    * - R30
      - Bench pins had almost no capacitance
      - moderate
@@ -256,5 +261,8 @@ of the CI run named in the README's results unless a row names another run; "sch
        narrowed to VDD-1.4 to VDD-0.6 V (the same figures on two samples at tt), offset averaged over
        5-6 us (within 0.8 uV of 7-8 us at ss and ff), scan at steps of at most 5 ns (err_mv alike,
        bbm_ns 0.15 ns shorter at tt), thd fitted from the static blocks alone (0.02 dB at tt, 0.3 dB
-       at ss); no sample count cut
+       at ss). The first CI run with every new row still took 2132 s for signoff/zebin.toml: gm now
+       reads its operating values from DC sweeps and one AC run a point on a 100 mV coarse grid,
+       handover and offset are DC, settle and xtalk take steps of at most 5 ns (doc/failures.md);
+       no sample count cut
      - the CI log's bench-time report; README, CI budget

@@ -219,6 +219,8 @@ def handover_case(name, hoa, hob, about, vref=0.9, fail=None):
         case["fail"] = (["vos_mv", "step_mv", "below_mv", "above_mv", "cm_v"], fail)
         return case
     drop = iin * 10e3
+    lo = VDD - 1.4                                # a cell on the n side from the sweep's start
+    hoa, hob = (hob if hoa < lo else hoa), (hoa if hob < lo else hob)
     cma, cmb = hoa + drop, hob + drop             # the source where each pad voltage is reached
     cml, cmu, cmh = min(cma, cmb) - 0.1, max(cma, cmb) + 0.1, (cma + cmb) / 2
     vos = lambda src: (va + vb * (src - drop - 2.4) - drop) * 1e3
@@ -452,6 +454,10 @@ CASES = [
          fail=(["vos_mv"], "the reference did not start; no figure")),
     handover_case("handover_a_first", 2.35, 2.42, "branch A hands over at 2.35 V, B at 2.42 V"),
     handover_case("handover_b_first", 2.45, 2.38, "branch B hands over at 2.38 V, A at 2.45 V"),
+    handover_case("handover_a_from_start", 1.5, 2.42, "branch A passes the n side from the sweep's "
+                  "start: both taken at branch B's 2.42 V"),
+    handover_case("handover_b_never", 2.35, 2.9, "branch B still on the p side at VDD-0.6 V: no figure",
+                  fail="a cell ends on the p side at VDD-0.6 V; no figure"),
     handover_case("handover_near_end", 2.35, 2.65, "branch B at 2.65 V, within 0.1 V of the sweep's "
                   "top (VDD-0.6 V): no figure", fail="lies outside the sweep's inner part; no figure"),
     handover_case("handover_noref", 2.35, 2.42, "reference never starts: no figure", vref=0.0,

@@ -51,15 +51,15 @@ let da = v(xcore.dan) - v(xcore.dap)
 let db = v(xcore.dbn) - v(xcore.dbp)
 let vb = v(vbn)
 wrdata sel da db vb
+let vb_min = vecmin(vb)
+if vb_min < 0.5
+  echo "log: the reference did not start in the sweep"
+  quit 1
+end
 * take gm at each common mode of the list
+* The AC run solves its own operating point: no op before it.
 foreach c @CMS@
   alter vinp dc = $c
-  op
-  let vbn_op = v(vbn)
-  if vbn_op < 0.5
-    echo "log: the reference did not start at cm = $c"
-    quit 1
-  end
   ac lin 1 1k 1k
   let g = abs(i(VPA) - i(VPB))*1e6
   echo "gm_row $c $&g"

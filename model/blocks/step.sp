@@ -31,7 +31,8 @@ XCL out 0 cap_cmim w=57.7u l=57.7u
 .control
 set num_threads=1
 save v(out) v(src) v(x1.xb.vbn)
-tran 2n 23.9u
+* Steps of at most 5 ns, as the settle bench takes them.
+tran 5n 23.9u
 * check that the reference started
 meas tran vbn_chk find v(x1.xb.vbn) at=5u
 if vbn_chk < 0.5

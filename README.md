@@ -31,19 +31,25 @@ error budget for a 12-bit input.
  zebin_buf: zebin_bias (beta multiplier, start-up) -> VBN VBNC VBP VBPC VBNF VBNP
             INP --> zebin_core: n pair + p pair (cascoded tails); p pair folded (drains on VBNP, a
                     |Vtp| replica) and unfolded; IA = max(In(INP), Ip(INM)), IB = max(In(INM), Ip(INP))
-                    in two winner-take-all cells
+                    in two winner-take-all cells, each losing drain clamped near the winner's level
                 --> zebin_fold: IA, IB into cascodes and a PMOS mirror: X = IB - IA (X falls as INP rises)
-                --> zebin_out: PMOS common source, cascoded 50 uA sink, Miller Cc 3.75 pF + rppd 7 kOhm
+                --> zebin_out: follower from X into an NMOS common source on VSS, cascoded 50 uA PMOS
+                    source (its bias filtered to VDD), Miller Cc 4.13 pF + rppd 7.5 kOhm
                     -> OUT (= INM) -> 5 pF
 ```
 
 ![zebin_core layout](doc/zebin_core_layout.png)
 
-The drawn input stage (91.8 um x 163.2 um, 30 devices; picture made by layout/zebin_core.py): from the
-bottom, the selection cells, the fold sinks and cascodes, the n pair (ABBA, dummies at both ends) with
-its tail, the n-side sense mirrors (interdigitated), the unfold sources and the p tail, and the p pair
-(ABBA, dummies, its own n-well on TP). Each row has its tap strip; Metal3 tracks above and below each
-row, Metal2 stubs and spines.
+The drawn input stage (209.6 um x 286.6 um, 42 devices; picture made by layout/zebin_core.py, `make
+layout`): from the bottom, the selection cells' sinks and output copies, their followers and
+follower sinks, their clamps and clamp replicas, the fold sinks and cascodes, the n pair with its
+tail, the n-side sense mirrors (PMOS), the clamp replicas' PMOS, the unfold sources with the p tail,
+and the p pair in its own n-well on TP. Every matched group is interleaved finger by finger (common-centroid where its
+finger count allows) with a dummy finger at each end, and centred on one vertical line. Each row has a tap row below it, and a
+second one above it where its fingers are taller than 18 um (LU.a, LU.b); Metal3 tracks run above
+and below each row, each matched pair's two side by side between shield tracks, and nets in more
+than one bus meet on the Metal2 spines at the left, so most of the 2.5 pF of extracted wiring is in
+those tracks and spines.
 
 | Block | File | Ports |
 |---|---|---|
@@ -169,6 +175,8 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | vcore_off | The whole circuit, each pin with the kit's pad model. VDD ramps over 20 us; VCORE stays at 0 V until 100 us, then ramps over 10 us; no channel is requested. Pins 0 and 2 at 0.2 V, pins 1 and 3 at VDD-0.2 V, so two channels closed together would pass about 140 uA. | `max_na` (nA): the largest \|current\| into any PAD port over 50-100 us (VCORE absent) and 160-200 us (VCORE present). `absent_na`, `present_na` (nA): each window. `on_max_v` (V): the highest T-switch gate voltage over the whole run, ramps included. |
 | hbm_pos | The whole circuit, powered and settled, channel 0 on. VDD through 1 Ohm and 5 nH (the supply's pad, bond wire and board), held by the kit's rail clamp; VSS is the bench ground. Each pin at VDD/2 with the kit's bond pad and primary diodes. 100 pF charged to +1 kV discharges at 100 ns through 1.5 kOhm and 7.5 uH into pin 0. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `rail_rise_v` (V): the peak rise of VDD over its nominal during the pulse. |
 | hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `rail_rise_v` (V): as for hbm_pos. |
+| hbm_src_pos | As hbm_pos, but VDD fed from a supply that cannot sink (a bench diode that passes at most 1 mA backwards), then the supply's 1 Ohm and 5 nH, so the pulse's charge leaves through the kit's rail clamp; reltol 1e-3. | `oxide_v` (V): the largest gate-to-terminal voltage over the T-switches, the level shifters and the buffer's input pairs during the pulse (`oxide_tsw_v`, `oxide_lvsh_v`, `oxide_in_v`: each group). `over_v`, `rail_rise_v` (V): as for hbm_pos. `node_peak_v`, `vdd_peak_v` (V): absolute peaks. `clamp_peak_ma`, `supply_peak_ma`, `supply_min_ma` (mA): the rail clamp's and the supply's currents. |
+| hbm_src_neg | As hbm_src_pos, charged to -1 kV. | `oxide_v` (V) and the group figures as for hbm_src_pos; `min_v` (V): as for hbm_neg; the peaks and currents as for hbm_src_pos. |
 | xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model and 5 pF of pad, package and board. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
 | vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
@@ -182,7 +190,7 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/zebin.toml | models | every locked row of the specification, the project's rows, the model, the logic's bench, reset test and flow, and three planted faults (the Miller capacitor bypassing the nulling resistor, caught by phase_margin; the Miller capacitor drawn at half its size, caught by the model bench's model_gbw; rdy kept high after a changed request, caught by logic_bench); zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
+| signoff/zebin.toml | models | every locked row of the specification, the project's rows, the model, the logic's bench, reset test and flow, and four planted faults (the Miller capacitor bypassing the nulling resistor, caught by phase_margin; the Miller capacitor drawn at half its size, caught by the model bench's model_gbw; rdy kept high after a changed request, caught by logic_bench; the reference resistor at two thirds of its squares, caught by supply_current); zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
 | signoff/zebin_schematic.toml | models | offset sigma and gm ripple on the schematic of every block |
 | signoff/zebin_core.toml | analog | zebin_core alone: DRC, LVS, extraction, gm ripple on the extracted core, the planted layout fault (every tap row drawn short, so PMOS fingers lie beyond 20 um of an n-well tie: caught by DRC, LU.a) |
 | crossings/zebin_crossings.toml | models, outside CI | each block's shortest bench at the crossing corners (make crossings, doc/crossings.md) |
@@ -194,11 +202,16 @@ Two commands do all the set-up and work on a fresh machine with the tools below:
     make          # the main job: the whole circuit at typical (scan bench at tt), its figures printed
     make test     # what CI runs (.ci/run): own tests, rule check, then `signoff run` on each configuration, then the pending list
 
-`make test` builds the co-simulation model of the logic and the core's GDS, checks the logic through
-Yosys (no latch), runs the project's own tests (the bench measurements on stubs, tests/run_tests.py;
-the rule script and the bench-time report, tests/test_*.py), measures LU.b and the wide-metal spacing
-rules on the core (scripts/rules.py), then `signoff run` on each of the three configurations, and
-prints signoff/pending. `make crossings` runs each block's shortest bench at every crossing corner
+`make test` builds the co-simulation model of the logic and the core's GDS, extracts the core and
+adds its n-wells' junctions (scripts/wells.py) and prints the matched nets' extracted capacitance
+(`make caps`, scripts/matched_caps.py), checks the logic through Yosys (no latch), runs the project's
+own tests (the bench measurements on stubs, tests/run_tests.py; the scripts' readers and fits,
+tests/test_*.py), measures LU.b and the wide-metal spacing rules on the core (scripts/rules.py),
+then `signoff run` on each of the three configurations with the bench-time report after each, and
+prints signoff/pending. `make op` runs the operating-point record (records/op.toml: every signal-path
+device's margin to saturation at the three corners and common modes, schematic), and `make
+thd-mismatch` the model's THD over 10 fixed-seed mismatch samples (doc/model_records.md); both run
+outside CI. `make crossings` runs each block's shortest bench at every crossing corner
 outside CI and writes doc/crossings.md; `make corners` runs every bench at every corner; `make ctrl`
 runs the logic's two Icarus benches and `make flow` its flow by hand; `make curves` runs the benches
 behind the datasheet's curves and draws them.
@@ -228,14 +241,18 @@ behind the datasheet's curves and draws them.
   script
 - benches/: plain ngspice decks, one a figure family; benches/scan_seq.sv and scan_cosim.sv are the
   scan bench's own logic (sequencer and co-simulation top)
-- signoff/: the locked limits (zebin, zebin_core, zebin_schematic .limits.toml, copied unchanged),
+- signoff/: the locked limits (zebin, zebin_core, zebin_schematic, and zebin_esd, zebin_tsw and
+  zebin_bias for the blocks not drawn yet, .limits.toml, copied unchanged),
   the three configurations, pending (what is not met or not built yet)
 - crossings/: the configuration of the crossing corners, outside CI
-- tests/: tests of the benches' own measurements (run_tests.py, stubs in tests/cases/), of the rule
-  script and of the bench-time report; tests/faults/: the planted faults (patches)
+- records/: the operating-point record's configuration, outside CI
+- tests/: tests of the benches' own measurements (run_tests.py, stubs in tests/cases/), of the
+  scripts (rules, wells, matched capacitance, bench times, curves, the model's fit and records);
+  tests/faults/: the planted faults (patches)
 - doc/: datasheet.md (pins, conditions, results, curves, the 12-bit error budget), curve_*.png
   (generated by scripts/curves.py from `make curves`), design_review.rst (the review findings and
   what answers each), failures.md (design failures, cause and fix), crossings.md (generated by make
   crossings), the layout picture
 - scripts/: the co-simulation build, the RTL lint, the logic's Icarus runs, the flow's figures, the
-  rule check, the crossings run, the bench-time report, the datasheet's curves
+  rule check, the n-wells' junctions and the matched nets' capacitance of the extracted core, the
+  crossings run, the bench-time report, the datasheet's curves

@@ -451,3 +451,10 @@ the 13 runs), 77 s at tt; handover and offset are DC (13 s and 2 s; the offsets 
 against the transients' windows, and the hand-over by up to 28 mV, the ramp's lag); settle and
 xtalk take steps of at most 5 ns (settle within 2 ns at ss, xtalk within 0.01 dB at tt), 55 s and
 49 s. No sample count cut.
+
+## 2026-12-24 model bench: model_settling 65.7 % at ff with the drawn core
+The CI run on the retuned compensation (model bench, extracted core) gave 15.4 % at tt and 12.0 %
+at ss, but 65.7 % at ff: the model's four steps take 339-393 ns where the transistors take 237-255
+ns. On the first CI run with the matched core (phase margin 48.9 deg at ff) it was 53.9-77.1 %.
+Cause: not found yet; the fitted loop at ff (GBW 5.67 MHz, its zero and poles) is the first
+suspect. The row stays in signoff/pending with its attempts.
