@@ -149,7 +149,9 @@ curve-runs: $(WELLS)
 	$(SIGNOFF) sim $(CONFIG) pm --corner $(CURVE_CORNERS) -j 2 --out build/curves/pm
 	$(SIGNOFF) sim $(CONFIG) leak --corner ff_3v6_85 -j 1 --out build/curves/leak
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j 2 --out build/curves/offset
-	$(SIGNOFF) sim $(CONFIG) noise --corner $(CURVE_CORNERS) -j 2 --out build/curves/noise
+	@# signoff sim exits 1 when a row misses its limit: noise is unmet (signoff/pending). The curves
+	@# script reads every run's files and figures, and fails on any that is missing.
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(CURVE_CORNERS) -j 2 --out build/curves/noise || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CURVE_CORNERS) -j 2 --out build/curves/psrr
 
 $(VENV)/bin/python:

@@ -34,9 +34,10 @@ of the CI run named in the README's results unless a row names another run; "sch
    * - R4
      - Slew too low for the scan's 2.6 V channel change
      - serious
-     - 15 uA tails into 3.75 pF; the model bench's slew block reads 3.7 to 4.1 V/us at tt and 2.6
-       to 2.8 V/us at ss, below the plan's 4.5 and 3 V/us; the scan's worst channel change still
-       settles within the 2 us dwell at ss, so the plan's figure is not chased
+     - 15 uA tails into Cc (4.13 pF since the compensation was retuned for the drawn core); the
+       model bench's slew block reads 2.8 to 3.2 V/us at tt and 2.2 to 2.5 V/us at ss, below the
+       plan's 4.5 and 3 V/us; the scan's worst channel change still settles within the 2 us dwell at
+       ss, so the plan's figure is not chased
      - rows settling, function, function_rails_ss; the model bench prints sr_*_vus at every corner
    * - R5
      - rdy rose one clock after the switch closed, while OUT still slewed

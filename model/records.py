@@ -82,7 +82,10 @@ def mismatch(thd_dir):
     rows, failed = [], []
     for run in runs:
         log = os.path.join(thd_dir, run, "command.log")
-        fig = sample_figures(open(log).read()) if os.path.isfile(log) else {}
+        fig = {}
+        if os.path.isfile(log):
+            with open(log) as f:
+                fig = sample_figures(f.read())
         if "thd_db" not in fig:
             failed.append(run)
             continue

@@ -54,7 +54,9 @@ def _read(path):
 
 
 def read_gm_log(path):
-    """Return [(cm V, gm uS)] from the gm bench's "log: cm = ... V  gm = ... uS" lines."""
+    """Return [(cm V, gm uS)], by rising cm, from the gm bench's "log: cm = ... V  gm = ... uS"
+    lines: a coarse pass, then a fine pass about the hand-over, each rising and the fine one inside
+    the coarse one's range."""
     points = []
     text = _read(path)
     for n, line in enumerate(text.splitlines(), 1):
@@ -66,10 +68,21 @@ def read_gm_log(path):
         points.append((_number(m[1], path), _number(m[2], path)))
     if len(points) < 2:
         raise CurveError(f"{path}: fewer than two gm points")
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise CurveError(f"{path}: common mode not rising")
+    # split the passes where the common mode falls back
+    passes = [[points[0]]]
+    for a, b in zip(points, points[1:]):
+        if b[0] < a[0]:
+            passes.append([])
+        elif b[0] == a[0]:
+            raise CurveError(f"{path}: common mode not rising within a pass")
+        passes[-1].append(b)
+    if len(passes) > 2:
+        raise CurveError(f"{path}: {len(passes)} passes, expected a coarse and a fine one")
+    if len(passes) == 2 and not (passes[0][0][0] <= passes[1][0][0] and
+                                 passes[1][-1][0] <= passes[0][-1][0]):
+        raise CurveError(f"{path}: the fine pass lies outside the coarse one")
     read_figure(path, "ripple_pct")          # the sweep finished
-    return points
+    return sorted(points)
 
 
 def read_figure(path, name):

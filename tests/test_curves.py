@@ -46,6 +46,17 @@ class GmLog(unittest.TestCase):
         self.assertEqual(curves.read_gm_log(case("gm_ok.log")),
                          [(0.1, 120.5), (0.15, 125.0), (0.2, 130.0)])
 
+    def test_coarse_then_fine_pass_sorted(self):
+        self.assertEqual(curves.read_gm_log(case("gm_two_pass.log")),
+                         [(0.1, 120.0), (0.2, 130.0), (0.21, 110.0), (0.25, 90.0), (0.3, 128.0),
+                          (0.4, 126.0)])
+
+    def test_third_pass_or_fine_outside_fails(self):
+        with self.assertRaisesRegex(curves.CurveError, "3 passes"):
+            curves.read_gm_log(case("gm_three_pass.log"))
+        with self.assertRaisesRegex(curves.CurveError, "outside the coarse"):
+            curves.read_gm_log(case("gm_fine_outside.log"))
+
     def test_garbled_line_fails(self):
         with self.assertRaisesRegex(curves.CurveError, "garbled gm line"):
             curves.read_gm_log(case("gm_garbled.log"))

@@ -48,7 +48,7 @@ and the p pair in its own n-well on TP. Every matched group is interleaved finge
 finger count allows) with a dummy finger at each end, and centred on one vertical line. Each row has a tap row below it, and a
 second one above it where its fingers are taller than 18 um (LU.a, LU.b); Metal3 tracks run above
 and below each row, each matched pair's two side by side between shield tracks, and nets in more
-than one bus meet on the Metal2 spines at the left, so most of the 2.5 pF of extracted wiring is in
+than one bus meet on the Metal2 spines at the left, so most of the 2.9 pF of extracted wiring is in
 those tracks and spines.
 
 | Block | File | Ports |
