@@ -159,8 +159,10 @@ of the CI run named in the README's results unless a row names another run; "sch
      - serious
      - the output source's bias is filtered (rppd and cap_cmim, about 400 kHz, returned to VDD):
        under 10 uV; what remains is the input stage (86-99 uV), the nulling resistor (46 uV) and the
-       output follower (56 uV). Three attempts are recorded (doc/failures.md); the row stays unmet and
-       pending, and noise enters the datasheet's error budget
+       output follower (56 uV), schematic at tt. Three attempts are recorded (doc/failures.md); the
+       row stays unmet and pending (157 / 134 / 179 uV at tt / ss / ff in the CI run on 9be3d67,
+       extracted core, with the 7.5 kOhm nulling resistor), and noise enters the datasheet's error
+       budget
      - row noise (pending)
    * - R22
      - Supply rejection 14.6 dB at 1 MHz: Cc held X to OUT while the PMOS driver's source moved with VDD
@@ -168,7 +170,8 @@ of the CI run named in the README's results unless a row names another run; "sch
      - the output stage drives OUT with an NMOS on VSS behind a follower from X, its PMOS source's
        bias filtered to VDD; returning Cc into a fold cascode's source rang, and a separate return
        stage cost 246 uA and doubled the noise (doc/failures.md)
-     - rows psrr_1khz, psrr_1mhz (every corner, three common modes)
+     - rows psrr_1khz, psrr_1mhz (every corner, three common modes): at least 96.2 and 35.1 dB in
+       the CI run on 9be3d67
    * - R23
      - gm's 50 mV grid missed the dip at the hand-over (5.83 % against 4.38 % printed at tt)
      - moderate
@@ -205,7 +208,9 @@ of the CI run named in the README's results unless a row names another run; "sch
      - moderate
      - the step's terms found by one-sigma threshold shifts (doc/failures.md): the fold sinks and
        unfold sources, the cheap terms, were enlarged (sum 1.72 to 1.55 mV); the pairs and the sense
-       mirrors remain, and the sense nodes' pole is already near 10 GBW
+       mirrors remain, and the sense nodes' pole is already near 10 GBW. In the CI run on 9be3d67
+       the step's sigma is 1.24 mV (ff); over 10 samples the model's THD is -60.2 dB at worst,
+       0.24 dB inside the stretch row, where a sample's step is 2.45 mV
      - row handover_step (printed, every corner); `make thd-mismatch` (doc/model_records.md)
    * - R28
      - No circuit fault moved a figure of the model itself

@@ -68,88 +68,146 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 468f25e on 2026-12-24, with
-an empty HOME: exit 0 in 1,785 s on 8 cores (signoff/zebin.toml 1,482 s, zebin_schematic 156 s,
-zebin_core 98 s; bench times in the CI log; the model's long records ran on one more core beside
-it). A second clean-clone run on c9a8a9c (a plotting refactor and test titles after it) gave every
-figure of every configuration the same, in 1,547 s. signoff/zebin.toml **SIGNOFF PASS** (26 of 26 rows, the three planted faults caught),
-signoff/zebin_schematic.toml **SIGNOFF PASS**, signoff/zebin_core.toml **SIGNOFF PASS** (DRC zero,
-LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. In
-signoff/zebin.toml the input stage is its **extracted** layout (capacitance only) and every other
-block its **schematic**; signoff's table calls such a row "met on the schematic" because not every
-block is drawn. The model rows come from the real-number **model** (parameters fitted at that
-corner from block runs of the same netlists), the logic rows from the RTL in Icarus and from the
-routed logic. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6 V 85 C (res, cap bcs).
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 9be3d67 on 2026-12-24, with
+an empty HOME: exit 0 in 1,512 s (25.2 min) on 8 cores; signoff/zebin.toml took 1,253 s, signoff/zebin_schematic.toml 72 s, signoff/zebin_core.toml 122 s. signoff/zebin.toml **SIGNOFF OPEN**: every row met except those listed in
+signoff/pending (model_settling, noise, hbm_oxide_pos, hbm_oxide_neg), the four planted faults
+caught; signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml **SIGNOFF PASS** (DRC
+zero, LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. In
+signoff/zebin.toml the input stage is its **extracted** layout (capacitance only, with its n-wells'
+junctions added) and every other block its **schematic**; signoff's table calls such a row "met on
+the schematic" because not every block is drawn. The model rows come from the real-number **model**
+(parameters fitted at that corner from block runs of the same netlists), the logic rows from the RTL
+in Icarus and from the routed logic. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6
+V 85 C (res, cap bcs).
 
 | Row | Limit | Worst value | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.30 mV | tt, cm = 0.2 V | 1.20 to 1.30 | extracted core | met |
-| Input offset sigma, schematic (offset_sigma_schematic) | <= 2.5 mV | 1.44 mV | tt, cm = VDD-0.2 | 1.17 to 1.44 | schematic | met |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.53 % | ff | 4.38 (tt) to 8.53 | extracted core | met |
-| gm ripple, schematic (gm_ripple_schematic) | <= 15 % | 8.54 % | ff | 4.38 to 8.54 | schematic | met |
-| gm ripple of the drawn core alone (core_gm_ripple) | <= 15 % | 8.53 % | ff | 4.38 to 8.53 | extracted core | met |
-| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 352 ns | ss | 241 to 352 | extracted core | met |
-| Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm = VDD-0.2 | 62.6 to 79.5 | extracted core | met |
-| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.50 nA | ff | 0.31 to 2.50 | schematic | met |
-| Supply current at typical, worst cm | <= 250 uA | 204 uA | tt | (tt only) | extracted core | met |
-| Model against transistors, settling (model_settling) | <= 15 % | 13.6 % | ff | 10.7 to 13.6 | model | met |
-| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | schematic | met |
-| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | schematic | met |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | -89.6 to -89.3 | schematic with estimated route coupling | met |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -85.9 dB | ss | -96.8 to -85.9 | model | met |
-| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.011 mV | tt | - | extracted core | met |
-| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.086 mV | ff | 0.011 to 0.086 | extracted core | met |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | 0.02 to 1.23 | extracted core | met |
+| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.39 mV | tt, cm = VDD-0.2 | 1.16 to 1.39 | extracted core | met |
+| Input offset sigma, schematic (offset_sigma_schematic) | <= 2.5 mV | 1.34 mV | tt, cm = VDD-0.2 | 0.92 to 1.34 | schematic | met |
+| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.97 % | ff | 5.47 (tt) to 8.97 | extracted core | met |
+| gm ripple, schematic (gm_ripple_schematic) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | schematic | met |
+| gm ripple of the drawn core alone (core_gm_ripple) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | extracted core | met |
+| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 504 ns | ss | 374 to 504 | extracted core | met |
+| Phase margin into 5 pF, three cm | >= 55 deg | 61.9 deg | ff, cm = VDD-0.2 | 61.9 to 81.1 | extracted core | met |
+| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.36 nA | ff | 0.19 to 2.36 | extracted core | met |
+| Supply current at typical, worst cm | <= 250 uA | 236 uA | tt | (tt only) | extracted core | met |
+| Model against transistors, settling (model_settling) | <= 15 % | 64.8 % | ff | 12.1 (ss) to 64.8 | model | unmet (pending) |
+| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core | met |
+| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | extracted core | met |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -90.4 dB | ss | -90.41 to -90.40 | extracted core with estimated route coupling | met |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -83.4 dB | ss | -97.3 (ff) to -83.4 | model | met |
+| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.081 mV | tt | - | extracted core | met |
+| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.144 mV | ss | 0.081 to 0.144 | extracted core | met |
+| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 2.68 us | ss, 1 us ramp | 0 to 2.68 | extracted core | met |
 | Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL and model | met |
 | Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL | met |
 | Logic flow: routing violations (flow_violations) | 0 | 0 | stock flow | - | routed logic | met |
 | Logic flow: worst slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold) | slow_1p08V_125C | - | routed logic | met |
 | Logic flow: worst slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold) | fast_1p32V_m40C | - | routed logic | met |
-| Project: offset sigma at the hand-over (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | 1.10 to 1.14 | extracted core | met |
-| Project, printed: offset step across the hand-over, sigma | (2.5 mV) | 1.54 mV | tt | 1.53 to 1.54 | extracted core | printed |
-| Project: settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | 234 to 708 | extracted core | met |
-| Project: gm ripple, each of 10 mismatch samples | <= 15 % | 8.41 % | tt, sample 5 | 3.07 to 8.41 | extracted core | met |
-| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.5 ns | ss | 17.5 to 18.3 | extracted core | met |
+| Project: offset sigma at the hand-over (30 samples a corner) | <= 2.5 mV | 1.22 mV | ss | 1.10 to 1.22 | extracted core | met |
+| Project, printed: offset step across the hand-over, sigma | (2.5 mV) | 1.24 mV | ff | 1.15 to 1.24 | extracted core | printed |
+| Project, printed: offset without mismatch, three cm (offset_nominal) | (2.5 mV) | -3.6 uV (-3.2 to -3.6 over the three cm) | tt | - | extracted core | printed |
+| Project: settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 479 ns | ss | 366 to 479 | extracted core | met |
+| Project: settling of steps ending 20 and 50 mV past each cell's hand-over (settling_near_handover) | <= 1000 ns | 859 ns | ss | 440 to 859 | extracted core | met |
+| Project: the same, 6 mismatch samples at ss (settling_near_handover_mismatch) | <= 1000 ns | 935 ns | ss, sample 6 | 679 to 935 | extracted core | met |
+| Project: gm ripple, each of 10 mismatch samples | <= 15 % | 9.83 % | tt, sample 6 | 3.54 to 9.83 | extracted core | met |
+| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.4 ns | ss | 17.4 to 18.1 | extracted core | met |
 | Project: break-before-make, 10 mismatch samples (bbm) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic | met |
-| Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | schematic | met |
-| Project: channel open after VCORE is lost (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.72 to 0.83 | schematic | met |
-| Project: scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss at 3.6 V | - | extracted core | met |
-| Project: loop gain-bandwidth from the model bench's block run (model_gbw) | <= 9 MHz | 6.33 MHz | ff | 4.66 to 6.33 | extracted core | met |
+| Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core | met |
+| Project: channel open after VCORE is lost (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.71 to 0.83 | extracted core | met |
+| Project: scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.145 mV | ss at 3.6 V | - | extracted core | met |
+| Project: loop gain-bandwidth from the model bench's block run (model_gbw) | 3.7 to 9 MHz | 4.17 MHz | ss | 4.17 to 5.67 | extracted core | met |
+| Project: output noise, 1 Hz to 10 x closed-loop bandwidth (noise) | <= 120 uV | 179 uV | ff | 134 to 179 | extracted core | unmet (pending) |
+| Project: supply rejection at 1 kHz (psrr_1khz) | >= 60 dB | 96.2 dB | ff, cm = VDD-0.2 | 96.2 to 106.2 | extracted core | met |
+| Project: supply rejection at 1 MHz (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm = VDD-0.2 | 35.1 to 53.3 | extracted core | met |
+| Project: HBM +1 kV, supply that cannot sink, worst gate oxide (hbm_oxide_pos) | <= 3.3 V | 8.16 V | tt | 8.05 to 8.16 (ff not run) | extracted core | unmet (pending) |
+| Project: HBM -1 kV, supply that cannot sink, worst gate oxide (hbm_oxide_neg) | <= 3.3 V | 4.27 V | ff | 3.76 to 4.27 | extracted core | unmet (pending) |
 
-The model's parameters, printed beside its figure by the model bench at each corner of the same
-run (block runs of that corner, extracted core; the bench prints about sixty):
+The model's parameters at each corner, as the model bench prints them (block runs of that corner,
+extracted core; the bench prints about sixty). They come from `signoff sim signoff/zebin.toml model
+--corner tt,ss_3v0_m40,ff_3v6_85` on the same circuit after the CI run, whose model rows it repeats
+to the printed digit (model_settling 14.56, 12.08 and 64.76 %; model_gbw 4.17 to 5.67 MHz):
 
-| Corner | err_pct | steps 1-4, transistors (ns) | steps 1-4, model (ns) | Ron at VDD/2 | gm p / n | hand-over | slew p up / down, n up / down | GBW | p2 p / n | THD |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.0 % | 259 / 266 / 246 / 450 | 266 / 266 / 275 / 500 | 2.18 kOhm | 126.3 / 127.8 uS | 2.374 V | 3.87 / 4.05, 3.67 / 3.93 V/us | 5.31 MHz | 13.2 / 19.6 MHz | -96.2 dB |
-| ss | 10.7 % | 352 / 350 / 314 / 708 | 354 / 354 / 314 / 632 | 2.73 kOhm | 121.7 / 116.0 uS | 2.020 V | 2.70 / 2.78, 2.62 / 2.67 V/us | 4.66 MHz | 12.0 / 16.4 MHz | -85.9 dB |
-| ff | 13.6 % | 191 / 199 / 241 / 234 | 202 / 202 / 274 / 213 | 1.91 kOhm | 135.8 / 142.3 uS | 2.720 V | 5.45 / 5.70, 5.23 / 5.64 V/us | 6.33 MHz | 22.5 / 20.7 MHz | -96.8 dB |
+| Parameter (printed name) | tt | ss | ff |
+|---|---|---|---|
+| Switch on-resistance (kOhm) (ron_kohm) | 2.18 | 2.73 | 1.91 |
+| Input gm, p pair (uS) (gm_p_us) | 126 | 122 | 136 |
+| Input gm, n pair (uS) (gm_n_us) | 128 | 116 | 142 |
+| Hand-over common mode (V) (vho_v) | 2.37 | 2.02 | 2.72 |
+| Hand-over width (mV) (vhw_mv) | 12.3 | 5 | 16.1 |
+| Loop gain-bandwidth (MHz) (gbw_mhz) | 4.76 | 4.17 | 5.67 |
+| Compensation capacitance, fitted (pF) (cc_pf) | 4.26 | 4.66 | 3.86 |
+| Zero, p side (MHz) (fz_p_mhz) | 5.86 | 4.87 | 7.03 |
+| Second pole, p side (MHz) (p2_p_mhz) | 21 | 19.2 | 22.8 |
+| Zero, n side (MHz) (fz_n_mhz) | 5.32 | 4.79 | 6.41 |
+| Second pole, n side (MHz) (p2_n_mhz) | 21.6 | 20.3 | 24.1 |
+| Slew up, p side (V/us) (sr_up_p_vus) | 2.77 | 2.22 | 3.86 |
+| Slew down, p side (V/us) (sr_dn_p_vus) | 3.15 | 2.49 | 4.52 |
+| Slew up, n side (V/us) (sr_up_n_vus) | 2.87 | 2.26 | 4.02 |
+| Slew down, n side (V/us) (sr_dn_n_vus) | 2.92 | 2.32 | 4.21 |
+| Hand-over flip time (ns) (flip_ns) | 12.3 | 56.6 | 10.8 |
+| Settling error against transistors, model_settling (%) (err_pct) | 14.6 | 12.1 | 64.8 |
 
-The drawn core: 91.8 um x 163.2 um (area 14,982 um^2 by signoff), 705 fF of extracted wiring; the
+The drawn core: 209.6 um x 286.6 um (area 60,056 um^2 by signoff), 2.94 pF of extracted wiring; the
 project's own rule check on it (scripts/rules.py, same CI run) finds no LU.b violation (worst N+
-point 12.7 um from a substrate tie) and no wide-metal spacing violation (least space beside a wide
+point 14.3 um from a substrate tie) and no wide-metal spacing violation (least space beside a wide
 Metal2-5 line 0.50 um; no Metal1 pair over a run of 1 um; no TopMetal2). The kit's DRC deck, which
 signoff runs, judges LU.b on whole shapes and does not judge two wide lines against each other; the
 project's script measures every point and every pair (tests/test_rules.py holds cases of both).
+`make caps` (same run) prints each matched pair's extracted capacitance: every pair matched to
+ground and to each other, and three cross-couplings outside 10 % or 0.5 fF (signoff/pending).
 
-Supply current over corners (not a row outside typical): 269 uA at ff, 3.6 V, 85 C and 154 uA at
-ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER` on the same commit, extracted
-core); 261 uA at ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum is 269 uA.
+Supply current over corners (not a row outside typical): 312 uA at ff, 3.6 V, 85 C and 176 uA at
+ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER` outside CI on 9be3d67's
+circuit, extracted core); 301 uA at ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum
+is 312 uA.
 
-Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.7 to
-6.7 MHz; input-stage gm 126.7 uS mean at tt; the flow's setup slack 10.97 ns (slow) and 11.46 ns
-(fast) at 50 MHz. The model's slew block reads 3.7 to 4.1 V/us at tt and 2.6 to 2.8 V/us at ss,
-below the architecture's plan of 4.5 and 3 V/us (design review R4); the settling and scan rows hold.
+Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.8 to
+6.4 MHz; input-stage gm 126.1 uS mean at tt. The model's slew block reads 2.8 to 3.2 V/us at tt and
+2.2 to 2.5 V/us at ss, below the architecture's plan of 4.5 and 3 V/us (design review R4); the
+settling and scan rows hold.
 
-The crossings (ss hot and ff cold and hot at 3.0 V; sf and fs at 3.6 V, -40 C, VCORE 1.08 V; ff MOS
-with wcs passives and ss MOS with bcs passives) were run once outside CI by `make crossings` on the
-circuit before the level shifter's brown-out pull-up: every row met at every crossing except the
-supply current at ff, 3.0 V, 85 C (261 uA), a row that the specification sets at typical only
-(doc/crossings.md, schematic blocks with the extracted core). After the pull-up the level shifter's
-crossing bench (bbm) was run again at sf and fs, 3.6 V, -40 C, VCORE 1.08 V: 18.24 and 18.08 ns.
+`make crossings` (doc/crossings.md) ran each block's shortest bench at the seven crossing corners
+on 9be3d67's circuit, 77 runs in 16 min on 3 cores, zebin_core extracted and the other blocks
+schematic, without mismatch: every row held except supply_current, 301 uA at ff, 3.0 V, 85 C, a row
+that the specification sets at typical only. The least margins there: gm ripple 9.49 % and phase
+margin 61.7 deg (ff), settling 495 ns (ss, 3.0 V, 85 C), HBM 0.91 V above VDD (ss, -40 C, bcs),
+shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA.
 
 The model's long records (doc/model_records.md) are make targets outside CI.
 
+## CI budget
+
+CPU seconds of each bench in the CI run above (the bench-time report that `make test` prints after
+each configuration; ngspice on one thread a run), with the row or rows that each bench serves:
+
+| Bench | CPU s | Rows |
+|---|---|---|
+| handover | 1076 (90 runs) | handover_offset, handover_step |
+| gm | 1037 (13 runs) | gm_ripple, gm_ripple_mismatch |
+| scan | 705 | function_tt, function, break_before_make, function_rails_ss |
+| model | 575 | model_settling, model_gbw |
+| settle | 525 | settling, settling_handover, settling_near_handover, settling_near_handover_mismatch |
+| thd | 488 | thd |
+| offset | 278 | offset_sigma, offset_nominal |
+| hbm_src_neg | 251 | hbm_oxide_neg |
+| leak | 241 | leakage |
+| hbm_neg | 226 | hbm_low |
+| startup | 215 | startup |
+| hbm_pos | 210 | hbm_high |
+| hbm_src_pos | 172 | hbm_oxide_pos |
+| xtalk | 158 | crosstalk |
+| bbm | 150 | break_before_make_mismatch |
+| ctrl_bench | 145 | logic_bench |
+| flow | 74 | flow_violations, flow_slack_slow, flow_slack_fast |
+| vcore_brownout | 59 | vcore_brownout |
+| vcore_off | 41 | vcore_absent |
+| noise | 25 | noise |
+| idd | 23 | supply_current |
+| pm | 22 | phase_margin |
+| psrr | 20 | psrr_1khz, psrr_1mhz |
+
+ctrl_reset (logic_reset) was not among the lines kept from that report; run alone at tt it takes 1.4 CPU s. The four planted faults took 365 s of the run's wall time, and signoff/zebin.toml 1,253 s in all. The two long benches, handover and gm, are the first to slim when a bench is added: handover runs 30 samples at each corner for two rows, gm runs its sweep on 10 mismatch samples besides the three corners.
 
 ## Benches
 

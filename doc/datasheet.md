@@ -7,7 +7,7 @@ of four pins, through secondary ESD protection and a T-switch channel mux, to a 
 unity-gain buffer that drives the ADC's 5 pF sampling capacitor. The buffer's input stage is a pair
 of complementary differential pairs whose currents pass a maximum-current selection in each branch
 (after Eltawil and Soliman, "A Low-Voltage Low-Power Rail-to-Rail Constant gm Transconductance
-Amplifier", sections II.A-II.C), so its gm moves by less than 9 % from 0.1 V to VDD-0.1 V. A small
+Amplifier", sections II.A-II.C), so its gm moves by at most 9 % from 0.1 V to VDD-0.1 V. A small
 synchronous block, zebin_ctrl, selects the channel with a break before make and tells you when the
 output has settled.
 
@@ -24,7 +24,7 @@ The top level, zebin (design/zebin.sp):
 | PAD0-PAD3 | in | analog | 0 V to VDD, from a source of 10 kOhm or less. Each pin has an rppd of about 3 kOhm and two clamps; you provide the primary protection (the kit's pad and diodevdd_2kv / diodevss_2kv). An unselected pin sees an open switch with its middle node grounded. |
 | SW0-SW3 | in | digital, VCORE domain | 0 V or VCORE; 1 closes the channel. At most one high: drive them from zebin_ctrl's sw[3:0]. Every channel stays open while VCORE is absent at power-up, and a channel that is on opens within 1 us when VCORE is lost. |
 | OUT | out | analog | 0.2 V to VDD-0.2 V with the loop's gain held; drives the ADC's 5 pF sampling capacitor. |
-| VDD | supply | power | 3.0 V to 3.6 V; 204 uA at tt, 269 uA at most (ff, 3.6 V, 85 C). |
+| VDD | supply | power | 3.0 V to 3.6 V; 236 uA at tt, 312 uA at most (ff, 3.6 V, 85 C). |
 | VSS | supply | ground | 0 V. |
 | VCORE | supply | power | 1.08 V to 1.32 V, the logic's supply; feeds the level shifters' input side only. |
 
@@ -56,153 +56,184 @@ three corners:
 
 The leakage row is taken at 85 C and 3.6 V at every corner. Seven crossings of these ranges (slow
 and hot, fast and cold at low supply, sf and fs, passives against transistors) were run once outside
-CI; every row held there except the supply current at ff, 3.0 V, 85 C (261 uA), a row that the
+CI; every row held there except the supply current at ff, 3.0 V, 85 C (301 uA), a row that the
 specification sets at typical only (the record "ZEBIN crossings", made by `make crossings`).
 
 ## Results
 
-Every figure is from the CI run (`make test`) on commit 468f25e (repeated on c9a8a9c with the
-same figures) unless its row says otherwise, and
-is the worst over the corners and common modes of its row. "Extracted core" means zebin_core from
-its extracted layout (capacitance only) with every other block from its schematic; "schematic" means
-every block from its schematic.
+Every figure is from the CI run (`make test`) on commit 9be3d67 unless its row says otherwise, and is
+the worst over the corners and common modes of its row. "Extracted core" means zebin_core from its
+extracted layout (capacitance only, with its n-wells' junctions) and every other block from its
+schematic; "schematic" means every block from its schematic. Rows marked unmet miss their limit and
+stand in signoff/pending with their reasons.
 
-| Row | Limit | Value | Where | Netlist | Run |
-|---|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.30 mV | tt, cm 0.2 V | extracted core | CI 468f25e |
-| Input offset sigma, schematic | <= 2.5 mV | 1.44 mV | tt, cm VDD-0.2 V | schematic | CI 468f25e |
-| Offset sigma at the hand-over cm (30 samples a corner) | <= 2.5 mV | 1.14 mV | ss | extracted core | CI 468f25e |
-| Offset step across the hand-over, sigma (printed) | (2.5 mV) | 1.54 mV | tt | extracted core | CI 468f25e |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.53 % | ff | extracted core | CI 468f25e |
-| gm ripple, schematic | <= 15 % | 8.54 % | ff | schematic | CI 468f25e |
-| gm ripple, each of 10 mismatch samples | <= 15 % | 8.41 % | tt, sample 5 | extracted core | CI 468f25e |
-| Settling of 0.5 V steps to 0.5 mV | <= 1000 ns | 352 ns | ss | extracted core | CI 468f25e |
-| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 708 ns | ss | extracted core | CI 468f25e |
-| Phase margin into 5 pF, three cm | >= 55 deg | 62.6 deg | ff, cm VDD-0.2 V | extracted core | CI 468f25e |
-| Loop gain-bandwidth, from the model bench's block run | <= 9 MHz | 6.33 MHz | ff (4.66 MHz ss, 5.31 MHz tt) | extracted core | CI 468f25e |
-| Pad leakage, channel off and on | <= 5 nA | 2.50 nA | ff, 85 C, 3.6 V | schematic | CI 468f25e |
-| Pin current with VCORE absent | <= 5 nA | 1.54 nA | ff | schematic | CI 468f25e |
-| Channel open after VCORE is lost (VCORE falls in 1 us) | <= 10 us | 0.83 us | ff | schematic | CI 468f25e |
-| Supply current at typical, worst cm | <= 250 uA | 204 uA | tt | extracted core | CI 468f25e |
-| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | schematic | CI 468f25e |
-| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | schematic | CI 468f25e |
-| Whole circuit scanned by the logic, error at rdy | <= 0.8 mV | 0.011 mV | tt | extracted core | CI 468f25e |
-| Whole circuit scanned by the logic, error at rdy, every corner | <= 0.8 mV | 0.086 mV | ff | extracted core | CI 468f25e |
-| Scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.008 mV | ss, 3.6 V | extracted core | CI 468f25e |
-| Break-before-make gap in the scan | >= 1 ns | 17.5 ns | ss | extracted core | CI 468f25e |
-| Break-before-make gap, 10 mismatch samples | >= 1 ns | 18.06 ns | tt, sample 4 | schematic | CI 468f25e |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 1.23 us | tt, 1 us ramp | extracted core | CI 468f25e |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -89.3 dB | ss | schematic, estimated route coupling | CI 468f25e |
-| Model against transistors, settling (model_settling) | <= 15 % | 13.6 % | ff (10.7 % ss, 12.0 % tt) | model, fitted from extracted-core block runs | CI 468f25e |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -85.9 dB | ss (-96.2 dB tt) | model, fitted from extracted-core block runs | CI 468f25e |
-| Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | RTL with the model | CI 468f25e |
-| Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | CI 468f25e |
-| Logic flow: routing violations (flow_violations) | 0 | 0 | stock OpenROAD flow, 50 MHz | routed logic | CI 468f25e |
-| Logic flow: worst slack at the slow corner, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold; setup 10.97 ns) | slow_1p08V_125C | routed logic | CI 468f25e |
-| Logic flow: worst slack at the fast corner, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold; setup 11.46 ns) | fast_1p32V_m40C | routed logic | CI 468f25e |
+| Row | Limit | Value | Where | Netlist |
+|---|---|---|---|---|
+| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.39 mV | tt, cm VDD-0.2 V | extracted core |
+| Input offset sigma, schematic | <= 2.5 mV | 1.34 mV | tt, cm VDD-0.2 V | schematic |
+| Input offset without mismatch, three cm (printed) | (2.5 mV) | -3.6 uV (-3.2 to -3.6 over the three cm) | tt | extracted core |
+| Offset sigma at the hand-over cm (30 samples a corner) | <= 2.5 mV | 1.22 mV | ss | extracted core |
+| Offset step across the hand-over, sigma (printed) | (2.5 mV) | 1.24 mV | ff | extracted core |
+| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.97 % | ff | extracted core |
+| gm ripple, schematic | <= 15 % | 8.97 % | ff | schematic |
+| gm ripple, each of 10 mismatch samples | <= 15 % | 9.83 % | tt, sample 6 | extracted core |
+| Settling of 0.5 V steps to 0.5 mV | <= 1000 ns | 504 ns | ss | extracted core |
+| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 479 ns | ss | extracted core |
+| Settling of steps that end 20 and 50 mV past each cell's hand-over, both ways | <= 1000 ns | 859 ns | ss (440 ns tt) | extracted core |
+| The same, 6 mismatch samples at ss | <= 1000 ns | 935 ns | ss, sample 6 | extracted core |
+| Phase margin into 5 pF, three cm | >= 55 deg | 61.9 deg | ff, cm VDD-0.2 V | extracted core |
+| Loop gain-bandwidth, from the model bench's block run | 3.7 to 9 MHz | 4.17 MHz | ss (4.76 MHz tt, 5.67 MHz ff) | extracted core |
+| Output noise, 1 Hz to 10 times the closed-loop bandwidth, worst cm (unmet) | <= 120 uV rms | 179 uV rms | ff (157 tt, 134 ss) | extracted core |
+| Supply rejection at 1 kHz, three cm | >= 60 dB | 96.2 dB | ff, cm VDD-0.2 V | extracted core |
+| Supply rejection at 1 MHz, three cm | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | extracted core |
+| Pad leakage, channel off and on | <= 5 nA | 2.36 nA | ff, 85 C, 3.6 V | extracted core |
+| Pin current with VCORE absent | <= 5 nA | 1.54 nA | ff | extracted core |
+| Channel open after VCORE is lost (VCORE falls in 1 us) | <= 10 us | 0.83 us | ff | extracted core |
+| Supply current at typical, worst cm | <= 250 uA | 236 uA | tt | extracted core |
+| HBM +1 kV: node above VDD (supply through its pad and bond wire) | <= 1.0 V | 0.88 V | ss | extracted core |
+| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | extracted core |
+| HBM +1 kV, supply that cannot sink: worst gate-oxide voltage (unmet; ff not run) | <= 3.3 V | 8.16 V | tt (8.05 V ss) | extracted core |
+| HBM -1 kV, supply that cannot sink: worst gate-oxide voltage (unmet) | <= 3.3 V | 4.27 V | ff (4.02 V tt, 3.76 V ss) | extracted core |
+| Whole circuit scanned by the logic, error at rdy | <= 0.8 mV | 0.081 mV | tt | extracted core |
+| Whole circuit scanned by the logic, error at rdy, every corner | <= 0.8 mV | 0.144 mV | ss | extracted core |
+| Scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.145 mV | ss, 3.6 V | extracted core |
+| Break-before-make gap in the scan | >= 1 ns | 17.4 ns | ss | extracted core |
+| Break-before-make gap, 10 mismatch samples | >= 1 ns | 18.06 ns | tt, sample 4 | schematic (level shifters and switches alone) |
+| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 2.68 us | ss, 1 us ramp | extracted core |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -90.4 dB | ss | extracted core, estimated route coupling |
+| Model against transistors, settling (unmet) | <= 15 % | 64.8 % | ff (14.6 % tt, 12.1 % ss) | model, fitted from extracted-core block runs |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 | <= -60 dB | -83.4 dB | ss (-93.5 dB tt) | model, fitted from extracted-core block runs |
+| Logic: failures of its self-checking bench | 0 | 0 | Icarus, the model at tt | RTL with the model |
+| Logic: unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| Logic flow: routing violations | 0 | 0 | stock OpenROAD flow, 50 MHz | routed logic |
+| Logic flow: worst slack at the slow corner, 5 % derate | >= 0 ns | 0.336 ns (hold; setup 10.97 ns) | slow_1p08V_125C | routed logic |
+| Logic flow: worst slack at the fast corner, 5 % derate | >= 0 ns | 0.113 ns (hold; setup 11.46 ns) | fast_1p32V_m40C | routed logic |
 
-Other figures of the same run, with no row: the loop's unity-gain frequency is 4.7 to 6.7 MHz, and
-the input stage's gm is 126.7 uS on average at tt. The supply current at the other corners, 269 uA
-at ff (3.6 V, 85 C) and 154 uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd`
-outside CI on the same commit, extracted core. The model's parameters at each corner (Ron, gm of
-each pair, hand-over, slew, GBW, poles) are printed by the model bench beside its figure; the
-README's results list them.
+The crosstalk figure covers the IP alone: the T-switches, the bus and an estimated coupling of the
+routes inside the IP (two hand-entered capacitors until the top level is drawn and extracted). Coupling
+in the package, the bond wires and the board is outside it and adds to it.
+
+Other figures of the same run, with no row: the loop's unity-gain frequency is 4.8 to 6.4 MHz, and
+the input stage's gm is 126.1 uS on average at tt. The model bench's slew block reads 2.8 to 3.2 V/us
+at tt and 2.2 to 2.5 V/us at ss. Over 10 mismatch samples at tt, the model's THD is -60.2 dB at worst (sample 4) and -74.8 dB at the median (`make
+thd-mismatch`, doc/model_records.md). The supply current at the other corners, 312 uA at ff (3.6 V,
+85 C) and 176 uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd` outside CI on
+the same commit, extracted core. The model's parameters at each corner (Ron, gm of each pair,
+hand-over, slew, GBW, poles) are printed by the model bench beside its figure; the README's results
+list them.
 
 ## Curves
 
-`make curves` runs the benches below into build/curves/ (about 11 minutes on two cores) and draws
-these pictures with scripts/curves.py, which generates them; do not edit them by hand. Every curve
-is from schematic blocks with the extracted core, at the default conditions unless its caption says
-otherwise. The pictures here come from `make curves` on commit 44d3541, whose circuit (design/) is the
-one of the CI run on 468f25e; its runs gave that run's figures (gm
-ripple 8.53 % at ff, settling 352 ns and 708 ns at ss, phase margin 62.6 deg at ff, leakage 2.50 nA,
-offset sigma 1.30 mV at cm 0.2 V).
+`make curves` runs the benches below into build/curves/ and draws these pictures with
+scripts/curves.py, which generates them; do not edit them by hand. Every curve is from schematic
+blocks with the extracted core, at the default conditions unless its caption says otherwise. The
+pictures here come from `make curves` on commit 56dcb35, whose circuit (design/) and benches are those
+of the CI run on 9be3d67; its runs gave that run's figures (gm ripple 8.97 % at ff, settling 504 ns and
+859 ns at ss, phase margin 61.9 deg at ff, leakage 2.36 nA, noise 179 uV rms at ff, supply rejection
+35.1 dB at 1 MHz). On 56dcb35 the noise run's unmet row stopped make before the supply-rejection
+run, which was then run by its own command from the Makefile; `make plots` on 9be3d67 drew every picture,
+with that commit's gm reader, which takes the sweep's coarse and fine passes.
 
 ![gm against common mode](curve_gm.png)
 
 Input-stage gm against the common mode at the three corners (make curves, run build/curves/gm:
-`signoff sim signoff/zebin.toml gm`, schematic blocks with the extracted core). The step 0.9 V to
-1.0 V below VDD is the hand-over from the p pair to the n pair; the ripple is 4.4 % at tt, 5.4 % at
-ss and 8.5 % at ff.
+`signoff sim signoff/zebin.toml gm`). The dip 0.9 V to 1.0 V below VDD is the hand-over from the p
+pair to the n pair, swept there in 5 mV steps; the ripple is 5.5 % at tt and 9.0 % at ff.
 
 ![Step response](curve_settle.png)
 
-The output's change after each of the settle bench's four 0.5 V steps, at the three corners (make
-curves, run build/curves/settle: `signoff sim signoff/zebin.toml settle`, schematic blocks with the
-extracted core). The fourth step crosses the input stage's hand-over.
+The output's change after each of the settle bench's first four 0.5 V steps, at the three corners
+(make curves, run build/curves/settle: `signoff sim signoff/zebin.toml settle --samples 0`). The fourth
+step crosses the input stage's hand-over.
 
 ![Settling error](curve_settle_error.png)
 
-The same runs as the settling error, |OUT - final| against time, with the 0.5 mV band dashed. The
-step across the hand-over leaves a slow tail near 0.5 mV at ss (708 ns to the band), while the other
-steps are inside it by 352 ns at every corner.
+The same runs as the settling error, |OUT - final| against time, with the 0.5 mV band dashed: every
+one of these steps is inside the band by 504 ns. The steps that end just past a cell's hand-over
+(not drawn) take up to 859 ns at ss.
 
 ![Loop gain](curve_loop.png)
 
 Loop gain T = -v(OUT)/v(INM) and its phase into 5 pF at the three common modes at tt, and the other
-corners' case of least phase margin, 62.6 deg at ff, cm VDD-0.2 V (make curves, run build/curves/pm:
-`signoff sim signoff/zebin.toml pm`, schematic blocks with the extracted core). The unity-gain
-frequency is 4.7 MHz at ss to 6.7 MHz at ff.
+corners' case of least phase margin, 61.9 deg at ff, cm VDD-0.2 V (make curves, run build/curves/pm:
+`signoff sim signoff/zebin.toml pm`). The unity-gain frequency is 4.8 MHz at ss to 6.4 MHz at ff.
+
+![Output noise](curve_noise.png)
+
+OUT's noise density at cm = VDD/2 at the three corners, the 10 kOhm source's own noise included in
+the density but left out of the legend's integrated figures, which are the worst of the three common
+modes (make curves, run build/curves/noise: `signoff sim signoff/zebin.toml noise`).
+
+![Supply rejection](curve_psrr.png)
+
+VDD's ripple over OUT's against frequency, the follower into 5 pF: the three common modes at tt, and
+each other corner at its common mode of least rejection at 1 MHz (make curves, run build/curves/psrr:
+`signoff sim signoff/zebin.toml psrr`).
 
 ![Leakage against pin voltage](curve_leak.png)
 
 Current into PAD0 against the pin's source voltage at ff, 85 C, 3.6 V, channel 0 off (rising sweep)
 and on (falling sweep), each point the largest over the last quarter of a 4 us hold; the kit's
-primary diodes are outside the figure. The current flows out of the pin up to 3.5 V, most at 0 V
-(the clamps' junctions to VDD), and into it at VDD (make curves, run build/curves/leak: `signoff sim
-signoff/zebin.toml leak --corner ff_3v6_85`, schematic blocks with the extracted core).
+primary diodes are outside the figure (make curves, run build/curves/leak: `signoff sim
+signoff/zebin.toml leak --corner ff_3v6_85`).
 
 ![Offset histogram](curve_offset.png)
 
 Offset of 30 mismatch samples at each of the three common modes at tt, with signoff's sigma of each
-(make curves, run build/curves/offset: `signoff sim signoff/zebin.toml offset --samples 30`,
-schematic blocks with the extracted core).
+(make curves, run build/curves/offset: `signoff sim signoff/zebin.toml offset --samples 30`).
 
 ## Layout
 
 ![zebin_core layout](zebin_core_layout.png)
 
-The drawn input stage, zebin_core: 91.8 um x 163.2 um, 30 devices, 705 fF of extracted wiring; the
-picture is made by layout/zebin_core.py (`make layout`). From the bottom: the selection cells, the
-fold sinks and cascodes, the n pair (ABBA, dummies at both ends) with its tail, the n-side sense
-mirrors, the unfold sources and the p tail, and the p pair (ABBA, dummies, its own n-well). DRC is
-clean and LVS matches (CI run on commit 468f25e).
+The drawn input stage, zebin_core: 209.6 um x 286.6 um (60,056 um^2 by signoff), 42 devices, 2.94 pF
+of extracted wiring; the picture is made by layout/zebin_core.py (`make layout`). From the bottom:
+the selection cells' sinks, followers and clamps, the fold sinks and cascodes, the n pair with its
+tail, the n-side sense mirrors, the clamp replicas' PMOS, the unfold sources with the p tail, and the
+p pair in its own n-well. Matched groups are interleaved with end dummies about one centre line,
+and each matched pair's tracks and spines run side by side between shields. DRC is clean and LVS
+matches (CI run on 9be3d67). Most of the wiring is in the shielded tracks and the spines at the left:
+the selection drains carry 145-170 fF each, which costs 13-16 deg of phase margin against the
+schematic and is paid for by the compensation; shorter drain routes are not drawn yet.
 
 ## Error budget for a 12-bit input
 
 One LSB is VDD/4096: 0.806 mV at 3.3 V (0.732 mV at 3.0 V, 0.879 mV at 3.6 V). The budget adds the
 random terms in root sum of squares, at 1 and at 3 sigma, and the systematic terms linearly, each at
-its worst corner; it is in mV and in LSB at 3.3 V.
+its worst corner; it is in mV and in LSB at 3.3 V. Every figure is from the CI run on 9be3d67.
 
-| Term | Kind | Figure | Where | Run | mV | LSB |
-|---|---|---|---|---|---|---|
-| Offset, sigma | random | 1.30 mV | tt, cm 0.2 V, extracted core | CI 468f25e | 1.30 | 1.61 |
-| Offset step at the hand-over, sigma | random | 1.54 mV | tt, extracted core | CI 468f25e | 1.54 | 1.91 |
-| Random terms, RSS at 1 sigma | | | | | 2.02 | 2.50 |
-| Random terms, RSS at 3 sigma | | | | | 6.05 | 7.50 |
-| Settling error at rdy (scan, every corner) | systematic | 0.086 mV | ff, extracted core | CI 468f25e | 0.086 | 0.11 |
-| Leakage through the 10 kOhm source | systematic | 2.50 nA x 10 kOhm | ff, 85 C, 3.6 V, schematic | CI 468f25e | 0.025 | 0.03 |
-| Crosstalk from an off pin, 1 Vpp at 1 MHz | systematic | -89.3 dB: 34 uVpp | ss, schematic | CI 468f25e | 0.017 (peak) | 0.02 |
-| Systematic terms, added | | | | | 0.128 | 0.16 |
-| **Total at 1 sigma** | | | | | **2.14** | **2.66** |
-| **Total at 3 sigma** | | | | | **6.17** | **7.66** |
+| Term | Kind | Figure | Where | mV | LSB |
+|---|---|---|---|---|---|
+| Offset, sigma | random | 1.39 mV | tt, cm VDD-0.2 V, extracted core | 1.39 | 1.72 |
+| Offset step at the hand-over, sigma | random | 1.24 mV | ff, extracted core | 1.24 | 1.53 |
+| Output noise, rms (the row is unmet) | random | 179 uV | ff, extracted core | 0.179 | 0.22 |
+| Random terms, RSS at 1 sigma | | | | 1.87 | 2.32 |
+| Random terms, RSS at 3 sigma | | | | 5.60 | 6.95 |
+| Settling error at rdy (scan, every corner) | systematic | 0.144 mV | ss, extracted core | 0.144 | 0.18 |
+| Leakage through the 10 kOhm source | systematic | 2.36 nA x 10 kOhm | ff, 85 C, 3.6 V | 0.024 | 0.03 |
+| Crosstalk from an off pin, 1 Vpp at 1 MHz | systematic | -90.4 dB: 30 uVpp | ss | 0.015 (peak) | 0.02 |
+| Supply ripple, 10 mVpp at 1 MHz | systematic | 35.1 dB: 0.18 mVpp | ff, cm VDD-0.2 V | 0.088 (peak) | 0.11 |
+| Systematic terms, added | | | | 0.271 | 0.34 |
+| **Total at 1 sigma** | | | | **2.14** | **2.65** |
+| **Total at 3 sigma** | | | | **5.87** | **7.29** |
 
-The untrimmed offset is larger than 1 LSB: 1.30 mV sigma is 1.6 LSB, so one part in a few hundred is
-off by 3.9 mV (4.8 LSB) or more, and ZEBIN has no trim to take it out. It meets the specification's
+The untrimmed offset is larger than 1 LSB: 1.39 mV sigma is 1.7 LSB, so one part in a few hundred is
+off by 4.2 mV (5.2 LSB) or more, and ZEBIN has no trim to take it out. It meets the specification's
 limit of 2.5 mV sigma with margin, but if you need better than about 5 LSB of absolute accuracy,
 calibrate the offset in the system, for example by converting a known voltage through a spare pin.
 Such a calibration removes the offset at one common mode only: the offset moves with the common
-mode, and jumps by 1.54 mV sigma where the input stage hands over from the p pair to the n pair near
-VDD-1.0 V, so that step stays as a local error in the transfer curve.
+mode, and jumps by 1.24 mV sigma where the input stage hands over from the p pair to the n pair near
+VDD-0.95 V, so that step stays as a local error in the transfer curve.
 
 The budget counts the step beside the offset, which is pessimistic for one conversion: the offset at
-any one input is the offset sigma alone (1.14 mV at the hand-over itself), and the step matters when
-you compare conversions on either side of the hand-over. Without the step the total is 1.43 mV (1.8
-LSB) at 1 sigma and 4.03 mV (5.0 LSB) at 3 sigma. The systematic terms overlap: the scan's error at
-rdy already holds the nominal circuit's offset and its own pin's leakage at that corner, so adding
-leakage again counts it twice. All the systematic terms together stay below 0.2 LSB; the random
-offset decides the budget.
+any one input is the offset sigma alone, and the step matters when you compare conversions on either
+side of the hand-over. The noise is the buffer's own, integrated to ten times its closed-loop
+bandwidth; the ADC's sampling capacitor sees it once a conversion, and averaging conversions reduces
+it where the offset terms stay. Its row is unmet (at most 120 uV rms is half the 12-bit quantisation
+noise): the figure here is the one measured. The systematic terms overlap: the scan's error at rdy
+already holds the nominal circuit's offset and its own pin's leakage at that corner, so adding
+leakage again counts it twice. The supply term assumes 10 mVpp of 1 MHz ripple on VDD; at 1 kHz the
+rejection is 96 dB or more, and 10 mVpp leaves under 0.2 uVpp.
 
-Not in the budget: noise (ngspice's devices are silent in a transient, and no .noise run was made
-for this page), the ADC's own errors, and sources above 10 kOhm (leakage error grows with the
+Not in the budget: the ADC's own errors, and sources above 10 kOhm (leakage error grows with the
 source: 5 nA, the leakage limit, through 100 kOhm would be 0.5 mV).
