@@ -458,3 +458,5 @@ at ss, but 65.7 % at ff: the model's four steps take 339-393 ns where the transi
 ns. On the first CI run with the matched core (phase margin 48.9 deg at ff) it was 53.9-77.1 %.
 Cause: not found yet; the fitted loop at ff (GBW 5.67 MHz, its zero and poles) is the first
 suspect. The row stays in signoff/pending with its attempts.
+The CI run on 9be3d67 (compensation Rz 7.5 kOhm, Cc 4.13 pF) gave 14.6 / 12.1 / 64.8 % at tt / ss /
+ff: met at tt and ss, still unmet at ff.
