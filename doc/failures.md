@@ -385,10 +385,10 @@ unknown. The row stands unmet at all three corners.
 ## 2026-12-24 model bench: no figure at ss_3v0_m40; the command ran past its 8 minutes
 Cause: the flip block, run with the default trapezoidal integration, took 389 s at ss (23637
 points), against 32 s at tt and 4 s at ff. Fix: model/blocks/flip.sp runs with gear and reltol=1e-4
-like the other blocks; a hand run of the same ss deck then took 5 s (4162 points).
+like the other blocks; a lone ngspice run of the same ss deck then took 5 s (4162 points).
 
 ## 2026-12-24 model bench: four rules tried and dropped while the up steps settle late at tt
-These were scratch runs of the model on one tt fit, with the new parameters set by hand. The output
+These were scratch runs of the model on one tt fit, with the new parameters written into the deck. The output
 stage was modelled as its own nodes (X, Cc behind the 5.21 kOhm nulling resistor, OUT at 5.32 pF,
 and the follower and driver as one device fitted within 1 % from 6 to 200 uA) with one lumped pole
 ahead of X. This gave 55.9 % without the summing mirror and 20.6 % with it. X moved as the
@@ -460,3 +460,12 @@ Cause: not found yet; the fitted loop at ff (GBW 5.67 MHz, its zero and poles) i
 suspect. The row stays in signoff/pending with its attempts.
 The CI run on 9be3d67 (compensation Rz 7.5 kOhm, Cc 4.13 pF) gave 14.6 / 12.1 / 64.8 % at tt / ss /
 ff: met at tt and ss, still unmet at ff.
+
+## 2026-12-24 signoff/zebin.toml: offset_nominal held a signed offset to an upper limit alone
+The row reads offset.vos_mv, OUT minus the source, which is negative at every common mode (-3.2 to
+-3.6 uV); with max = 2.5 and no lower limit, a systematic offset of -5 mV would have printed as
+met. Cause: the row copied the sigma row's one-sided limit, where the figure is a sigma and cannot
+be negative. Fix: min = -2.5 beside max = 2.5; `signoff sim signoff/zebin.toml offset --corner tt`
+then printed -3.64 uV at VDD/2 within both. The other rows' figures, read in the README's bench
+table and, where a sign could enter, in the lines that compute them (scan, leak, vcore_off, gm and
+the two HBM oxide benches), are each a magnitude, a peak or a one-sided quantity.
