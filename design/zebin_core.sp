@@ -2,7 +2,7 @@
 .subckt zebin_core INP INM IA IB VDD VSS VBN VBNC VBP VBPC VBNP
 
 * sink the n pair's tail
-XTN1 TNC VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3     $ 3 units, 15 uA
+XTN1 TNC VBN VSS VSS sg13_hv_nmos w=30u l=5u ng=3     $ 3 units, 15 uA; Vds 21 mV over Vdsat at ss (make op)
 XTN2 TN VBNC TNC VSS sg13_hv_nmos w=15u l=1u ng=3     $ cascode: tail within ~1% over cm
 
 * steer the n pair

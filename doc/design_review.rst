@@ -182,7 +182,9 @@ of the CI run named in the README's results unless a row names another run; "sch
      - serious
      - VBNF holds IA and IB near 1.0 V; the output source's cascode replica XO7 resized; every
        signal-path device saturated at the three corners and common modes, except the output
-       source's cascode XO5 at OUT = VDD-0.2 V, whose stack has only 0.2 V (stated beside it)
+       source's cascode XO5 at OUT = VDD-0.2 V, whose stack has only 0.2 V (stated beside it). The
+       least margin, `make op` on 31319ab (schematic): 25 / 21 / 36 mV at tt / ss / ff, XTN1, the n
+       tail's sink under its cascode, at VDD/2
      - the operating-point record, `make op` (records/op.toml, outside CI; doc/failures.md)
    * - R25
      - Matching in the drawn core ended at the pairs; extracted coupling asymmetric (INP-DNM 6.16 fF
@@ -270,5 +272,5 @@ of the CI run named in the README's results unless a row names another run; "sch
        at ss). The first CI run with every new row still took 2132 s for signoff/zebin.toml: gm now
        reads its operating values from DC sweeps and one AC run a point on a 100 mV coarse grid,
        handover and offset are DC, settle and xtalk take steps of at most 5 ns (doc/failures.md);
-       no sample count cut
+       no sample count cut. The CI run on 31319ab took 1,005 s in all, signoff/zebin.toml 825 s
      - the CI log's bench-time report; README, CI budget

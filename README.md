@@ -68,60 +68,26 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 9be3d67 on 2026-12-24, with
-an empty HOME: exit 0 in 1,512 s (25.2 min) on 8 cores; signoff/zebin.toml took 1,253 s, signoff/zebin_schematic.toml 72 s, signoff/zebin_core.toml 122 s. signoff/zebin.toml **SIGNOFF OPEN**: every row met except those listed in
-signoff/pending (model_settling, noise, hbm_oxide_pos, hbm_oxide_neg), the four planted faults
-caught; signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml **SIGNOFF PASS** (DRC
-zero, LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. In
-signoff/zebin.toml the input stage is its **extracted** layout (capacitance only, with its n-wells'
-junctions added) and every other block its **schematic**; signoff's table calls such a row "met on
-the schematic" because not every block is drawn. The model rows come from the real-number **model**
-(parameters fitted at that corner from block runs of the same netlists), the logic rows from the RTL
-in Icarus and from the routed logic. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap wcs); ff 3.6
-V 85 C (res, cap bcs).
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 31319ab on 2026-12-24, with
+../shared beside it and an empty HOME: exit 0 in 1,005 s (16.8 min) on 8 cores; signoff/zebin.toml
+took 825 s, signoff/zebin_schematic.toml 50 s, signoff/zebin_core.toml 77 s, and each configuration's
+lock check passed against the locked limits. signoff/zebin.toml **SIGNOFF OPEN**: every row met
+except those listed in signoff/pending (model_settling, noise, hbm_oxide_pos, hbm_oxide_neg), the
+four planted faults caught; signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml
+**SIGNOFF PASS** (DRC zero, LVS matched, the planted layout fault caught). Only SIGNOFF PASS is
+signed off. Every row's figure equals, to the digit printed, that of the CI run on 9be3d67 (the same
+circuit; exit 0 in 1,512 s), which the datasheet and the records name.
 
-| Row | Limit | Worst value | Where | Range | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.39 mV | tt, cm = VDD-0.2 | 1.16 to 1.39 | extracted core | met |
-| Input offset sigma, schematic (offset_sigma_schematic) | <= 2.5 mV | 1.34 mV | tt, cm = VDD-0.2 | 0.92 to 1.34 | schematic | met |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.97 % | ff | 5.47 (tt) to 8.97 | extracted core | met |
-| gm ripple, schematic (gm_ripple_schematic) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | schematic | met |
-| gm ripple of the drawn core alone (core_gm_ripple) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | extracted core | met |
-| Settling of 0.5 V steps to 0.5 mV, 5 pF | <= 1000 ns | 504 ns | ss | 374 to 504 | extracted core | met |
-| Phase margin into 5 pF, three cm | >= 55 deg | 61.9 deg | ff, cm = VDD-0.2 | 61.9 to 81.1 | extracted core | met |
-| Pad leakage, 85 C, 3.6 V, channel off and on | <= 5 nA | 2.36 nA | ff | 0.19 to 2.36 | extracted core | met |
-| Supply current at typical, worst cm | <= 250 uA | 236 uA | tt | (tt only) | extracted core | met |
-| Model against transistors, settling (model_settling) | <= 15 % | 64.8 % | ff | 12.1 (ss) to 64.8 | model | unmet (pending) |
-| HBM +1 kV: node above VDD | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core | met |
-| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | -0.68 to -0.76 | extracted core | met |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -90.4 dB | ss | -90.41 to -90.40 | extracted core with estimated route coupling | met |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -83.4 dB | ss | -97.3 (ff) to -83.4 | model | met |
-| Whole circuit scanned by the logic, at tt (function_tt) | <= 0.8 mV | 0.081 mV | tt | - | extracted core | met |
-| Whole circuit scanned by the logic, every corner (function) | <= 0.8 mV | 0.144 mV | ss | 0.081 to 0.144 | extracted core | met |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 2.68 us | ss, 1 us ramp | 0 to 2.68 | extracted core | met |
-| Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL and model | met |
-| Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL | met |
-| Logic flow: routing violations (flow_violations) | 0 | 0 | stock flow | - | routed logic | met |
-| Logic flow: worst slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold) | slow_1p08V_125C | - | routed logic | met |
-| Logic flow: worst slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold) | fast_1p32V_m40C | - | routed logic | met |
-| Project: offset sigma at the hand-over (30 samples a corner) | <= 2.5 mV | 1.22 mV | ss | 1.10 to 1.22 | extracted core | met |
-| Project, printed: offset step across the hand-over, sigma | (2.5 mV) | 1.24 mV | ff | 1.15 to 1.24 | extracted core | printed |
-| Project, printed: offset without mismatch, three cm (offset_nominal) | (2.5 mV) | -3.6 uV (-3.2 to -3.6 over the three cm) | tt | - | extracted core | printed |
-| Project: settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 479 ns | ss | 366 to 479 | extracted core | met |
-| Project: settling of steps ending 20 and 50 mV past each cell's hand-over (settling_near_handover) | <= 1000 ns | 859 ns | ss | 440 to 859 | extracted core | met |
-| Project: the same, 6 mismatch samples at ss (settling_near_handover_mismatch) | <= 1000 ns | 935 ns | ss, sample 6 | 679 to 935 | extracted core | met |
-| Project: gm ripple, each of 10 mismatch samples | <= 15 % | 9.83 % | tt, sample 6 | 3.54 to 9.83 | extracted core | met |
-| Project: break-before-make gap (scan.bbm_ns) | >= 1 ns | 17.4 ns | ss | 17.4 to 18.1 | extracted core | met |
-| Project: break-before-make, 10 mismatch samples (bbm) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic | met |
-| Project: pin current with VCORE absent (vcore_off) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core | met |
-| Project: channel open after VCORE is lost (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.71 to 0.83 | extracted core | met |
-| Project: scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.145 mV | ss at 3.6 V | - | extracted core | met |
-| Project: loop gain-bandwidth from the model bench's block run (model_gbw) | 3.7 to 9 MHz | 4.17 MHz | ss | 4.17 to 5.67 | extracted core | met |
-| Project: output noise, 1 Hz to 10 x closed-loop bandwidth (noise) | <= 120 uV | 179 uV | ff | 134 to 179 | extracted core | unmet (pending) |
-| Project: supply rejection at 1 kHz (psrr_1khz) | >= 60 dB | 96.2 dB | ff, cm = VDD-0.2 | 96.2 to 106.2 | extracted core | met |
-| Project: supply rejection at 1 MHz (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm = VDD-0.2 | 35.1 to 53.3 | extracted core | met |
-| Project: HBM +1 kV, supply that cannot sink, worst gate oxide (hbm_oxide_pos) | <= 3.3 V | 8.16 V | tt | 8.05 to 8.16 (ff not run) | extracted core | unmet (pending) |
-| Project: HBM -1 kV, supply that cannot sink, worst gate oxide (hbm_oxide_neg) | <= 3.3 V | 4.27 V | ff | 3.76 to 4.27 | extracted core | unmet (pending) |
+In signoff/zebin.toml the input stage is its **extracted** layout (capacitance only, with its
+n-wells' junctions added) and every other block its **schematic**; signoff's table calls such a row
+"met on the schematic" because not every block is drawn. The model rows come from the real-number
+**model** (parameters fitted at that corner from block runs of the same netlists), the logic rows
+from the RTL in Icarus and from the routed logic. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (res, cap
+wcs); ff 3.6 V 85 C (res, cap bcs).
+
+Each row's limit, worst value and corner, its range over the corners and its netlist are in the
+datasheet's Results (doc/datasheet.md), with the figures that have no row (supply current at ff and
+ss, the loop's unity-gain frequency, the model's slew).
 
 The model's parameters at each corner, as the model bench prints them (block runs of that corner,
 extracted core; the bench prints about sixty). They come from `signoff sim signoff/zebin.toml model
@@ -157,16 +123,6 @@ project's script measures every point and every pair (tests/test_rules.py holds 
 `make caps` (same run) prints each matched pair's extracted capacitance: every pair matched to
 ground and to each other, and three cross-couplings outside 10 % or 0.5 fF (signoff/pending).
 
-Supply current over corners (not a row outside typical): 312 uA at ff, 3.6 V, 85 C and 176 uA at
-ss, 3.0 V, -40 C (`signoff sim signoff/zebin.toml idd --corner CORNER` outside CI on 9be3d67's
-circuit, extracted core); 301 uA at ff, 3.0 V, 85 C in the crossings record. The datasheet's maximum
-is 312 uA.
-
-Other figures from the same run (printed by the benches, no row): loop unity-gain frequency 4.8 to
-6.4 MHz; input-stage gm 126.1 uS mean at tt. The model's slew block reads 2.8 to 3.2 V/us at tt and
-2.2 to 2.5 V/us at ss, below the architecture's plan of 4.5 and 3 V/us (design review R4); the
-settling and scan rows hold.
-
 `make crossings` (doc/crossings.md) ran each block's shortest bench at the seven crossing corners
 on 9be3d67's circuit, 77 runs in 16 min on 3 cores, zebin_core extracted and the other blocks
 schematic, without mismatch: every row held except supply_current, 301 uA at ff, 3.0 V, 85 C, a row
@@ -178,36 +134,45 @@ The model's long records (doc/model_records.md) are make targets outside CI.
 
 ## CI budget
 
-CPU seconds of each bench in the CI run above (the bench-time report that `make test` prints after
-each configuration; ngspice on one thread a run), with the row or rows that each bench serves:
+Seconds of each bench in the CI run above, from the bench-time report that `make test` prints after
+each configuration (ngspice on one thread a deck run, the whole command for a command bench), with
+the rows that each bench serves. signoff/zebin.toml:
 
-| Bench | CPU s | Rows |
+| Bench | Seconds (runs) | Rows |
 |---|---|---|
-| handover | 1076 (90 runs) | handover_offset, handover_step |
-| gm | 1037 (13 runs) | gm_ripple, gm_ripple_mismatch |
-| scan | 705 | function_tt, function, break_before_make, function_rails_ss |
-| model | 575 | model_settling, model_gbw |
-| settle | 525 | settling, settling_handover, settling_near_handover, settling_near_handover_mismatch |
-| thd | 488 | thd |
-| offset | 278 | offset_sigma, offset_nominal |
-| hbm_src_neg | 251 | hbm_oxide_neg |
-| leak | 241 | leakage |
-| hbm_neg | 226 | hbm_low |
-| startup | 215 | startup |
-| hbm_pos | 210 | hbm_high |
-| hbm_src_pos | 172 | hbm_oxide_pos |
-| xtalk | 158 | crosstalk |
-| bbm | 150 | break_before_make_mismatch |
-| ctrl_bench | 145 | logic_bench |
-| flow | 74 | flow_violations, flow_slack_slow, flow_slack_fast |
-| vcore_brownout | 59 | vcore_brownout |
-| vcore_off | 41 | vcore_absent |
-| noise | 25 | noise |
-| idd | 23 | supply_current |
-| pm | 22 | phase_margin |
-| psrr | 20 | psrr_1khz, psrr_1mhz |
+| handover | 812.8 (90 runs) | handover_offset, handover_step |
+| gm | 754.4 (13 runs) | gm_ripple, gm_ripple_mismatch |
+| scan | 508.1 (4 runs) | function_tt, function, break_before_make, function_rails_ss |
+| settle | 373.4 (9 runs) | settling, settling_handover, settling_near_handover, settling_near_handover_mismatch |
+| model | 354.1 (3 runs) | model_settling, model_gbw |
+| thd | 324.8 (3 runs) | thd |
+| hbm_src_neg | 162.8 (3 runs) | hbm_oxide_neg |
+| offset | 162.5 (93 runs) | offset_sigma, offset_nominal |
+| startup | 147.1 (6 runs) | startup |
+| hbm_neg | 146.5 (3 runs) | hbm_low |
+| leak | 136.1 (3 runs) | leakage |
+| hbm_pos | 126.7 (3 runs) | hbm_high |
+| hbm_src_pos | 109.0 (2 runs) | hbm_oxide_pos |
+| bbm | 107.9 (10 runs) | break_before_make_mismatch |
+| xtalk | 104.7 (3 runs) | crosstalk |
+| ctrl_bench | 87.1 (1 run) | logic_bench |
+| flow | 60.0 (1 run) | flow_violations, flow_slack_slow, flow_slack_fast |
+| vcore_brownout | 38.8 (3 runs) | vcore_brownout |
+| vcore_off | 27.1 (3 runs) | vcore_absent |
+| noise | 16.9 (3 runs) | noise |
+| idd | 13.1 (1 run) | supply_current |
+| psrr | 12.6 (9 runs) | psrr_1khz, psrr_1mhz |
+| pm | 11.7 (9 runs) | phase_margin |
+| ctrl_reset | 0.0 (1 run) | logic_reset |
 
-ctrl_reset (logic_reset) was not among the lines kept from that report; run alone at tt it takes 1.4 CPU s. The four planted faults took 365 s of the run's wall time, and signoff/zebin.toml 1,253 s in all. The two long benches, handover and gm, are the first to slim when a bench is added: handover runs 30 samples at each corner for two rows, gm runs its sweep on 10 mismatch samples besides the three corners.
+signoff/zebin_schematic.toml: offset 136.2 s (90 runs), gm 85.7 s (3 runs), for
+offset_sigma_schematic and gm_ripple_schematic. signoff/zebin_core.toml: gm 174.7 s (3 runs) for
+core_gm_ripple of the drawn core alone (its own configuration re-runs the gm sweep on the extracted
+core). The four planted faults took 221 s of signoff/zebin.toml's 825 s wall time. signoff/zebin.toml's
+bench seconds sum to 4,598 s against its spec check's 604 s of wall time: 7.6 runs at a time on
+average. The two long benches, handover and gm, are the first to slim when a bench is added:
+handover runs 30 samples at each corner for two rows, gm its sweep on 10 mismatch samples besides
+the three corners.
 
 ## Benches
 
@@ -271,7 +236,7 @@ device's margin to saturation at the three corners and common modes, schematic),
 thd-mismatch` the model's THD over 10 fixed-seed mismatch samples (doc/model_records.md); both run
 outside CI. `make crossings` runs each block's shortest bench at every crossing corner
 outside CI and writes doc/crossings.md; `make corners` runs every bench at every corner; `make ctrl`
-runs the logic's two Icarus benches and `make flow` its flow by hand; `make curves` runs the benches
+runs the logic's two Icarus benches and `make flow` its flow alone; `make curves` runs the benches
 behind the datasheet's curves and draws them.
 
 ## Tools the project needs

@@ -64,50 +64,54 @@ specification sets at typical only (the record "ZEBIN crossings", made by `make 
 Every figure is from the CI run (`make test`) on commit 9be3d67 unless its row says otherwise, and is
 the worst over the corners and common modes of its row. "Extracted core" means zebin_core from its
 extracted layout (capacitance only, with its n-wells' junctions) and every other block from its
-schematic; "schematic" means every block from its schematic. Rows marked unmet miss their limit and
-stand in signoff/pending with their reasons.
+schematic; "schematic" means every block from its schematic. Range is the lowest to the highest
+value over the row's corners, common modes or samples, in the Value's unit. The printed name is the row's
+name in signoff's output and in signoff/pending. Rows marked unmet miss their limit and stand in
+signoff/pending with their reasons. The CI run on 31319ab, the same circuit, printed every figure
+here again to the last digit shown.
 
-| Row | Limit | Value | Where | Netlist |
-|---|---|---|---|---|
-| Input offset sigma, worst cm (30 samples a cm) | <= 2.5 mV | 1.39 mV | tt, cm VDD-0.2 V | extracted core |
-| Input offset sigma, schematic | <= 2.5 mV | 1.34 mV | tt, cm VDD-0.2 V | schematic |
-| Input offset without mismatch, three cm (printed) | (2.5 mV) | -3.6 uV (-3.2 to -3.6 over the three cm) | tt | extracted core |
-| Offset sigma at the hand-over cm (30 samples a corner) | <= 2.5 mV | 1.22 mV | ss | extracted core |
-| Offset step across the hand-over, sigma (printed) | (2.5 mV) | 1.24 mV | ff | extracted core |
-| gm ripple, cm 0.1 V to VDD-0.1 V | <= 15 % | 8.97 % | ff | extracted core |
-| gm ripple, schematic | <= 15 % | 8.97 % | ff | schematic |
-| gm ripple, each of 10 mismatch samples | <= 15 % | 9.83 % | tt, sample 6 | extracted core |
-| Settling of 0.5 V steps to 0.5 mV | <= 1000 ns | 504 ns | ss | extracted core |
-| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V | <= 1000 ns | 479 ns | ss | extracted core |
-| Settling of steps that end 20 and 50 mV past each cell's hand-over, both ways | <= 1000 ns | 859 ns | ss (440 ns tt) | extracted core |
-| The same, 6 mismatch samples at ss | <= 1000 ns | 935 ns | ss, sample 6 | extracted core |
-| Phase margin into 5 pF, three cm | >= 55 deg | 61.9 deg | ff, cm VDD-0.2 V | extracted core |
-| Loop gain-bandwidth, from the model bench's block run | 3.7 to 9 MHz | 4.17 MHz | ss (4.76 MHz tt, 5.67 MHz ff) | extracted core |
-| Output noise, 1 Hz to 10 times the closed-loop bandwidth, worst cm (unmet) | <= 120 uV rms | 179 uV rms | ff (157 tt, 134 ss) | extracted core |
-| Supply rejection at 1 kHz, three cm | >= 60 dB | 96.2 dB | ff, cm VDD-0.2 V | extracted core |
-| Supply rejection at 1 MHz, three cm | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | extracted core |
-| Pad leakage, channel off and on | <= 5 nA | 2.36 nA | ff, 85 C, 3.6 V | extracted core |
-| Pin current with VCORE absent | <= 5 nA | 1.54 nA | ff | extracted core |
-| Channel open after VCORE is lost (VCORE falls in 1 us) | <= 10 us | 0.83 us | ff | extracted core |
-| Supply current at typical, worst cm | <= 250 uA | 236 uA | tt | extracted core |
-| HBM +1 kV: node above VDD (supply through its pad and bond wire) | <= 1.0 V | 0.88 V | ss | extracted core |
-| HBM -1 kV: node below VSS | >= -1.0 V | -0.76 V | ss | extracted core |
-| HBM +1 kV, supply that cannot sink: worst gate-oxide voltage (unmet; ff not run) | <= 3.3 V | 8.16 V | tt (8.05 V ss) | extracted core |
-| HBM -1 kV, supply that cannot sink: worst gate-oxide voltage (unmet) | <= 3.3 V | 4.27 V | ff (4.02 V tt, 3.76 V ss) | extracted core |
-| Whole circuit scanned by the logic, error at rdy | <= 0.8 mV | 0.081 mV | tt | extracted core |
-| Whole circuit scanned by the logic, error at rdy, every corner | <= 0.8 mV | 0.144 mV | ss | extracted core |
-| Scan with rail pins at ss, -40 C, 3.6 V | <= 0.8 mV | 0.145 mV | ss, 3.6 V | extracted core |
-| Break-before-make gap in the scan | >= 1 ns | 17.4 ns | ss | extracted core |
-| Break-before-make gap, 10 mismatch samples | >= 1 ns | 18.06 ns | tt, sample 4 | schematic (level shifters and switches alone) |
-| Start-up after a 1 us or 100 us supply ramp | <= 10 us | 2.68 us | ss, 1 us ramp | extracted core |
-| Stretch: crosstalk, off pin 1 Vpp 1 MHz | <= -66 dB | -90.4 dB | ss | extracted core, estimated route coupling |
-| Model against transistors, settling (unmet) | <= 15 % | 64.8 % | ff (14.6 % tt, 12.1 % ss) | model, fitted from extracted-core block runs |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 | <= -60 dB | -83.4 dB | ss (-93.5 dB tt) | model, fitted from extracted-core block runs |
-| Logic: failures of its self-checking bench | 0 | 0 | Icarus, the model at tt | RTL with the model |
-| Logic: unknown outputs after reset | 0 | 0 | Icarus | RTL |
-| Logic flow: routing violations | 0 | 0 | stock OpenROAD flow, 50 MHz | routed logic |
-| Logic flow: worst slack at the slow corner, 5 % derate | >= 0 ns | 0.336 ns (hold; setup 10.97 ns) | slow_1p08V_125C | routed logic |
-| Logic flow: worst slack at the fast corner, 5 % derate | >= 0 ns | 0.113 ns (hold; setup 11.46 ns) | fast_1p32V_m40C | routed logic |
+| Row (printed name) | Limit | Value | Where | Range | Netlist |
+|---|---|---|---|---|---|
+| Input offset sigma, worst cm (30 samples a cm) (offset_sigma) | <= 2.5 mV | 1.39 mV | tt, cm VDD-0.2 V | 1.16 to 1.39 | extracted core |
+| Input offset sigma, schematic (offset_sigma_schematic) | <= 2.5 mV | 1.34 mV | tt, cm VDD-0.2 V | 0.92 to 1.34 | schematic |
+| Input offset without mismatch, three cm (printed) (offset_nominal) | (-2.5 to 2.5 mV) | -3.6 uV | tt, cm VDD/2 | -3.6 to -3.2 uV | extracted core |
+| Offset sigma at the hand-over cm (30 samples a corner) (handover_offset) | <= 2.5 mV | 1.22 mV | ss | 1.10 to 1.22 | extracted core |
+| Offset step across the hand-over, sigma (printed) (handover_step) | (2.5 mV) | 1.24 mV | ff | 1.15 to 1.24 | extracted core |
+| gm ripple, cm 0.1 V to VDD-0.1 V (gm_ripple) | <= 15 % | 8.97 % | ff | 5.47 (tt) to 8.97 | extracted core |
+| gm ripple, schematic (gm_ripple_schematic) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | schematic |
+| gm ripple of the drawn core alone (core_gm_ripple) | <= 15 % | 8.97 % | ff | 5.47 to 8.97 | extracted core |
+| gm ripple, each of 10 mismatch samples (gm_ripple_mismatch) | <= 15 % | 9.83 % | tt, sample 6 | 3.54 to 9.83 | extracted core |
+| Settling of 0.5 V steps to 0.5 mV (settling) | <= 1000 ns | 504 ns | ss | 374 to 504 | extracted core |
+| Settling across the hand-over, VDD-0.7 V to VDD-1.2 V (settling_handover) | <= 1000 ns | 479 ns | ss | 366 to 479 | extracted core |
+| Settling of steps that end 20 and 50 mV past each cell's hand-over, both ways (settling_near_handover) | <= 1000 ns | 859 ns | ss (440 ns tt) | 440 to 859 | extracted core |
+| The same, 6 mismatch samples at ss (settling_near_handover_mismatch) | <= 1000 ns | 935 ns | ss, sample 6 | 679 to 935 | extracted core |
+| Phase margin into 5 pF, three cm (phase_margin) | >= 55 deg | 61.9 deg | ff, cm VDD-0.2 V | 61.9 to 81.1 | extracted core |
+| Loop gain-bandwidth, from the model bench's block run (model_gbw) | 3.7 to 9 MHz | 4.17 MHz | ss (4.76 MHz tt, 5.67 MHz ff) | 4.17 to 5.67 | extracted core |
+| Output noise, 1 Hz to 10 times the closed-loop bandwidth, worst cm (unmet) (noise) | <= 120 uV rms | 179 uV rms | ff (157 tt, 134 ss) | 134 to 179 | extracted core |
+| Supply rejection at 1 kHz, three cm (psrr_1khz) | >= 60 dB | 96.2 dB | ff, cm VDD-0.2 V | 96.2 to 106.2 | extracted core |
+| Supply rejection at 1 MHz, three cm (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | 35.1 to 53.3 | extracted core |
+| Pad leakage, channel off and on (leakage) | <= 5 nA | 2.36 nA | ff, 85 C, 3.6 V | 0.19 to 2.36 | extracted core |
+| Pin current with VCORE absent (vcore_absent) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core |
+| Channel open after VCORE is lost (VCORE falls in 1 us) (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.71 to 0.83 | extracted core |
+| Supply current at typical, worst cm (supply_current) | <= 250 uA | 236 uA | tt | tt only | extracted core |
+| HBM +1 kV: node above VDD (supply through its pad and bond wire) (hbm_high) | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core |
+| HBM -1 kV: node below VSS (hbm_low) | >= -1.0 V | -0.76 V | ss | -0.76 to -0.68 | extracted core |
+| HBM +1 kV, supply that cannot sink: worst gate-oxide voltage (unmet; ff not run) (hbm_oxide_pos) | <= 3.3 V | 8.16 V | tt (8.05 V ss) | 8.05 to 8.16 | extracted core |
+| HBM -1 kV, supply that cannot sink: worst gate-oxide voltage (unmet) (hbm_oxide_neg) | <= 3.3 V | 4.27 V | ff (4.02 V tt, 3.76 V ss) | 3.76 to 4.27 | extracted core |
+| Whole circuit scanned by the logic, error at rdy (function_tt) | <= 0.8 mV | 0.081 mV | tt | tt only | extracted core |
+| Whole circuit scanned by the logic, error at rdy, every corner (function) | <= 0.8 mV | 0.144 mV | ss | 0.081 to 0.144 | extracted core |
+| Scan with rail pins at ss, -40 C, 3.6 V (function_rails_ss) | <= 0.8 mV | 0.145 mV | ss, 3.6 V | one corner | extracted core |
+| Break-before-make gap in the scan (break_before_make) | >= 1 ns | 17.4 ns | ss | 17.4 to 18.1 | extracted core |
+| Break-before-make gap, 10 mismatch samples (break_before_make_mismatch) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic (level shifters and switches alone) |
+| Start-up after a 1 us or 100 us supply ramp (startup) | <= 10 us | 2.68 us | ss, 1 us ramp | 0 to 2.68 | extracted core |
+| Stretch: crosstalk, off pin 1 Vpp 1 MHz (crosstalk) | <= -66 dB | -90.4 dB | ss | -90.41 to -90.40 | extracted core, estimated route coupling |
+| Model against transistors, settling (unmet) (model_settling) | <= 15 % | 64.8 % | ff (14.6 % tt, 12.1 % ss) | 12.1 (ss) to 64.8 | model, fitted from extracted-core block runs |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -83.4 dB | ss (-93.5 dB tt) | -97.3 (ff) to -83.4 | model, fitted from extracted-core block runs |
+| Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL with the model |
+| Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL |
+| Logic flow: routing violations (flow_violations) | 0 | 0 | stock OpenROAD flow, 50 MHz | - | routed logic |
+| Logic flow: worst slack at the slow corner, 5 % derate (flow_slack_slow) | >= 0 ns | 0.336 ns (hold; setup 10.97 ns) | slow_1p08V_125C | - | routed logic |
+| Logic flow: worst slack at the fast corner, 5 % derate (flow_slack_fast) | >= 0 ns | 0.113 ns (hold; setup 11.46 ns) | fast_1p32V_m40C | - | routed logic |
 
 The crosstalk figure covers the IP alone: the T-switches, the bus and an estimated coupling of the
 routes inside the IP (two hand-entered capacitors until the top level is drawn and extracted). Coupling
