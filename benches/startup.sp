@@ -29,18 +29,21 @@ tran 10n $&te_s
 * check that the reference started, 20 ns before the end
 let tm_s = te_s - 20n
 meas tran vbn_v find v(x1.xb.vbn) at=tm_s
+* A reference left in its zero-current state never settles: give the window as the time, a lower
+* bound that fails the row, so that a missing start-up reads as a miss and not as a crash.
 if vbn_v < 0.5
-  echo "log: the reference did not start; no figure"
-  quit 1
-end
-* find the last exit from the 0.5 mV band about the final OUT
-meas tran ofin find v(out) at=tm_s
-let eb = abs(v(out) - ofin)
-meas tran tlast when eb=0.5m cross=last
-let ts = (tlast - tr_s)*1e6
-if ts < 0
-  echo "log: OUT was within 0.5 mV before the ramp ended"
-  let ts = 0
+  echo "log: the reference did not start; t_us is the window after the ramp, a lower bound"
+  let ts = (te_s - tr_s)*1e6
+else
+  * find the last exit from the 0.5 mV band about the final OUT
+  meas tran ofin find v(out) at=tm_s
+  let eb = abs(v(out) - ofin)
+  meas tran tlast when eb=0.5m cross=last
+  let ts = (tlast - tr_s)*1e6
+  if ts < 0
+    echo "log: OUT was within 0.5 mV before the ramp ended"
+    let ts = 0
+  end
 end
 echo "t_us = $&ts"
 .endc
