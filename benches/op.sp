@@ -63,6 +63,7 @@ foreach k 1 2 3
     let vdss = @n.xb.{$d}[vdss]
     let m = (vds - vdss)*1000
     let iu = ids*1e6
+    let gmid = abs(@n.xb.{$d}[gm]) / (ids + 1e-15)
     let judged = 1
     set reg = sat
     if m < 0
@@ -88,12 +89,19 @@ foreach k 1 2 3
       set reg = "$reg, not judged"
       let judged = 0
     end
-    echo "log: cm $cmv V $d ids $&iu uA vds $&vds V vdsat $&vdss V margin $&m mV $reg"
+    echo "log: cm $cmv V $d ids $&iu uA gm/id $&gmid /V vds $&vds V vdsat $&vdss V margin $&m mV $reg"
     if judged = 1 and m < $worst
       set worst = $&m
       set worst_at = "$d at cm $cmv V"
     end
-  end
+  end  * read each selection cell's losing drain under its winner
+  let dap = v(xb.xcore.dap)
+  let dan = v(xb.xcore.dan)
+  let dbp = v(xb.xcore.dbp)
+  let dbn = v(xb.xcore.dbn)
+  let drop_a = abs(dap - dan)
+  let drop_b = abs(dbp - dbn)
+  echo "log: cm $cmv V drains DAP $&dap DAN $&dan DBP $&dbp DBN $&dbn V; loser under winner A $&drop_a V, B $&drop_b V"
 end
 echo "log: worst margin at $worst_at"
 echo "worst_margin_mv = $worst"

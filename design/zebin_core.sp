@@ -61,16 +61,17 @@ XWA5 IA GA VSS VSS sg13_hv_nmos w=3u l=8u
 * clamp branch A's losing drain near the winner's level
 * A losing drain fell into its sink's triode, 2 V under the winner, and climbed back only on the few
 * tenths of a uA between the inputs when the winner changed (doc/failures.md). Each clamp, a
-* follower from CLA, holds a losing drain 0.3 V under the winner (0.45 V at ss, where CLA meets VDD)
-* and sits 0.3 V under its threshold on the winning one, so it passes nothing into the branch.
+* follower from CLA, holds a losing drain 0.27-0.47 V under the winner at tt, 0.28-0.52 V at ff and
+* 0.48-0.63 V at ss, where CLA meets VDD (make op, schematic, the three common modes), and sits
+* under its threshold on the winning one, so it passes nothing into the branch.
 XWA7 VDD CLA DAP VSS sg13_hv_nmos w=2u l=1u     $ up to the tail's 15 uA into a starved loser's sink
 XWA8 VDD CLA DAN VSS sg13_hv_nmos w=2u l=1u
 
 * bias the clamps from a replica of the winning drain
 * CLA = the input's Vgs + the follower's + the clamp's, the first two at a quarter of their density:
 * that shortfall is the clamp's margin under the winner, and it tracks the winner over corners and cm.
-* XWA9 is in triode: CLA sits 0.21 V under VDD at tt and 0.04 V at ss, so it passes 2.3 uA at tt and
-* 0.7 uA at ss, and CLA follows VDD there. It biases the clamps only, not the signal path.
+* XWA9 is in triode at tt and ss: CLA sits 0.21 V under VDD at tt and 0.04 V at ss, so it passes
+* 2.3 uA at tt and 0.7 uA at ss, and CLA follows VDD there (saturated at ff: 0.58 V, 3.4 uA). It biases the clamps only, not the signal path.
 XWA9 CLA VBP VDD VDD sg13_hv_pmos w=5u l=5u     $ half unit, 2.5 uA
 XWA10 CLA CLA RA2 VSS sg13_hv_nmos w=2u l=1u    $ the clamps' Vgs
 XWA11 RA2 RA2 RA1 VSS sg13_hv_nmos w=10u l=1u   $ the follower's at a quarter of its 10 uA

@@ -12,11 +12,11 @@ XO10 NL NL VSS VSS sg13_hv_nmos w=10u l=5u            $ unit sink's diode
 * (PSRR 14.6 dB at 1 MHz, doc/failures.md). The follower puts X about 0.9 V above the driver's gate,
 * so the summing stage's NMOS cascode keeps its headroom at ff.
 XF VDD X G VSS sg13_hv_nmos w=20u l=1u ng=2           $ gm ~0.3 mS: its noise enters at X
-XFS G NL VSS VSS sg13_hv_nmos w=40u l=5u ng=4         $ 4 units, 20 uA: follower pole far above p2
+XFS G NL VSS VSS sg13_hv_nmos w=40u l=5u ng=4         $ 4 units, 20.8 uA at tt: follower pole far above p2
 
 * drive OUT from G
 * OUT rises as X falls (sign chain, design review R1).
-XO1 OUT G VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6      $ 50 uA at gm/ID ~12: p2 = gm/CL ~20 MHz
+XO1 OUT G VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6      $ 53 uA at gm/ID 16-17 (tt): p2 = gm/CL ~28 MHz
 
 * bias the source's mirror
 * Wide-swing cascode, the mirror image of a cascoded sink: the diode is taken at the cascode's drain
@@ -34,10 +34,10 @@ XO7 PCG PCG VDD VDD sg13_hv_pmos w=1.8u l=1u          $ 1.8u: XO4 and XO2 0.05-0
 XRF PB PBF VSS rppd w=0.5u l=200u                     $ ~100 kOhm
 XCF PBF VDD cap_cmim w=50u l=50u                      $ 3.75 pF
 
-* source 50 uA into OUT
+* source about 50 uA into OUT
 * At OUT = VDD-0.2 V, XO2 and XO5 share 0.2 V: XO2 stays saturated and XO5 enters triode
 * (0.03-0.06 V against Vdsat 0.09-0.17 V); the current holds within 1%.
-XO2 OP PBF VDD VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO4: 50 uA
+XO2 OP PBF VDD VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO4: 53.5 uA at tt
 XO5 OUT PCG OP VDD sg13_hv_pmos w=600u l=1u ng=20     $ 10 x XO6
 
 * compensate
