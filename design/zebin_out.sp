@@ -16,7 +16,7 @@ XFS G NL VSS VSS sg13_hv_nmos w=40u l=5u ng=4         $ 4 units, 20.8 uA at tt: 
 
 * drive OUT from G
 * OUT rises as X falls (sign chain, design review R1).
-XO1 OUT G VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6      $ 53 uA at gm/ID 16-17 (tt): p2 = gm/CL ~28 MHz
+XO1 OUT G VSS VSS sg13_hv_nmos w=72u l=0.6u ng=6      $ 53 uA at gm/ID 16 (tt): p2 = gm/CL ~28 MHz; L rated for a zap
 
 * bias the source's mirror
 * Wide-swing cascode, the mirror image of a cascoded sink: the diode is taken at the cascode's drain
