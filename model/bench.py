@@ -25,21 +25,18 @@ RSRC = 10.0e3      # ohm, the specification's pin source
 BAND = 0.5e-3      # V, the settle bench's band
 THD_DT = 0.5       # ns, the model's step in the sine run
 F_TAU = 1.0e6      # Hz, where the input delay is read
+KMAX = 6           # most poles the step fit tries
 # The settle bench's measured edges and final-value times, s
 STEPS = [(6.0e-6, 8.9e-6), (12.0e-6, 14.9e-6), (18.0e-6, 20.9e-6), (21.0e-6, 23.9e-6)]
+# The step block's 20 mV steps after them: (edge, final-value time, side)
+SMALL_STEPS = [(24.0e-6, 25.9e-6, "p"), (28.0e-6, 29.9e-6, "n")]
 # The slew block's edges: (edge, end of the window, side, direction)
 SLEWS = [(5.0e-6, 7.0e-6, "p", "up"), (7.0e-6, 9.0e-6, "p", "dn"),
          (15.0e-6, 17.0e-6, "n", "up"), (17.0e-6, 19.0e-6, "n", "dn")]
 # The slew block's 20 mV steps: (edge, side)
 SMALL = [(11.0e-6, "p"), (21.0e-6, "n")]
+SMALL_V = 20e-3      # V, their size
 SMALL_WIN = 400e-9   # s, the small step's window for the fit
-FLIP_T0 = 0.5e-6     # s, the flip block's step
-STARVE_T0 = 2.5e-6   # s, the flip block's starving pulse on INP, its start
-STARVE_T1 = 2.65e-6  # s, and its end
-FEED_T0 = 3.0e-6     # s, the start of the pulse that pushes INP over INM
-FEED_T1 = 3.15e-6    # s, and its end
-SLOPE_N = 1.3        # the cells' sink devices' slope factor in weak inversion
-K_Q = 8.617e-5       # V/K, Boltzmann's constant over the electron charge
 
 
 class BenchError(Exception):
@@ -86,12 +83,8 @@ class Runner:
         return os.path.join(self.folder, name)
 
 
-def block_runs(run, vdd, dynamics=True):
-    """Simulate the blocks at this corner and fit the model's parameters; return (params, figures).
-
-    Without dynamics, only the pin path, gm and the buffer's offset and loop are run and fitted; the
-    slew, the cells' and folds' transients and the loop's poles keep the model's defaults.
-    """
+def block_runs(run, vdd):
+    """Simulate the blocks at this corner and fit the model's parameters; return (params, figures)."""
     p = {"VDD": vdd, "RSRC": RSRC}
     fig = {}
 
@@ -103,6 +96,7 @@ def block_runs(run, vdd, dynamics=True):
     p.update(RESD=float(np.mean(resd)), GN_SW=sw["gn"], VTN_SW=sw["vtn"], GP_SW=sw["gp"],
              VTP_SW=sw["vtp"])
     fig["resd_kohm"] = p["RESD"] / 1e3
+    fig.update(gn_sw_us=sw["gn"] * 1e6, vtn_sw_v=sw["vtn"], gp_sw_us=sw["gp"] * 1e6, vtp_sw_v=sw["vtp"])
     fig["ron_kohm"] = float(np.interp(vdd / 2, v, rsw)) / 1e3
     fig["ron_max_kohm"] = float(np.max(rsw)) / 1e3
     fig["ron_fit_pct"] = sw["err"] * 100
@@ -130,6 +124,7 @@ def block_runs(run, vdd, dynamics=True):
         raise BenchError("buf: a common mode is missing from the log")
     vos_p, vos_n = fit.side_means(vos[:, 0], vos[:, 1], vho, margin=0.05)
     p.update(VOS_P=vos_p * 1e-3, VOS_N=vos_n * 1e-3)
+    fig.update(vos_p_uv=vos_p * 1e3, vos_n_uv=vos_n * 1e3)
     for name, val in zip(names, vos[:, 1]):
         fig[f"vos_{name}_uv"] = val * 1e3
     t_in = fit.input_tau(float(tau[1, 1]), F_TAU)
@@ -149,158 +144,31 @@ def block_runs(run, vdd, dynamics=True):
     p["CC"] = (cc_p + cc_n) / 2
     fig["gbw_mhz"] = gbw["mid"] / 1e6
     fig["cc_pf"] = p["CC"] * 1e12
-    if not dynamics:
-        p["STATIC"] = True
-        return p, fig
 
     # take the slew rates each way on each side
     run.deck("slew")
     d = fit.read_table(run.path("slew.dat"), 3, min_rows=100)
     for t0, t1, side, way in SLEWS:
-        sr = abs(fit.slew_rate(d[:, 0], d[:, 2], t0, t1, lo=0.2, hi=0.6))
+        sr = abs(fit.slew_rate(d[:, 0], d[:, 2], t0, t1, lo=0.2, hi=0.8))
         p[f"SR_{way.upper()}_{side.upper()}"] = sr
         fig[f"sr_{way}_{side}_vus"] = sr / 1e6
-    p["IT"] = p["CC"] * float(np.mean([p[f"SR_{w}_{s}"] for w in ("UP", "DN") for s in ("P", "N")]))
-    fig["it_ua"] = p["IT"] * 1e6
 
-    # step the input stage's common mode down across the hand-over, then starve and feed INP's side
-    # Columns: time, each branch's n drain, p drain, gate and output current, the n mirror's gates, the p
-    # pair's tail and drains, the summing stage's mirror gate.
-    run.deck("flip", CHI=f"{vho + 0.2:.4f}", CLO=f"{vho - 0.2:.4f}")
-    d = fit.read_table(run.path("flip"), 15, min_rows=100)
-    t = d[:, 0]
-    p["NUT"] = SLOPE_N * K_Q * (temperature(run.subs["HEADER"]) + 273.15)
-    settled = int(np.searchsorted(t, STARVE_T0 - 50e-9))
-
-    # fit the cells' clamps on the n drains, whose inputs are known: In/2 while balanced, none while starved
-    # A losing drain sits on its clamp, which feeds its sink what its input lacks; the cell's sinks and
-    # its output device pass one current. The n input starves in branch A while INP is pulled under INM,
-    # in branch B while INP is pushed over it.
-    full = int(np.searchsorted(t, STARVE_T1 - 1e-9))
-    fed = int(np.searchsorted(t, FEED_T1 - 1e-9))
-    p["IT_N"] = float(np.mean(d[0, [4, 8]])) * 2
-    cl = [fit.fit_clamp(float(d[settled, k]), float(d[settled, k + 3]) - p["IT_N"] / 2,
-                        float(d[s, k]), float(d[s, k + 3]), p["NUT"]) for k, s in ((1, full), (5, fed))]
-    p["BCL"] = float(np.mean([c["b"] for c in cl]))
-    p["VCL"] = float(np.mean([c["vcl"] for c in cl]))
-
-    # take the p side's excess from the starved p drain: what its sink passes beyond its clamp
-    def clamp_i(v):
-        return float(fit.diode_current(-v, p["BCL"], -p["VCL"], p["NUT"]))
-    iex = float(np.mean([d[full, 4] - clamp_i(d[full, 2]), d[fed, 8] - clamp_i(d[fed, 6])]))
-    if iex <= 0:
-        raise fit.FitError("flip: the starved p drains show no excess over their clamps")
-    p["IEX_R"] = iex / p["IT"]
-    # take the p tail from what a balanced cell passes: Ip/2 + IEX before the pulse
-    # While INP starves, branch B passes its unfold source whole: the fold's cascode is off.
-    p["IT_P"] = (float(np.mean(d[settled, [4, 8]])) - iex) * 2
-    p["IU"] = float(d[full, 8])
-    fig.update(iex_ua=iex * 1e6, it_n_ua=p["IT_N"] * 1e6, it_p_ua=p["IT_P"] * 1e6, iu_ua=p["IU"] * 1e6,
-               bcl_uav2=p["BCL"] * 1e6, vcl_v=p["VCL"])
-
-    # fill INP's fold node: TP drops with INP and its charge overfills DPP; the node empties at the pulse's end
-    # With INP's p device off the node empties at IF over its capacitance; TP's share is in the rise.
-    pulse = (t > STARVE_T0) & (t < STARVE_T1)
-    p["EFMAX"] = float(np.max(d[pulse, 12]) - d[settled, 12])
-    d_tp = float(d[settled, 11] - np.min(d[pulse, 11]))
-    if p["EFMAX"] <= 0 or d_tp <= 0:
-        raise fit.FitError("flip: the starving pulse moved neither TP down nor DPP up")
-    after = (t > STARVE_T1) & (t < STARVE_T1 + 100e-9)
-    p["CF"] = fit.ramp_capacitance(t[after], d[after, 12], STARVE_T1, STARVE_T1 + 100e-9,
-                                   p["IU"] - iex, lo=0.1, hi=0.6)
-    p["CT"] = p["CF"] * p["EFMAX"] / d_tp
-
-    # take the p device's fall in current as DPP stays up: the node's decay while the pulse holds
-    ef = d[:, 12] - d[settled, 12]
-    k0 = int(np.searchsorted(t, t[int(np.argmax(np.where(pulse, ef, -np.inf)))] + 20e-9))
-    k1 = int(np.searchsorted(t, STARVE_T1 - 1e-9))
-    p["GF"] = p["CF"] / fit.decay_time(t[k0], ef[k0], t[k1], ef[k1])
-    fig.update(efmax_v=p["EFMAX"], cf_pf=p["CF"] * 1e12, ct_pf=p["CT"] * 1e12, gf_us=p["GF"] * 1e6)
-
-    # fit the fold cascode from DPM: IF - IT_P/2 at the node's level, IF with INM's p device off (the pulse)
-    i_f = p["IU"] - iex
-    c = fit.fit_diode(0.0, i_f - p["IT_P"] / 2, float(d[settled, 13] - d[full, 13]), i_f, p["NUT"])
-    p.update(BC=float(c["b"]), VTC=float(c["vt"]))
-    # take the fold nodes' lowest level in the block under their level
-    # Its p device off, a node falls until its cascode passes the whole sink; its drain, on the clamp,
-    # keeps the cascode saturated, so the node goes no deeper.
-    p["EFMIN"] = float(min(np.min(d[:, 12]), np.min(d[:, 13])) - d[settled, 12])
-    if p["EFMIN"] >= 0:
-        raise fit.FitError("flip: DPP did not fall under its level with the p pair off")
-    fig.update(bc_uav2=p["BC"] * 1e6, vtc_mv=p["VTC"] * 1e3)
-
-    # fit each cell's sinks on their output: half the tail while balanced, the whole tail while fed
-    # Take the p drain's floor as its fold node's level (the cascode in triode); the clamp keeps the
-    # drain far above it. Take both drains' capacitance from the p drain's steepest fall as the pulse
-    # starves it, while its sink still passes about what it passed.
-    cells = []
-    for k, s_full in ((1, fed), (5, full)):
-        vn, vp, g, i = d[:, k], d[:, k + 1], d[:, k + 2], d[:, k + 3]
-        c = fit.fit_diode(g[settled], i[settled], g[s_full], i[s_full], p["NUT"])
-        c["vgsf"] = vp[settled] - g[settled]
-        c["cd"] = fit.fall_capacitance(t, vp, STARVE_T0 if k == 1 else FEED_T0, i[settled])
-        c["flip"] = fit.first_fall(t[t < STARVE_T0], (vn - vp)[t < STARVE_T0], FLIP_T0)
-        cells.append(c)
-    p.update(BW=float(np.mean([c["b"] for c in cells])), VTW=float(np.mean([c["vt"] for c in cells])),
-             VGSF=float(np.mean([c["vgsf"] for c in cells])))
-    p["VFP"] = float(np.mean(d[settled, [12, 13]])) + p["EFMIN"]
-    p["CP"] = p["CN"] = float(np.mean([c["cd"] for c in cells]))
-    fig.update(flip_ns=float(np.mean([c["flip"] for c in cells])) * 1e9, bw_uav2=p["BW"] * 1e6, vtw_v=p["VTW"], vgsf_v=p["VGSF"], vfp_v=p["VFP"],
-               cp_ff=p["CP"] * 1e15, cn_ff=p["CN"] * 1e15)
-
-    # fit the n pair's mirror: the full tail on DNM while INP starves, half on DNP before, DNP's return after
-    m = fit.fit_diode(vdd - d[settled, 9], p["IT_N"] / 2, vdd - d[full, 10], p["IT_N"], p["NUT"])
-    after = t > STARVE_T1
-    p.update(BM=float(m["b"]), VTM=float(m["vt"]))
-    p["CM"] = fit.ramp_capacitance(t[after], vdd - d[after, 9], STARVE_T1, t[-1], p["IT_N"] / 2, lo=0.1, hi=0.5)
-    fig.update(bm_uav2=p["BM"] * 1e6, vtm_v=p["VTM"], cm_pf=p["CM"] * 1e12)
-
-    # fit the summing stage's mirror on IB: its diode at the balanced and the whole current (INP starved)
-    # While INP is fed, IB falls to what branch B's clamps pass and the diode's gate drifts off; take its
-    # capacitance from the charge that IB less the diode's own current brings it on the way back.
-    ib, vsg = d[:, 8], vdd - d[:, 14]
-    mf = fit.fit_diode(vsg[settled], ib[settled], vsg[full], ib[full], p["NUT"])
-    p.update(BMF=float(mf["b"]), VTMF=float(mf["vt"]))
-    back = (t >= FEED_T1) & (t <= FEED_T1 + 100e-9)
-    i_ex = ib[back] - fit.diode_current(vsg[back], p["BMF"], p["VTMF"], p["NUT"])
-    p["CMF"] = fit.charge_capacitance(t[back], i_ex, vsg[back], FEED_T1, FEED_T1 + 100e-9)
-    g_f = (fit.diode_current(vsg[settled] + 1e-3, p["BMF"], p["VTMF"], p["NUT"])
-           - fit.diode_current(vsg[settled] - 1e-3, p["BMF"], p["VTMF"], p["NUT"])) / 2e-3
-    f_fold = g_f / (2 * math.pi * p["CMF"])
-    fig.update(bmf_uav2=p["BMF"] * 1e6, vtmf_v=p["VTMF"], cmf_pf=p["CMF"] * 1e12,
-               vsgf_starved_v=float(np.min(vsg[back])), f_fold_mhz=f_fold / 1e6)
-
-    # fit each side's zero and poles to its small step, the n side's through its mirror's known pole
-    # Only IB passes the summing stage's mirror: its pole comes with a zero at twice its frequency.
-    g_m = (fit.diode_current(vdd - d[settled, 9] + 1e-3, p["BM"], p["VTM"], p["NUT"])
-           - fit.diode_current(vdd - d[settled, 9] - 1e-3, p["BM"], p["VTM"], p["NUT"])) / 2e-3
-    f_mirror = g_m / (2 * math.pi * p["CM"])
-    fig["f_mirror_mhz"] = f_mirror / 1e6
-    d = fit.read_table(run.path("slew.dat"), 3, min_rows=100)
+    # fit each side's zero and poles to its 20 mV step, weighted at the settling band's scale
+    # The poles stand for every pole past the Miller integrator (the output's, the fold's, the
+    # mirrors' and the selection cells'), each held once: the model has no other state for them.
+    steps = {}
     for t0, side in SMALL:
         t, y = step_window(d, t0)
-        lf = fit.fit_loop_step(t, y, (gm_p if side == "p" else gm_n) * 1e-6 / (2 * math.pi * p["CC"]),
-                               fixed=[f_fold] + ([] if side == "p" else [f_mirror]),
-                               fixed_zeros=[2 * f_fold])
+        steps[side] = (t, y, p[f"GM_{side.upper()}"] / (2 * math.pi * p["CC"]))
+    k, fits = fit.fit_loop_order(steps, BAND / SMALL_V, kmax=KMAX)
+    p["K"] = k
+    fig["poles"] = k
+    for side, lf in fits.items():
         u = side.upper()
-        p.update({f"FZ_{u}": lf["fz"], f"P2_{u}": lf["p2"], f"P3_{u}": lf["p3"], f"P4_{u}": lf["p4"]})
-        fig.update({f"fz_{side}_mhz": lf["fz"] / 1e6, f"p2_{side}_mhz": lf["p2"] / 1e6,
-                    f"p3_{side}_mhz": lf["p3"] / 1e6, f"p4_{side}_mhz": lf["p4"] / 1e6,
+        p.update({f"FZ_{u}": lf["fz"], f"FP_{u}": lf["fp"]})
+        fig.update({f"fz_{side}_mhz": lf["fz"] / 1e6, f"fp_{side}_mhz": lf["fp"] / 1e6,
                     f"step_fit_{side}_pct": lf["err"] * 100})
-
     return p, fig
-
-
-def temperature(header):
-    """The corner's temperature (C) from the header's .temp card."""
-    try:
-        with open(header) as f:
-            m = re.search(r"^\.temp\s+(\S+)", f.read(), re.M | re.I)
-    except OSError as e:
-        raise BenchError(f"header: {e.strerror}") from e
-    if not m:
-        raise BenchError("header: no .temp card")
-    return float(m.group(1))
 
 
 def step_window(d, t0):
@@ -315,25 +183,23 @@ def step_window(d, t0):
     return tt - 0.5e-9, (np.interp(t0 + tt, t, v) - v0) / (v1 - v0)
 
 
-def write_params(path, p):
-    """Write the parameter list that the model's benches include.
+KEYS = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N", "VOS_P",
+        "VOS_N", "VHO", "VHW", "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "FP_P", "FZ_N",
+        "FP_N", "K"]
 
-    A fit of the static blocks alone (p["STATIC"]) leaves the parameters it has no run for to the
-    model's defaults; any other fit must hold every parameter.
-    """
-    keys = ["VDD", "RSRC", "RESD", "GN_SW", "VTN_SW", "GP_SW", "VTP_SW", "CIN", "GM_P", "GM_N",
-            "IT", "IT_N", "IT_P", "VOS_P", "VOS_N", "VHO", "VHW", "BM", "VTM", "CM", "BMF", "VTMF", "CMF",
-            "IEX_R", "IU", "CT", "CF", "EFMAX", "GF", "EFMIN", "BC", "VTC", "BW", "VTW", "NUT", "VGSF", "VFP", "CN", "CP", "BCL", "VCL",
-            "SR_UP_P", "SR_DN_P", "SR_UP_N", "SR_DN_N", "CC", "FZ_P", "P2_P", "P3_P", "P4_P",
-            "FZ_N", "P2_N", "P3_N", "P4_N"]
-    keys += [k for k in ("DT",) if k in p]
-    if p.get("STATIC"):
-        keys = [k for k in keys if k in p]
+
+def write_params(path, p):
+    """Write the parameter list that the model's benches include, and params.json beside it."""
+    missing = [k for k in KEYS if k not in p]
+    if missing:
+        raise BenchError(f"parameters: {', '.join(missing)} not fitted")
+    keys = KEYS + [k for k in ("DT",) if k in p]
     with open(os.path.join(os.path.dirname(path), "params.json"), "w") as f:
-        json.dump(dict({k: p[k] for k in keys}, **({"STATIC": True} if p.get("STATIC") else {})), f, indent=1)
+        json.dump({k: p[k] for k in keys}, f, indent=1)
     with open(path, "w") as f:
         f.write("// ZEBIN model parameters, fitted by model/bench.py from this corner's block runs\n")
-        f.write(",\n".join(f"        .{k}({p[k]:.6e})" for k in keys) + "\n")
+        f.write(",\n".join(f"        .{k}({p[k]:d})" if k == "K" else f"        .{k}({p[k]:.6e})"
+                            for k in keys) + "\n")
 
 
 def run_model(root, folder, p, tb, defines=(), plusparams=(), quiet=False):
@@ -361,6 +227,12 @@ def settle_times(t, v):
     return [fit.settle_time(t, v, t0, t1, BAND) for t0, t1 in STEPS]
 
 
+def overshoots(t, v):
+    """Overshoot of each settle step, then of the 20 mV steps (V)."""
+    return ([fit.overshoot(t, v, t0, t1) for t0, t1 in STEPS]
+            + [fit.overshoot(t, v, t0, t1) for t0, t1, _ in SMALL_STEPS])
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("settle", "thd"):
         print("usage: model/bench.py settle|thd", file=sys.stderr)
@@ -378,17 +250,17 @@ def main(argv):
     run = Runner(root, folder, header, netlist)
     start = time.monotonic()
     try:
-        # fit the static blocks alone for the sine
-        # A 2 Vpp 10 kHz sine moves at most 0.063 V/us, some fifty times below the slew rates.
-        p, fig = block_runs(run, vdd, dynamics=(mode == "settle"))
+        p, fig = block_runs(run, vdd)
         if mode == "settle":
             # step the transistors and the model alike
             run.deck("step")
             d = fit.read_table(run.path("step.dat"), 3, min_rows=1000)
             t_tr = settle_times(d[:, 0], d[:, 2])
+            o_tr = overshoots(d[:, 0], d[:, 2])
             run_model(root, folder, p, "settle_tb")
             m = fit.read_table(os.path.join(folder, "model_settle.dat"), 3, min_rows=1000)
             t_md = settle_times(m[:, 0], m[:, 2])
+            o_md = overshoots(m[:, 0], m[:, 2])
             fig["err_pct"], _ = fit.worst_error_pct(t_md, t_tr)
             # beside it, the settle row's three steps and the hand-over step apart
             fig["err3_pct"], _ = fit.worst_error_pct(t_md[:3], t_tr[:3])
@@ -396,9 +268,14 @@ def main(argv):
             for k, (a, b) in enumerate(zip(t_tr, t_md), start=1):
                 fig[f"tr{k}_ns"] = a * 1e9
                 fig[f"md{k}_ns"] = b * 1e9
+            names = [str(k) for k in range(1, len(STEPS) + 1)] + [s for _, _, s in SMALL_STEPS]
+            for name, a, b in zip(names, o_tr, o_md):
+                fig[f"tr{name}_ov_mv"] = a * 1e3
+                fig[f"md{name}_ov_mv"] = b * 1e3
         else:
             # drive the model with the sine, take its THD over whole cycles
-            # A 0.5 ns step keeps every update within 8 % of its fastest time constant.
+            # A 0.5 ns step: each pole's update is exact for a held input, and the sine moves at most
+            # 31 uV a step.
             ncyc = 4
             run_model(root, folder, dict(p, DT=THD_DT), "sine_tb", plusparams=[("NCYC", ncyc)])
             s = fit.read_table(os.path.join(folder, "model_sine.dat"), 2, min_rows=100)

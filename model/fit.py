@@ -228,19 +228,16 @@ def input_tau(phase_rad, f):
 
 # ---- closed loop of the model's linear part --------------------------------------------------
 
-def closed_loop_step(t, gbw, fz, poles, zeros=()):
-    """Unit step response at t of the unity-gain loop gbw/s (1 + s/wz) prod(1 + s/wzj) / prod(1 + s/wk)
-    (Hz), the zeros wzj besides wz.
+def closed_loop_step(t, gbw, fz, fp, k):
+    """Unit step response at t of the unity-gain loop gbw/s (1 + s/wz) / (1 + s/wp)^k (Hz).
 
     None if the closed loop is unstable.
     """
-    wg, wz = 2 * math.pi * gbw, 2 * math.pi * fz
+    wg, wz, wp = 2 * math.pi * gbw, 2 * math.pi * fz, 2 * math.pi * fp
     num = np.array([wg / wz, wg])
-    for fzj in zeros:
-        num = np.polymul(num, [1 / (2 * math.pi * fzj), 1.0])
     den = np.array([1.0, 0.0])
-    for fp in poles:
-        den = np.polymul(den, [1 / (2 * math.pi * fp), 1.0])
+    for _ in range(k):
+        den = np.polymul(den, [1 / wp, 1.0])
     den = np.polyadd(den, num)
     roots = np.roots(den)
     if np.any(roots.real >= 0):
@@ -284,25 +281,24 @@ def nelder_mead(f, x0, step, iters=300):
     return pts[i], vals[i]
 
 
-def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=(), fixed_zeros=()):
-    """Fit the zero and three poles of closed_loop_step to a normalised small-step response y(t).
+def fit_loop_step(t, y, gbw, k, floor, starts=8, seed=1):
+    """Fit the zero fz and the k equal poles fp of closed_loop_step to a normalised small-step response
+    y(t); return fz, fp (Hz), the largest error and the cost.
 
-    The weight is the reciprocal of the remaining error (floored at 0.3 % of the step), so the
-    slow tail that sets the settling time counts as much as the first edge. Starts are drawn
-    about gbw with a fixed seed. Poles in fixed and zeros in fixed_zeros (Hz) are known from elsewhere
-    and kept in the loop.
+    Each point is weighted by 1/(|1 - y| + floor), floor being the settling band over the step, so that
+    the tail down to the band counts as much as the first edge. Starts are drawn about gbw with a
+    fixed seed.
     """
-    fixed = list(fixed)
-    fixed_zeros = list(fixed_zeros)
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(t) < 20 or len(t) != len(y) or not np.all(np.isfinite(y)) or abs(y[-1] - 1) > 0.02:
         raise FitError("loop step: the record does not settle to its final value")
-    wt = 1.0 / (np.abs(y - 1.0) + 0.003)
+    if not (floor > 0 and k >= 1):
+        raise FitError(f"loop step: need a positive floor and at least one pole, got {floor}, {k}")
+    wt = 1.0 / (np.abs(y - 1.0) + floor)
 
     def cost(x):
-        f = 10.0 ** x
-        ym = closed_loop_step(t, gbw, f[0], list(f[1:]) + fixed, fixed_zeros)
+        ym = closed_loop_step(t, gbw, 10.0 ** x[0], 10.0 ** x[1], k)
         if ym is None:
             return 1e12
         return float(np.sum(((ym - y) * wt) ** 2))
@@ -310,122 +306,43 @@ def fit_loop_step(t, y, gbw, starts=12, seed=1, fixed=(), fixed_zeros=()):
     rng = np.random.default_rng(seed)
     best = None
     for _ in range(starts):
-        x0 = math.log10(gbw) + rng.uniform(-0.3, 0.8, 4)
-        x, v = nelder_mead(cost, x0, 0.2, iters=600)
+        x, v = nelder_mead(cost, math.log10(gbw) + rng.uniform(-0.3, 0.8, 2), 0.2)
         if best is None or v < best[1]:
             best = (x, v)
     if best[1] >= 1e12:
         raise FitError("loop step: no stable fit")
-    f = 10.0 ** best[0]
-    poles = sorted(f[1:])
-    ym = closed_loop_step(t, gbw, f[0], poles + fixed, fixed_zeros)
-    return {"fz": f[0], "p2": poles[0], "p3": poles[1], "p4": poles[2],
-            "err": float(np.max(np.abs(ym - y)))}
+    fz, fp = 10.0 ** best[0]
+    ym = closed_loop_step(t, gbw, fz, fp, k)
+    return {"fz": fz, "fp": fp, "k": k, "err": float(np.max(np.abs(ym - y))), "cost": best[1]}
 
 
-def first_fall(t, d, t0):
-    """Time from t0 until d first falls through zero."""
-    t = np.asarray(t, dtype=float)
-    d = np.asarray(d, dtype=float)
-    m = np.where((t > t0) & (d < 0))[0]
-    if len(m) == 0 or m[0] == 0 or d[m[0] - 1] < 0:
-        raise FitError(f"no fall through zero after {t0:.4g} s")
-    i = m[0]
-    return float(np.interp(0.0, [d[i], d[i - 1]], [t[i], t[i - 1]])) - t0
+def fit_loop_order(steps, floor, kmax=6, starts=8):
+    """Fit each side's zero and poles for every pole count from 1 to kmax; keep the count of least cost
+    over the sides. steps: {side: (t, y, gbw)}. Returns (k, {side: fit_loop_step's result})."""
+    if not steps:
+        raise FitError("loop order: no step to fit")
+    best = None
+    for k in range(1, kmax + 1):
+        fits = {s: fit_loop_step(t, y, g, k, floor, starts=starts) for s, (t, y, g) in steps.items()}
+        c = sum(f["cost"] for f in fits.values())
+        if best is None or c < best[0]:
+            best = (c, k, fits)
+    return best[1], best[2]
 
 
-def sink_current(g, v, bw, vt, nut):
-    """Current of a selection cell's sink device at gate g and drain v, source at 0 (EKV, weak to strong)."""
-    def fwd(x):
-        return 2.0 * bw * nut ** 2 * np.logaddexp(0.0, np.asarray(x, dtype=float) / (2.0 * nut)) ** 2
-    return fwd(g - vt) - fwd(g - vt - v)
-
-
-def diode_current(v, b, vt, nut):
-    """Current of a diode-connected device at gate drive v (the forward half of sink_current)."""
-    return 2.0 * b * nut ** 2 * np.logaddexp(0.0, (np.asarray(v, dtype=float) - vt) / (2.0 * nut)) ** 2
-
-
-def fit_diode(v1, i1, v2, i2, nut):
-    """Gain factor and threshold of a diode-connected device from two points (v1, i1), (v2, i2), v its
-    gate drive; each current is the forward half of sink_current."""
-    if not (0 < i1 < i2 and v1 < v2 and nut > 0):
-        raise FitError(f"diode: need 0 < i1 < i2 and v1 < v2, got {i1:.4g} A, {i2:.4g} A, {v1:.4g} V, {v2:.4g} V")
-
-    def fwd(x):
-        return np.logaddexp(0.0, x / (2.0 * nut)) ** 2
-
-    target = i2 / i1
-    lo, hi = v1 - 3.0, v1 + 0.3         # strong inversion ... weak inversion
-    if not fwd(v2 - lo) / fwd(v1 - lo) < target < fwd(v2 - hi) / fwd(v1 - hi):
-        raise FitError(f"diode: current ratio {target:.4g} out of the device law's reach")
-    for _ in range(100):
-        mid = 0.5 * (lo + hi)
-        if fwd(v2 - mid) / fwd(v1 - mid) < target:
-            lo = mid
-        else:
-            hi = mid
-    vt = 0.5 * (lo + hi)
-    return {"b": i1 / (2.0 * nut ** 2 * fwd(v1 - vt)), "vt": vt}
-
-
-def fit_clamp(v1, i1, v2, i2, nut):
-    """Gain factor and gate level (its threshold under its gate) of a clamp, a follower that sources
-    ekv(b, vcl - v) into a drain at v, from two points: (v1, i1) higher and passing less."""
-    if not (v1 > v2 and 0 < i1 < i2):
-        raise FitError(f"clamp: need v1 > v2 and 0 < i1 < i2, got {v1:.4g} V, {v2:.4g} V, "
-                       f"{i1:.4g} A, {i2:.4g} A")
-    c = fit_diode(-v1, i1, -v2, i2, nut)
-    return {"b": c["b"], "vcl": -c["vt"]}
-
-
-def fall_capacitance(t, v, t0, i, window=5e-9):
-    """Capacitance of a node that a current i starts to discharge at t0: i over its steepest fall
-    within the window."""
+def overshoot(t, v, t_edge, t_final):
+    """Largest excursion of v past its final value v(t_final), in the step's direction, after t_edge
+    (0 if none); the step's direction from v just before t_edge to v(t_final)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if not i > 0:
-        raise FitError("fall: the current must be positive")
-    m = np.where((t >= t0) & (t <= t0 + window))[0]
-    if len(m) < 3:
-        raise FitError(f"fall: too few points between {t0:.4g} s and {t0 + window:.4g} s")
-    dt = np.diff(t[m])
-    keep = dt > 0
-    slope = -np.diff(v[m])[keep] / dt[keep]
-    if not np.max(slope) > 0:
-        raise FitError(f"fall: the node did not fall after {t0:.4g} s")
-    return i / float(np.max(slope))
-
-
-def charge_capacitance(t, i, v, t0, t1):
-    """Capacitance of a node from the charge that a current i(t) brings it between t0 and t1 over its
-    change in voltage v(t) then (trapezoids on the record's own points)."""
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i, dtype=float)
-    v = np.asarray(v, dtype=float)
-    m = (t >= t0) & (t <= t1)
-    if np.sum(m) < 3 or not t1 > t0:
-        raise FitError(f"charge: too few points between {t0:.4g} s and {t1:.4g} s")
-    q = float(np.sum(0.5 * (i[m][1:] + i[m][:-1]) * np.diff(t[m])))
-    dv = float(v[m][-1] - v[m][0])
-    if abs(dv) < 1e-3 or q / dv <= 0:
-        raise FitError(f"charge: {q:.4g} C over {dv:.4g} V is no capacitance")
-    return q / dv
-
-
-def decay_time(t0, y0, t1, y1):
-    """Time constant of an exponential decay through (t0, y0) and (t1, y1)."""
-    if not (t1 > t0 and y0 > y1 > 0):
-        raise FitError(f"decay: need t1 > t0 and y0 > y1 > 0, got {y0:.4g}, {y1:.4g}")
-    return (t1 - t0) / math.log(y0 / y1)
-
-
-def ramp_capacitance(t, v, t_edge, t_end, i_ex, lo=0.3, hi=0.7):
-    """Capacitance of a node that a constant excess current i_ex moves: i_ex over its slope between lo
-    and hi of its travel from t_edge to t_end."""
-    if not i_ex > 0:
-        raise FitError("ramp: the excess current must be positive")
-    return i_ex / abs(slew_rate(t, v, t_edge, t_end, lo=lo, hi=hi))
+    if not t[0] < t_edge < t_final <= t[-1]:
+        raise FitError("overshoot: window outside the record")
+    v0 = float(np.interp(t_edge, t, v))
+    v1 = float(np.interp(t_final, t, v))
+    if abs(v1 - v0) < 1e-3:
+        raise FitError(f"overshoot: no step after {t_edge:.4g} s")
+    m = (t >= t_edge) & (t <= t_final)
+    return max(0.0, float(np.max(np.sign(v1 - v0) * (v[m] - v1))))
 
 
 def low_gbw(f, tdb, tph):

@@ -73,10 +73,11 @@ def mismatch(thd_dir):
     """One row a mismatch sample of the thd bench: THD and the offsets either side of the hand-over.
 
     Returns (rows, failed): rows of (run, thd_db, vos_below_uv, vos_above_uv, step_uv), sorted by
-    run name; failed, the runs that printed no THD. Raises ValueError when no sample folder is there.
+    sample number; failed, the runs that printed no THD. Raises ValueError when no sample folder is there.
     """
-    runs = sorted(d for d in os.listdir(thd_dir) if re.search(r"_sample_\d+$", d)
-                  and os.path.isdir(os.path.join(thd_dir, d)))
+    runs = sorted((d for d in os.listdir(thd_dir) if re.search(r"_sample_\d+$", d)
+                   and os.path.isdir(os.path.join(thd_dir, d))),
+                  key=lambda d: int(d.rsplit("_", 1)[1]))
     if not runs:
         raise ValueError(f"{thd_dir}: no mismatch sample of the thd bench")
     rows, failed = [], []

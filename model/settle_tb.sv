@@ -1,7 +1,8 @@
 // ZEBIN model settle bench
 `timescale 1ns/1ps
 
-// The settle bench's stimulus on the model: pin 0 through 10 kOhm, 10 ns edges, 3 us a level.
+// The settle bench's stimulus on the model: pin 0 through 10 kOhm, 10 ns edges, 3 us a level; then
+// 20 mV up on the p side and on the n side, 2 us each, as model/blocks/step.sp drives the transistors.
 // zebin_params.svh holds the fitted parameter list (written by model/bench.py).
 module settle_tb;
     localparam real VDD = `ZEBIN_VDD;
@@ -46,8 +47,11 @@ module settle_tb;
         step_to(15000.0, VDD - 0.2);
         step_to(18000.0, VDD - 0.7);
         step_to(21000.0, VDD - 1.2);
+        step_to(24000.0, VDD - 1.18);
+        step_to(26000.0, VDD - 0.4);
+        step_to(28000.0, VDD - 0.38);
         // run a sample past the last final-value time
-        #(23901.0 - $realtime);
+        #(29901.0 - $realtime);
         $fclose(fd);
         $finish;
     end

@@ -1,18 +1,21 @@
-"""ZEBIN model fit: tests of model/fit.py and model/bench.py
+"""ZEBIN model fit: tests of model/fit.py, model/bench.py and model/zebin.sv
 
-Known answers from tests/cases/model_*.dat (written by tests/cases/model_cases.py), both orders
-wherever a worst is picked, and missing or garbled inputs, which must fail.
+Known answers from tests/cases/model_*.dat (written by tests/cases/model_cases.py) and from closed
+forms, both orders wherever a worst or a best is picked, and missing or garbled inputs, which must
+fail. The model itself runs in Icarus on tests/cases/model_tb.sv with parameters of its own.
 """
 import math
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 
 import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -67,6 +70,8 @@ class Handover(unittest.TestCase):
 
 
 class Loop(unittest.TestCase):
+    T = np.arange(1e-9, 400e-9, 1e-9)
+
     def test_two_pole(self):
         d = fit.read_table(case("model_loop.dat"), 3)
         lp = fit.loop_figures(*d.T)
@@ -83,40 +88,51 @@ class Loop(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.loop_figures(d[:, 0], d[:, 1] - 200, d[:, 2])
 
-    def test_step_fit_recovers_response(self):
-        t = np.arange(1e-9, 400e-9, 1e-9)
-        y = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6])
-        lf = fit.fit_loop_step(t, y, 5e6, starts=4)
-        self.assertLess(lf["err"], 0.005)
-        # the fitted loop settles as the true one to 0.1 % (its tail)
-        ym = fit.closed_loop_step(t, 5e6, lf["fz"], [lf["p2"], lf["p3"], lf["p4"]])
-        ts = fit.settle_time(t, y, t[0], t[-1], 1e-3)
-        tm = fit.settle_time(t, ym, t[0], t[-1], 1e-3)
-        self.assertAlmostEqual(tm / ts, 1.0, delta=0.03)
-
-    def test_step_zero_cancels_its_pole(self):
-        # a zero on a pole leaves the loop as it was; off by a factor of 2 it does not
-        t = np.arange(1e-9, 400e-9, 1e-9)
-        y0 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6])
-        y1 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6, 14e6], zeros=[14e6])
-        y2 = fit.closed_loop_step(t, 5e6, 8e6, [13e6, 26e6, 30e6, 14e6], zeros=[28e6])
-        self.assertLess(np.max(np.abs(y1 - y0)), 1e-9)
-        self.assertGreater(np.max(np.abs(y2 - y0)), 0.005)
-
-    def test_step_doublet_lags(self):
-        # the summing mirror's doublet (pole at f, zero at 2f) slows the first edge; swapped, it speeds it
-        t = np.array([10e-9, 20e-9])
-        y0 = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12])
-        lag = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12, 14e6], zeros=[28e6])
-        lead = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12, 28e6], zeros=[14e6])
-        self.assertTrue(np.all(lag < y0 - 0.002))
-        self.assertTrue(np.all(lead > y0 + 0.002))
-
     def test_one_pole_step(self):
-        # gbw with poles far out: 1 - exp(-2 pi gbw t)
+        # a zero on the pole leaves gbw/s: 1 - exp(-2 pi gbw t)
         t = np.array([10e-9, 50e-9])
-        y = fit.closed_loop_step(t, 5e6, 1e12, [1e12, 1e12, 1e12])
-        self.assertTrue(np.allclose(y, 1 - np.exp(-2 * math.pi * 5e6 * t), atol=1e-4))
+        y = fit.closed_loop_step(t, 5e6, 20e6, 20e6, 1)
+        self.assertTrue(np.allclose(y, 1 - np.exp(-2 * math.pi * 5e6 * t), atol=1e-9))
+
+    def test_critically_damped_step(self):
+        # gbw/(s (1 + s/wp)) with wp = 4 wg, no zero: 1 - (1 + wn t) exp(-wn t), wn = 2 wg
+        wn = 2 * 2 * math.pi * 5e6
+        y = fit.closed_loop_step(self.T, 5e6, 1e15, 20e6, 1)
+        self.assertTrue(np.allclose(y, 1 - (1 + wn * self.T) * np.exp(-wn * self.T), atol=1e-6))
+
+    def test_zero_leads_and_poles_lag(self):
+        # a lower zero speeds the first edge, more poles slow it
+        t = np.array([30e-9])
+        base = fit.closed_loop_step(t, 5e6, 8e6, 30e6, 3)
+        self.assertGreater(fit.closed_loop_step(t, 5e6, 4e6, 30e6, 3)[0], base[0] + 0.02)
+        self.assertLess(fit.closed_loop_step(t, 5e6, 8e6, 30e6, 5)[0], base[0] - 0.02)
+
+    def test_step_fit_recovers_zero_and_pole(self):
+        y = fit.closed_loop_step(self.T, 5e6, 7e6, 28e6, 4)
+        lf = fit.fit_loop_step(self.T, y, 5e6, 4, 0.025, starts=3)
+        self.assertAlmostEqual(lf["fz"] / 7e6, 1.0, delta=0.01)
+        self.assertAlmostEqual(lf["fp"] / 28e6, 1.0, delta=0.01)
+        self.assertLess(lf["err"], 1e-3)
+
+    def test_order_picked_either_way(self):
+        # each side's step from its own loop; the pole count of least cost is the true one, 2 or 4
+        t = self.T[::4]
+        for k, fz, fp in ((2, 5e6, 12e6), (4, 7e6, 28e6)):
+            steps = {"p": (t, fit.closed_loop_step(t, 5e6, fz, fp, k), 5e6),
+                     "n": (t, fit.closed_loop_step(t, 6e6, 0.9 * fz, 0.8 * fp, k), 6e6)}
+            got, fits = fit.fit_loop_order(steps, 0.025, kmax=4, starts=2)
+            self.assertEqual(got, k)
+            self.assertAlmostEqual(fits["n"]["fp"] / (0.8 * fp), 1.0, delta=0.01)
+            self.assertAlmostEqual(fits["p"]["fz"] / fz, 1.0, delta=0.01)
+
+    def test_unsettled_step_fails(self):
+        y = fit.closed_loop_step(self.T, 5e6, 7e6, 28e6, 4)
+        with self.assertRaises(fit.FitError):
+            fit.fit_loop_step(self.T, 0.9 * y, 5e6, 4, 0.025, starts=1)
+        with self.assertRaises(fit.FitError):
+            fit.fit_loop_step(self.T, y, 5e6, 4, 0.0, starts=1)
+        with self.assertRaises(fit.FitError):
+            fit.fit_loop_order({}, 0.025)
 
 
 class TimeDomain(unittest.TestCase):
@@ -137,17 +153,27 @@ class TimeDomain(unittest.TestCase):
         self.assertAlmostEqual(fit.slew_rate(t, up, 0.5e-6, 1.5e-6) / 4e6, 1.0, delta=0.01)
         self.assertAlmostEqual(fit.slew_rate(t, -up, 0.5e-6, 1.5e-6) / -4e6, 1.0, delta=0.01)
 
+    def test_overshoot_both_ways(self):
+        # second order, damping 0.5: 16.3 % over a 20 mV step, up or down; a first-order step: none
+        t = np.arange(0, 2e-6, 0.5e-9)
+        z, wn = 0.5, 2 * math.pi * 10e6
+        x = np.clip(t - 0.5e-6, 0, None)
+        wd = wn * math.sqrt(1 - z * z)
+        y = 1 - np.exp(-z * wn * x) * (np.cos(wd * x) + z / math.sqrt(1 - z * z) * np.sin(wd * x))
+        want = 20e-3 * math.exp(-math.pi * z / math.sqrt(1 - z * z))
+        self.assertAlmostEqual(fit.overshoot(t, 1.0 + 20e-3 * y, 0.5e-6, 1.9e-6) / want, 1.0, delta=0.01)
+        self.assertAlmostEqual(fit.overshoot(t, 1.0 - 20e-3 * y, 0.5e-6, 1.9e-6) / want, 1.0, delta=0.01)
+        lag = 1.0 + 20e-3 * (1 - np.exp(-x / 30e-9))
+        self.assertEqual(fit.overshoot(t, lag, 0.5e-6, 1.9e-6), 0.0)
+        with self.assertRaises(fit.FitError):
+            fit.overshoot(t, np.ones_like(t), 0.5e-6, 1.9e-6)
+        with self.assertRaises(fit.FitError):
+            fit.overshoot(t, lag, 0.5e-6, 2.5e-6)
+
     def test_input_tau(self):
         self.assertAlmostEqual(fit.input_tau(-math.atan(2 * math.pi * 1e6 * 6e-9), 1e6), 6e-9, places=15)
         with self.assertRaises(fit.FitError):
             fit.input_tau(0.04, 1e6)
-
-    def test_flip_time(self):
-        t = np.arange(0, 2e-6, 1e-9)
-        d = 2.0 - (t > 0.5e-6) * (t - 0.5e-6) * 1e7
-        self.assertAlmostEqual(fit.first_fall(t, d, 0.5e-6), 200e-9, delta=1e-10)
-        with self.assertRaises(fit.FitError):
-            fit.first_fall(t, np.ones_like(t), 0.5e-6)
 
     def test_worst_error_either_order(self):
         self.assertEqual(fit.worst_error_pct([110, 100], [100, 100]), (10.0, 0))
@@ -175,133 +201,86 @@ class Inputs(unittest.TestCase):
 
     def test_bench_without_corner_fails(self):
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-        r = subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py"), "settle"],
-                           cwd=ROOT, env=env, capture_output=True, text=True)
-        self.assertNotEqual(r.returncode, 0)
-        self.assertNotIn("err_pct", r.stdout)
+        for mode, figure in (("settle", "err_pct"), ("thd", "thd_db")):
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py"), mode],
+                               cwd=ROOT, env=env, capture_output=True, text=True)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertNotIn(figure, r.stdout)
 
-
-class SelectionCell(unittest.TestCase):
-    NUT = 0.0335
-
-    def test_sinks_from_output(self):
-        # a cell's sinks, saturated: half the tail (7.6 uA) at one gate, the whole tail at the next
-        i1 = float(fit.diode_current(1.267, 40e-6, 0.63, self.NUT))
-        i2 = float(fit.diode_current(1.52, 40e-6, 0.63, self.NUT))
-        self.assertAlmostEqual(i2 / i1, 2.0, delta=0.3)
-        m = fit.fit_diode(1.267, i1, 1.52, i2, self.NUT)
-        self.assertAlmostEqual(m["vt"], 0.63, delta=1e-3)
-        self.assertAlmostEqual(m["b"] / 40e-6, 1.0, delta=0.01)
-
-    def test_clamp_known_law(self):
-        # a clamp with its gate drive 2.02 V over the drain's zero: 0.5 uA at 2.03 V, 3 uA at 1.93 V
-        def clamp(v):
-            return float(fit.diode_current(-v, 500e-6, -2.02, self.NUT))
-        c = fit.fit_clamp(2.03, clamp(2.03), 1.93, clamp(1.93), self.NUT)
-        self.assertAlmostEqual(c["vcl"], 2.02, delta=1e-3)
-        self.assertAlmostEqual(c["b"] / 500e-6, 1.0, delta=0.01)
-        # more current at the higher drain passes nothing through a follower: it fails, in either order
-        with self.assertRaises(fit.FitError):
-            fit.fit_clamp(1.93, clamp(1.93), 2.03, clamp(2.03), self.NUT)
-        with self.assertRaises(fit.FitError):
-            fit.fit_clamp(2.03, clamp(1.93), 1.93, clamp(2.03), self.NUT)
-
-    def test_charge_capacitance(self):
-        # 5 uA decaying in 20 ns into 0.42 pF: the node rises by 5u x 20n / 0.42p = 238 mV
-        t = np.arange(0, 200e-9, 0.05e-9)
-        i = 5e-6 * np.exp(-t / 20e-9)
-        v = 0.92 + 5e-6 * 20e-9 * (1 - np.exp(-t / 20e-9)) / 0.42e-12
-        self.assertAlmostEqual(fit.charge_capacitance(t, i, v, 0.0, 100e-9) / 0.42e-12, 1.0, delta=0.002)
-        # a current that runs against the node's change, or a window without points, fails
-        with self.assertRaises(fit.FitError):
-            fit.charge_capacitance(t, -i, v, 0.0, 100e-9)
-        with self.assertRaises(fit.FitError):
-            fit.charge_capacitance(t, i, v, 300e-9, 400e-9)
-
-    def test_fall_capacitance(self):
-        # 8 uA into 100 fF after t0 = 1 us: 80 mV/ns down to a clamp 0.4 V lower, then flat
-        t = np.arange(0, 2e-6, 0.1e-9)
-        v = 2.3 - np.clip(t - 1e-6, 0, 5e-9) * 8e7
-        self.assertAlmostEqual(fit.fall_capacitance(t, v, 1e-6, 8e-6) / 100e-15, 1.0, delta=0.01)
-        # a node that rises, or no current, fails; a window outside the run fails
-        with self.assertRaises(fit.FitError):
-            fit.fall_capacitance(t, 4.6 - v, 1e-6, 8e-6)
-        with self.assertRaises(fit.FitError):
-            fit.fall_capacitance(t, v, 1e-6, 0.0)
-        with self.assertRaises(fit.FitError):
-            fit.fall_capacitance(t, v, 3e-6, 8e-6)
-
-    def test_sink_triode_below_saturation(self):
-        # a drain below the overdrive passes less than the saturated current, none at 0 V
-        self.assertLess(float(fit.sink_current(1.27, 0.2, 60e-6, 0.75, self.NUT)),
-                        0.7 * float(fit.sink_current(1.27, 2.0, 60e-6, 0.75, self.NUT)))
-        self.assertAlmostEqual(float(fit.sink_current(1.27, 0.0, 60e-6, 0.75, self.NUT)), 0.0, places=15)
-
-    def test_diode_known_law(self):
-        i1 = float(fit.diode_current(0.80, 480e-6, 0.62, self.NUT))
-        i2 = float(fit.diode_current(0.88, 480e-6, 0.62, self.NUT))
-        m = fit.fit_diode(0.80, i1, 0.88, i2, self.NUT)
-        self.assertAlmostEqual(m["vt"], 0.62, delta=1e-3)
-        self.assertAlmostEqual(m["b"] / 480e-6, 1.0, delta=0.01)
-        # the points in the other order fail
-        with self.assertRaises(fit.FitError):
-            fit.fit_diode(0.88, i2, 0.80, i1, self.NUT)
-
-    def test_cascode_from_two_levels(self):
-        # the fold cascode: IF - IT_P/2 at the node's level, IF with the node 40 mV under it (drive = -ef)
-        i_lvl = float(fit.diode_current(0.0, 2.0e-3, -0.065, self.NUT))
-        i_off = float(fit.diode_current(0.040, 2.0e-3, -0.065, self.NUT))
-        self.assertAlmostEqual(i_off / i_lvl, 2.0, delta=0.3)
-        m = fit.fit_diode(0.0, i_lvl, 0.040, i_off, self.NUT)
-        self.assertAlmostEqual(m["vt"], -0.065, delta=1e-3)
-        self.assertAlmostEqual(m["b"] / 2.0e-3, 1.0, delta=0.01)
-        # a node that rose with its p device off (sign swapped) fails
-        with self.assertRaises(fit.FitError):
-            fit.fit_diode(0.0, i_lvl, -0.040, i_off, self.NUT)
-
-    def test_ramp_capacitance_either_way(self):
-        # 0.5 uA into 100 fF: 5 mV/ns, up or down
-        t = np.arange(0, 1e-6, 1e-9)
-        v = 0.2 + np.clip(t - 0.1e-6, 0, 0.4e-6) * 5e6
-        self.assertAlmostEqual(fit.ramp_capacitance(t, v, 0.1e-6, 0.9e-6, 0.5e-6) / 100e-15, 1.0, delta=0.01)
-        self.assertAlmostEqual(fit.ramp_capacitance(t, -v, 0.1e-6, 0.9e-6, 0.5e-6) / 100e-15, 1.0, delta=0.01)
-        with self.assertRaises(fit.FitError):
-            fit.ramp_capacitance(t, v, 0.1e-6, 0.9e-6, 0.0)
-        with self.assertRaises(fit.FitError):
-            fit.ramp_capacitance(t, np.full_like(t, 0.2), 0.1e-6, 0.9e-6, 0.5e-6)
-
-    def test_decay_time(self):
-        # 250 ns: e^-1 after 250 ns; a rise or a sign change fails
-        self.assertAlmostEqual(fit.decay_time(0.0, 0.9, 250e-9, 0.9 / math.e), 250e-9, delta=1e-12)
-        with self.assertRaises(fit.FitError):
-            fit.decay_time(0.0, 0.3, 250e-9, 0.9)
-        with self.assertRaises(fit.FitError):
-            fit.decay_time(0.0, 0.9, 250e-9, -0.1)
-
-    def test_step_fit_keeps_fixed_pole(self):
-        # the n side's loop with its mirror's pole known: the fit leaves that pole to the caller
-        t = np.arange(1e-9, 400e-9, 1e-9)
-        y = fit.closed_loop_step(t, 5e6, 8e6, [20e6, 26e6, 40e6, 30e6])
-        lf = fit.fit_loop_step(t, y, 5e6, starts=4, fixed=[30e6])
-        self.assertLess(lf["err"], 0.005)
-        ym = fit.closed_loop_step(t, 5e6, lf["fz"], [lf["p2"], lf["p3"], lf["p4"], 30e6])
-        self.assertLess(float(np.max(np.abs(ym - y))), 0.005)
-
-
-class Header(unittest.TestCase):
-    def test_temperature(self):
-        import tempfile
-        sys.path.insert(0, os.path.join(ROOT, "model"))
-        import bench
+    def test_unfitted_parameter_fails(self):
+        p = dict(PARAMS)
+        del p["FP_N"]
         with tempfile.TemporaryDirectory() as tmp:
-            path = os.path.join(tmp, "header.spice")
-            with open(path, "w") as f:
-                f.write("* ss\n.option seed=1\n.temp -40\n.param vdd=3.0\n")
-            self.assertEqual(bench.temperature(path), -40.0)
-            with open(path, "w") as f:
-                f.write("* no temperature\n.param vdd=3.0\n")
             with self.assertRaises(bench.BenchError):
-                bench.temperature(path)
+                bench.write_params(os.path.join(tmp, "zebin_params.svh"), p)
+
+
+# The model's test parameters: unequal by side and direction, so that a swap shows
+PARAMS = {"VDD": 3.3, "RSRC": 1.0, "RESD": 1.0, "GN_SW": 5e-4, "VTN_SW": 1.0, "GP_SW": 2e-4,
+          "VTP_SW": 0.6, "CIN": 1e-18, "GM_P": 120e-6, "GM_N": 150e-6, "VOS_P": 0.4e-3,
+          "VOS_N": -0.7e-3, "VHO": 2.2, "VHW": 0.01, "SR_UP_P": 1e6, "SR_DN_P": 1.5e6, "SR_UP_N": 2e6,
+          "SR_DN_N": 2.5e6, "CC": 4e-12, "FZ_P": 7e6, "FP_P": 30e6, "FZ_N": 5e6, "FP_N": 20e6, "K": 3}
+
+
+def run_model_tb(p, tend=16000.0):
+    """Run tests/cases/model_tb.sv on model/zebin.sv with the parameters p; return its record."""
+    tmp = tempfile.mkdtemp(prefix="zebin_model_")
+    bench.write_params(os.path.join(tmp, "zebin_params.svh"), p)
+    vvp = os.path.join(tmp, "model_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-I", tmp, f"-DZEBIN_VDD={p['VDD']}", "-s", "model_tb",
+                    f"-Pmodel_tb.TEND={tend}", "-o", vvp, os.path.join(ROOT, "model", "zebin.sv"),
+                    case("model_tb.sv")], check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", vvp], cwd=tmp, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(r.stdout + r.stderr)
+    return fit.read_table(os.path.join(tmp, "model_tb.dat"), 4, min_rows=100)
+
+
+class Model(unittest.TestCase):
+    """model/zebin.sv against its equations, BUS driven straight (RSRC, RESD and CIN tiny)."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.d = run_model_tb(PARAMS)
+
+    def at(self, t, col=3):
+        return float(np.interp(t, self.d[:, 0], self.d[:, col]))
+
+    def test_offset_by_side(self):
+        self.assertAlmostEqual(self.at(1.99e-6) - 1.0, PARAMS["VOS_P"], delta=2e-6)
+        self.assertAlmostEqual(self.at(9.99e-6) - 2.92, PARAMS["VOS_N"], delta=2e-6)
+
+    def test_small_step_is_the_fitted_loop(self):
+        # 20 mV on each side, well inside the slew limit: the closed loop of gm/(s CC), the zero
+        # and K poles of that side
+        for t0, side in ((2e-6, "P"), (10e-6, "N")):
+            t = np.arange(1e-9, 400e-9, 1e-9)
+            v0, v1 = self.at(t0 - 1e-9), self.at(t0 + 1.9e-6)
+            y = (np.interp(t0 + t, self.d[:, 0], self.d[:, 3]) - v0) / (v1 - v0)
+            gbw = PARAMS[f"GM_{side}"] / (2 * math.pi * PARAMS["CC"])
+            want = fit.closed_loop_step(t, gbw, PARAMS[f"FZ_{side}"], PARAMS[f"FP_{side}"], PARAMS["K"])
+            self.assertLess(float(np.max(np.abs(y - want))), 0.01, side)
+
+    def test_slew_by_side_and_direction(self):
+        # read the ramp's middle: the zero's lead (SR/wz, up to 80 mV) rises at its start and falls at its end
+        t, v = self.d[:, 0], self.d[:, 3]
+        for t0, key in ((4e-6, "SR_UP_P"), (6e-6, "SR_DN_P"), (12e-6, "SR_DN_N"), (14e-6, "SR_UP_N")):
+            sr = abs(fit.slew_rate(t, v, t0, t0 + 1.9e-6, lo=0.3, hi=0.7))
+            self.assertAlmostEqual(sr / PARAMS[key], 1.0, delta=0.02, msg=key)
+
+    def test_pin_rc_through_ron(self):
+        # BUS after a 20 mV step at 1.0 V: tau = CIN (RSRC + RESD + Ron(1.0 V))
+        p = dict(PARAMS, RSRC=10e3, RESD=3e3, CIN=1e-12)
+        d = run_model_tb(p, tend=2600.0)
+        ron = 1 / (1e-7 + 5e-4 * (3.3 - 1.0 - 1.0) + 2e-4 * (1.0 - 0.6))
+        tau = 1e-12 * (13e3 + ron)
+        t = np.arange(1e-9, 100e-9, 1e-9)
+        y = (np.interp(2e-6 + t, d[:, 0], d[:, 2]) - 1.0) / 0.02
+        self.assertLess(float(np.max(np.abs(y - (1 - np.exp(-t / tau))))), 0.01)
+
+    def test_pole_count_out_of_range_fails(self):
+        with self.assertRaises(RuntimeError):
+            run_model_tb(dict(PARAMS, K=9), tend=10.0)
 
 
 if __name__ == "__main__":

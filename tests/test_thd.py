@@ -1,7 +1,8 @@
-"""ZEBIN THD: tests of model/thd.py
+"""ZEBIN THD: tests of model/thd.py and of the model's distortion
 
 A pure sine, a sine with known 2nd and 3rd harmonics, harmonics against the fundamental in either
-size order, and missing or garbled records, which must fail.
+size order, and missing or garbled records, which must fail. The model (model/zebin.sv in Icarus,
+model/sine_tb.sv) with an offset step at the hand-over gives the THD of the ideal sine plus that step.
 """
 import math
 import os
@@ -14,6 +15,8 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench  # noqa: E402
+import fit  # noqa: E402
 import thd  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "model", "thd.py")
@@ -69,6 +72,36 @@ class Thd(unittest.TestCase):
             r = subprocess.run([sys.executable, SCRIPT, bad, "1"], capture_output=True, text=True)
             self.assertNotEqual(r.returncode, 0)
             self.assertNotIn("thd_db", r.stdout)
+
+
+class ModelThd(unittest.TestCase):
+    """The model's sine with a hand-over 0.5 V above VDD/2 (crossed at 30 and 150 degrees), BUS driven
+    straight and both sides alike but for their offsets: the only distortion is the offset step."""
+
+    P = {"VDD": 3.3, "RSRC": 1.0, "RESD": 1.0, "GN_SW": 5e-4, "VTN_SW": 1.0, "GP_SW": 2e-4,
+         "VTP_SW": 0.6, "CIN": 1e-18, "GM_P": 130e-6, "GM_N": 130e-6, "VOS_P": 0.0, "VOS_N": 0.0,
+         "VHO": 2.15, "VHW": 1e-4, "SR_UP_P": 3e6, "SR_DN_P": 3e6, "SR_UP_N": 3e6, "SR_DN_N": 3e6,
+         "CC": 4e-12, "FZ_P": 7e6, "FP_P": 30e6, "FZ_N": 7e6, "FP_N": 30e6, "K": 3, "DT": 0.5}
+    F0, NCYC = 100e3, 2
+
+    def model_thd(self, step):
+        with tempfile.TemporaryDirectory() as d:
+            bench.run_model(ROOT, d, dict(self.P, VOS_N=step), "sine_tb", quiet=True,
+                            plusparams=[("F0", self.F0), ("NCYC", self.NCYC)])
+            s = fit.read_table(os.path.join(d, "model_sine.dat"), 2, min_rows=100)
+        return thd.thd_db(s[:, 1], self.NCYC)
+
+    def ideal_thd(self, step):
+        ph = 2 * math.pi * np.arange(self.NCYC * 1000) / 1000
+        v = 1.65 + np.sin(ph)
+        return thd.thd_db(v + step * (v > self.P["VHO"]), self.NCYC)
+
+    def test_offset_step_sets_thd(self):
+        # 2 mV of step: -63.2 dB, within 0.5 dB of the ideal waveform's
+        self.assertAlmostEqual(self.model_thd(2e-3), self.ideal_thd(2e-3), delta=0.5)
+
+    def test_no_step_no_distortion(self):
+        self.assertLess(self.model_thd(0.0), -100.0)
 
 
 if __name__ == "__main__":

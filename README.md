@@ -89,30 +89,77 @@ Each row's limit, worst value and corner, its range over the corners and its net
 datasheet's Results (doc/datasheet.md), with the figures that have no row (supply current at ff and
 ss, the loop's unity-gain frequency, the model's slew).
 
-The model's parameters at each corner, as the model bench prints them (block runs of that corner,
-extracted core; the bench prints about sixty). They come from `signoff sim signoff/zebin.toml model
---corner tt,ss_3v0_m40,ff_3v6_85` on the same circuit after the CI run, whose model rows it repeats
-to the printed digit (model_settling 14.56, 12.08 and 64.76 %; model_gbw 4.17 to 5.67 MHz):
+The model, model/zebin.sv, is a unity-gain follower written as its equations, one line an equation:
 
-| Parameter (printed name) | tt | ss | ff |
+    C_IN dvbus/dt = (vsrc - vbus) / (RSRC + RESD + Ron(vbus))         the pin through the closed T-switch
+    w  = 1 / (1 + exp(-(vbus - VHO) / VHW))                            0: p pair passes, 1: n pair
+    e  = vbus - out + vos(w)                                           vos by side: the hand-over step
+    i1 = clamp(gm(w) e, -SR_DN(w) CC, +SR_UP(w) CC)                    slew by side and direction
+    CC dvint/dt = i1;  out = vint through (1 + s/wz) / (1 + s/wp)^K    the fitted zero and poles by side
+
+A figure by side is its p side's value plus w times the step to its n side's, and Ron(v) = 1 /
+(GN_SW (VDD - VTN_SW - v) + GP_SW (v - VTP_SW)), each term where it is positive. The K equal poles
+hold every pole past the Miller integrator once (the output stage's, the summing stage's fold and
+mirror, the n pair's mirrors and the selection cells' drains); the model holds no other state for
+them, since a pole held twice rings. It covers what the specification lists (mux on-resistance, gm against common
+mode, slew, offset by side and bandwidth) and nothing more: its output is not held to OUT's range of
+0.2 V to VDD-0.2 V, and the selection's change of side is instant, so the transistors' bump of 6 to 9
+mV after the step across the hand-over is not in it.
+
+The model bench fits each parameter at its corner and prints it. Its block runs (model/blocks/, the
+extracted core) are the pin's rppd and T-switch swept from 0 to VDD; the input stage's gm and
+selection against common mode; the closed channel and buffer's offset, input delay and loop gain at
+five common modes; and the follower's 0.5 V steps each way and 20 mV steps on each side. The zero and
+the K poles of each side are fitted to its 20 mV step, each point weighted by 1/(|1 - y| + 0.025),
+0.025 being the 0.5 mV band over the 20 mV step; K is the count from 1 to 6 of least weighted error
+over both sides. The slew rates are each step's mean slope from 20 % to 80 % of its swing. The
+figures below come from `signoff sim signoff/zebin.toml model --corner CORNER`, one corner a run, on
+the working tree of 2026-12-25 on top of 6c1100f (model; its block runs on the extracted core and
+schematic blocks), not from CI:
+
+| Parameter (model name, printed name) | tt | ss | ff |
 |---|---|---|---|
-| Switch on-resistance (kOhm) (ron_kohm) | 2.18 | 2.73 | 1.91 |
-| Input gm, p pair (uS) (gm_p_us) | 126 | 122 | 136 |
-| Input gm, n pair (uS) (gm_n_us) | 128 | 116 | 142 |
-| Hand-over common mode (V) (vho_v) | 2.37 | 2.02 | 2.72 |
-| Hand-over width (mV) (vhw_mv) | 12.3 | 5 | 16.1 |
-| Loop gain-bandwidth (MHz) (gbw_mhz) | 4.76 | 4.17 | 5.67 |
-| Compensation capacitance, fitted (pF) (cc_pf) | 4.26 | 4.66 | 3.86 |
-| Zero, p side (MHz) (fz_p_mhz) | 5.86 | 4.87 | 7.03 |
-| Second pole, p side (MHz) (p2_p_mhz) | 21 | 19.2 | 22.8 |
-| Zero, n side (MHz) (fz_n_mhz) | 5.32 | 4.79 | 6.41 |
-| Second pole, n side (MHz) (p2_n_mhz) | 21.6 | 20.3 | 24.1 |
-| Slew up, p side (V/us) (sr_up_p_vus) | 2.77 | 2.22 | 3.86 |
-| Slew down, p side (V/us) (sr_dn_p_vus) | 3.15 | 2.49 | 4.52 |
-| Slew up, n side (V/us) (sr_up_n_vus) | 2.87 | 2.26 | 4.02 |
-| Slew down, n side (V/us) (sr_dn_n_vus) | 2.92 | 2.32 | 4.21 |
-| Hand-over flip time (ns) (flip_ns) | 12.3 | 56.6 | 10.8 |
-| Settling error against transistors, model_settling (%) (err_pct) | 14.6 | 12.1 | 64.8 |
+| Pin rppd (kOhm) (RESD, resd_kohm) | 3.01 | 3.28 | 2.74 |
+| T-switch, n side (uS/V) (GN_SW, gn_sw_us) | 517 | 737 | 411 |
+| T-switch, n side's threshold (V) (VTN_SW, vtn_sw_v) | 1.12 | 1.16 | 1.10 |
+| T-switch, p side (uS/V) (GP_SW, gp_sw_us) | 198 | 217 | 197 |
+| T-switch, p side's threshold (V) (VTP_SW, vtp_sw_v) | 0.64 | 0.80 | 0.62 |
+| Pin, BUS and buffer input capacitance (pF) (CIN, cin_pf) | 0.461 | 0.466 | 0.455 |
+| Input gm, p pair (uS) (GM_P, gm_p_us) | 126 | 122 | 136 |
+| Input gm, n pair (uS) (GM_N, gm_n_us) | 128 | 116 | 142 |
+| Offset, p side (uV) (VOS_P, vos_p_uv) | -3.5 | -0.6 | -2.6 |
+| Offset, n side (uV) (VOS_N, vos_n_uv) | -3.5 | -0.8 | -8.9 |
+| Hand-over common mode (V) (VHO, vho_v) | 2.37 | 2.02 | 2.72 |
+| Hand-over width (mV) (VHW, vhw_mv) | 12.3 | 5.0 | 16.1 |
+| Slew up, p side (V/us) (SR_UP_P, sr_up_p_vus) | 2.72 | 2.21 | 3.73 |
+| Slew down, p side (V/us) (SR_DN_P, sr_dn_p_vus) | 3.08 | 2.45 | 4.37 |
+| Slew up, n side (V/us) (SR_UP_N, sr_up_n_vus) | 2.81 | 2.25 | 3.88 |
+| Slew down, n side (V/us) (SR_DN_N, sr_dn_n_vus) | 2.86 | 2.29 | 4.04 |
+| Compensation capacitance as the loop sees it (pF) (CC, cc_pf) | 4.26 | 4.66 | 3.86 |
+| Zero, p side (MHz) (FZ_P, fz_p_mhz) | 7.04 | 5.19 | 9.00 |
+| Poles, p side (MHz) (FP_P, fp_p_mhz) | 30.9 | 21.7 | 34.1 |
+| Zero, n side (MHz) (FZ_N, fz_n_mhz) | 6.65 | 4.74 | 8.18 |
+| Poles, n side (MHz) (FP_N, fp_n_mhz) | 25.7 | 18.1 | 28.0 |
+| Pole count (K, poles) | 5 | 4 | 5 |
+
+VDD and RSRC are the corner's supply and the specification's 10 kOhm. Beside the parameters the same
+runs print: the switch's on-resistance at VDD/2, 2.18 / 2.73 / 1.91 kOhm (ron_kohm); the loop's
+gain-bandwidth at VDD/2, 4.76 / 4.17 / 5.67 MHz (gbw_mhz, row model_gbw); the step fit's largest
+error, 1.5 to 2.9 % of the 20 mV step (step_fit_p_pct, step_fit_n_pct). Model and transistors on
+the settle bench's four steps and on a 20 mV step on each side, through the pin (model/blocks/step.sp,
+the whole circuit on transistors):
+
+| Figure, transistors / model | tt | ss | ff |
+|---|---|---|---|
+| Step 1, 0.2 to 0.7 V (ns) (tr1_ns, md1_ns) | 341.8 / 348.5 | 414.2 / 436.8 | 245.8 / 263.8 |
+| Step 2, VDD/2 - 0.25 V to VDD/2 + 0.25 V (ns) (tr2_ns, md2_ns) | 338.0 / 348.6 | 412.7 / 436.9 | 245.4 / 263.9 |
+| Step 3, VDD-0.2 V to VDD-0.7 V (ns) (tr3_ns, md3_ns) | 351.5 / 335.7 | 425.7 / 439.5 | 238.7 / 220.8 |
+| Step 4, VDD-0.7 V to VDD-1.2 V, across the hand-over (ns) (tr4_ns, md4_ns) | 330.4 / 332.5 | 399.5 / 421.0 | 259.4 / 249.0 |
+| Overshoot of steps 1 to 3, largest (mV) (tr1_ov_mv.., md1_ov_mv..) | 0.03 / 0 | 0.02 / 0 | 0.46 / 0.004 |
+| Overshoot of step 4 (mV) (tr4_ov_mv, md4_ov_mv) | 6.47 / 0 | 5.98 / 0 | 8.90 / 0 |
+| Overshoot of the 20 mV step, p side (mV) (trp_ov_mv, mdp_ov_mv) | 0 / 0 | 0 / 0 | 0.19 / 0 |
+| Overshoot of the 20 mV step, n side (mV) (trn_ov_mv, mdn_ov_mv) | 0.37 / 0 | 0.01 / 0 | 1.62 / 0.93 |
+| Settling error against transistors, model_settling (%) (err_pct) | 4.49 | 5.86 | 7.54 |
 
 The drawn core: 209.6 um x 286.6 um (area 60,056 um^2 by signoff), 2.94 pF of extracted wiring; the
 project's own rule check on it (scripts/rules.py, same CI run) finds no LU.b violation (worst N+
@@ -203,8 +250,8 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model and 5 pF of pad, package and board. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
 | vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
-| model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); 0.5 V steps each way and 20 mV steps on each pair's side (slew); a common-mode step across the hand-over, then INP pulled 0.4 V under INM and pushed 0.4 V over it, with the selection cells' drains and gates, the n mirrors' gates and the p tail and fold nodes saved (flip). model/fit.py fits the model's parameters; the model (Icarus) and the transistors (ngspice, step.sp) then take the settle bench's four steps. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. Every fitted parameter beside them, among them `ron_kohm` (at VDD/2), `resd_kohm`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vho_v`, `vos_*_uv`, `gbw_mhz`, `cc_pf`, `pm_*_deg`, `sr_up_p_vus`.. (V/us), `it_ua`, `iex_ua`, `fz_*_mhz`, `p2_*_mhz`.., the cells' `bw_uav2`, `vtw_v`, `cn_ff`, `cp_ff`, the mirrors' `bm_uav2`, `cm_pf`, the folds' `cf_pf`, `ct_pf`, `efmax_v`. |
-| thd | Command (model/bench.py thd): the block runs that a 10 kHz sine depends on (ron, gm, buf) and their fit; the slew and the cells' transients keep the model's defaults (the tt fit); then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. |
+| model | Command (model/bench.py settle). Block runs of the transistors at the corner, decks in model/blocks/: the pin's rppd and a closed T-switch swept 0 to VDD (ron); the input stage's selection and gm against common mode (gm); the closed channel and buffer's offset, input delay and loop gain at 0.2 V, VDD/2, 0.1 V either side of the hand-over and VDD-0.2 V (buf); the follower into 5 pF, 0.5 V steps each way and 20 mV steps on each pair's side (slew). model/fit.py fits the model's parameters (the README's Results); then the model (Icarus, model/settle_tb.sv) and the whole circuit on transistors (ngspice, model/blocks/step.sp) take the settle bench's four steps and a 20 mV step on each side. | `err_pct` (%): the worst \|t_model - t_transistor\| / t_transistor over the four steps, each t the last exit from the 0.5 mV band. `err3_pct`, `errho_pct` (%): the three steps of the settling row, and the step across the hand-over. `tr1_ns`..`tr4_ns`, `md1_ns`..`md4_ns`: each step's time, transistors and model. `tr1_ov_mv`..`tr4_ov_mv`, `trp_ov_mv`, `trn_ov_mv` and the model's `md1_ov_mv`.. (mV): each step's largest excursion past its final value, the four steps and the 20 mV steps on the p and n side. Every fitted parameter beside them: `resd_kohm`, `gn_sw_us`, `vtn_sw_v`, `gp_sw_us`, `vtp_sw_v`, `cin_pf`, `gm_p_us`, `gm_n_us`, `vos_p_uv`, `vos_n_uv`, `vho_v`, `vhw_mv`, `sr_up_p_vus`.. (V/us), `cc_pf`, `fz_p_mhz`, `fp_p_mhz`, `fz_n_mhz`, `fp_n_mhz`, `poles`; and the block runs' `ron_kohm` (at VDD/2), `gbw_mhz` (at VDD/2), `pm_*_deg` and `vos_*_uv` at each common mode, `tau_in_ns`, and the step fit's largest error `step_fit_p_pct`, `step_fit_n_pct` (%). |
+| thd | Command (model/bench.py thd): the model bench's block runs and fit at the corner (ron, gm, buf, slew), so that each corner's THD comes from that corner's whole model; then the model takes a 2 Vpp 10 kHz sine centred at VDD/2 through 10 kOhm. | `thd_db` (dB): the harmonics 2 to 10 against the fundamental, from model/thd.py's DFT over four whole cycles after one cycle of start. The fitted parameters beside it, as the model bench prints them. |
 | ctrl_bench | Command (scripts/ctrl_sim.sh, Icarus): zebin_ctrl (SETTLE = 100, 50 MHz clock) drives the real-number model (model/zebin.sv, typical-corner parameters) with its pins at 0.2, 1.2, 2.1 and 3.1 V; directed requests, then 80 random ones (fixed seed): changes and repeats while settling and ready, a change in the dead clock, en falling and rising. | `failures` (count): failed checks at every clock edge: sw known and one-hot or zero; one dead clock on every new channel or rising en; every switch open the clock after en falls; rdy low at the edge after a change of ch, held on a repeated request, never sooner than 2000 ns after its switch closed; the model's OUT within 0.8 mV of the selected source when rdy rises. The run is void if a directed case was never reached. |
 | ctrl_reset | Command (Icarus): zebin_ctrl alone from three power-ups: rst_n from 1 to 0 with the clock stopped low, and from x to 0 with the clock stopped low and high; then the clock runs in reset, reset is released, channel 2 settles, and reset is asserted again with the clock stopped. | `unknown` (count): nanoseconds, from rst_n's first fall, with an X or Z on sw or rdy, or a closed switch while rst_n is low. |
 | flow | Command (flow/flow.sh): zebin_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) at 50 MHz, repaired at the slow and fast Liberty corners with a 5 % derate, then timed by OpenSTA with each corner loaded alone (slow_1p08V_125C, fast_1p32V_m40C) and the routed parasitics. | `violations` (count): the detailed router's violations, from its metrics and its report, which must agree. `slack_slow_ns`, `slack_fast_ns` (ns): the worst of setup and hold slack at that corner. |

@@ -105,8 +105,8 @@ here again to the last digit shown.
 | Break-before-make gap, 10 mismatch samples (break_before_make_mismatch) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic (level shifters and switches alone) |
 | Start-up after a 1 us or 100 us supply ramp (startup) | <= 10 us | 2.68 us | ss, 1 us ramp | 0 to 2.68 | extracted core |
 | Stretch: crosstalk, off pin 1 Vpp 1 MHz (crosstalk) | <= -66 dB | -90.4 dB | ss | -90.41 to -90.40 | extracted core, estimated route coupling |
-| Model against transistors, settling (unmet) (model_settling) | <= 15 % | 64.8 % | ff (14.6 % tt, 12.1 % ss) | 12.1 (ss) to 64.8 | model, fitted from extracted-core block runs |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -83.4 dB | ss (-93.5 dB tt) | -97.3 (ff) to -83.4 | model, fitted from extracted-core block runs |
+| Model against transistors, settling (model_settling) | <= 15 % | 7.54 % | ff (4.49 % tt, 5.86 % ss) | 4.49 to 7.54 | model, fitted from extracted-core block runs; `signoff sim` on the working tree of 2026-12-25 on top of 6c1100f, not CI (the model by its equations) |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -84.1 dB | ss (-95.7 dB tt) | -98.3 (ff) to -84.1 | model, each corner's whole fit from extracted-core block runs; `signoff sim` on the working tree of 2026-12-25 on top of 6c1100f, not CI |
 | Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL with the model |
 | Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL |
 | Logic flow: routing violations (flow_violations) | 0 | 0 | stock OpenROAD flow, 50 MHz | - | routed logic |
@@ -118,13 +118,17 @@ routes inside the IP (two hand-entered capacitors until the top level is drawn a
 in the package, the bond wires and the board is outside it and adds to it.
 
 Other figures of the same run, with no row: the loop's unity-gain frequency is 4.8 to 6.4 MHz, and
-the input stage's gm is 126.1 uS on average at tt. The model bench's slew block reads 2.8 to 3.2 V/us
-at tt and 2.2 to 2.5 V/us at ss. Over 10 mismatch samples at tt, the model's THD is -60.2 dB at worst (sample 4) and -74.8 dB at the median (`make
-thd-mismatch`, doc/model_records.md). The supply current at the other corners, 312 uA at ff (3.6 V,
+the input stage's gm is 126.1 uS on average at tt. The model bench's slew block reads 2.7 to 3.1 V/us
+at tt and 2.2 to 2.5 V/us at ss (20 % to 80 % of a 0.5 V swing; the model bench on the working tree
+of 2026-12-25 on top of 6c1100f). Over 10 mismatch samples at tt, the model's THD is -60.3 dB at
+worst (sample 4) and -74.9 dB at the median (`make thd-mismatch` on the same working tree,
+doc/model_records.md). The supply current at the other corners, 312 uA at ff (3.6 V,
 85 C) and 176 uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd` outside CI on
-the same commit, extracted core. The model's parameters at each corner (Ron, gm of each pair,
-hand-over, slew, GBW, poles) are printed by the model bench beside its figure; the README's results
-list them.
+the same commit, extracted core. The model is a unity-gain follower written as its equations (the
+pin's RC through Ron(v); gm, offset, slew and a zero with K equal poles for each side of the
+hand-over); its parameters at each corner (Ron's law, input capacitance, gm and offset of each side,
+hand-over, slew each way, CC, zero, poles and their count) are printed by the model bench beside its
+figure, and the README's results list them.
 
 ## Curves
 
