@@ -469,3 +469,33 @@ be negative. Fix: min = -2.5 beside max = 2.5; `signoff sim signoff/zebin.toml o
 then printed -3.64 uV at VDD/2 within both. The other rows' figures, read in the README's bench
 table and, where a sign could enter, in the lines that compute them (scan, leak, vcore_off, gm and
 the two HBM oxide benches), are each a magnitude, a peak or a one-sided quantity.
+
+## 2026-12-25 model bench: model_settling 64.8 % at ff, the model ringing after the slew
+Cause: the model held the selection cells' drain pole (CN = CP = 244 fF on a 25 uS sink, 16.6 MHz)
+as a state of its own while the step fit's three poles already held it; the model rang near 9 MHz
+after the slew (overshoot 14-33 mV at ff against the transistors' 0.02-8.9 mV), and the fit's three
+poles came out equal to nine digits. Fix: model/zebin.sv rewritten as the follower of the
+architecture's "The model" (the pin's RC through Ron(v), the logistic hand-over, the side's offset,
+slew-limited current into CC, a zero and K equal poles by side, no other state), 24 parameters
+against about 60; see the next three notes for the steps to the figure.
+
+## 2026-12-25 model bench: the follower with one zero and three equal poles gave 10.7 / 8.8 / 24.4 %
+At tt / ss / ff. Cause: three equal poles cannot hold the loop's excess phase; the fit pushed every
+pole together because it wanted more delay (the step fit's largest error 5-9 %). With the old fit's
+poles and the fold doublet and mirror pole added as known poles it gave 6.4 % at tt and 14.6 % at
+ff. Fix: the pole count K is fitted from 1 to 6 (least weighted cost over both sides), the fit
+weighted at the band's scale, in model/fit.py and model/bench.py; 5.5 / 5.6 / 9.5 % (run: a Python
+replica of model/zebin.sv's equations, within 0.03 points of Icarus at tt, on the block runs of
+`signoff sim signoff/zebin.toml model --corner C`).
+
+## 2026-12-25 model bench: model_settling 9.5 % at ff with K fitted (step 3 at 216 ns against 238.7 ns)
+Cause: the slew rate read from 20 % to 60 % of the swing is its fastest part; the hard clamp then
+ran at that rate to the end, where the transistors ease off over the last 100-150 mV. Fix: the slew
+rate is the mean over 20 % to 80 % of the swing, in model/bench.py; 4.49 / 5.86 / 7.54 % at tt / ss
+/ ff (run: `signoff sim signoff/zebin.toml model --corner C` on the working tree of 2026-12-25,
+before the CI run that the README names).
+
+## 2026-12-25 model bench: tried and dropped: a tanh limiter, other fit weights, a free GBW
+With the slew read over 20-60 %, none brought ff under 9 %: tanh in place of the clamp gave 8.9 % at
+ff and 7.7 % at ss; weight floors from 0.01 to 0.1, squared and tail-only weights, and a free GBW in
+the step fit all gave 9.5-9.7 % at ff. None is in the model (run: the replica above).
