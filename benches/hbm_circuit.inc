@@ -1,26 +1,32 @@
 * ZEBIN HBM bench circuit
 
-* hold VDD with the kit's rail clamp
+* hold VDD with the kit's rail clamp, through its pad and bond wire
 * Wired as the kit's sg13g2_IOPadIOVdd wires it: the RC resistor and the inverter's MOS capacitor
-* hold the inverter's input low for microseconds after VDD jumps, so its output drives the clamp's
-* 172 gates with VDD. Vclamp reads the clamp's own current. The RC resistor's rppd bodies sit on
-* the kit's global substrate node sub!, tied here to VSS.
+* hold the inverter's input low for microseconds after the rail jumps, so its output drives the
+* clamp's 172 gates with the rail. Vclamp reads the clamp's own current. The RC resistor's rppd
+* bodies sit on the kit's global substrate node sub!, tied here to VSS.
+* Rcl and Lcl are the clamp's pad, its ring metal to the IP and a 2 mm bond wire: 1 Ohm and 2 nH,
+* estimates on the high side, since the chip's pad ring sets them.
 .global sub!
 Vsub sub! 0 0
-Vclamp VDD vclamp 0
-XRCL 0 VDD vclamp rc_gate sg13g2_Clamp_N43N43D4R
-XRCR VDD rc_res sg13g2_RCClampResistor
-XRCI VDD 0 rc_res rc_gate sg13g2_RCClampInverter
+Rcl VDD vddcl 1
+Lcl vddcl vddc 2n
+Vclamp vddc vclamp 0
+XRCL 0 vddc vclamp rc_gate sg13g2_Clamp_N43N43D4R
+XRCR vddc rc_res sg13g2_RCClampResistor
+XRCI vddc 0 rc_res rc_gate sg13g2_RCClampInverter
 
-* select channel 0
-Vvcore VCORE 0 {vcore}
-Vsw0 SW0 0 {vcore}
+* set VCORE and the channel selects
+* The including deck sets vcore_b and vsw0: the corner's VCORE with channel 0 on, or 0 V.
+Vvcore VCORE 0 {vcore_b}
+Vsw0 SW0 0 {vsw0}
 Vsw1 SW1 0 0
 Vsw2 SW2 0 0
 Vsw3 SW3 0 0
 
-* hold the pins at VDD/2 through 10 kOhm and the kit's pad model
-Vsrc src 0 {vdd/2}
+* hold the pins through 10 kOhm and the kit's pad model
+* The including deck sets vpin: VDD/2, or 0 V.
+Vsrc src 0 {vpin}
 Rsrc0 src PAD0 10k
 Rsrc1 src PAD1 10k
 Rsrc2 src PAD2 10k
@@ -51,9 +57,3 @@ x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
-
-
-* start the reference in the operating point
-* Without it the operating point failed at ss ("timestep too small", node vdd); the pulse's figure
-* does not depend on it, and a reference that did not start would still clamp.
-.nodeset v(x1.xb.xbias.n2)=0.75 v(x1.xb.vbn)=0.9

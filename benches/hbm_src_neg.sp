@@ -1,4 +1,4 @@
-ZEBIN hbm_src_neg: -1 kV HBM into pin 0, channel 0 on
+ZEBIN hbm_src_neg: -1 kV HBM into pin 0 of the powered part, channel 0 on
 * start the pulse at 100 ns
 .param thbm=100n
 * keep the nominal supply for the rail's rise
@@ -12,79 +12,65 @@ ZEBIN hbm_src_neg: -1 kV HBM into pin 0, channel 0 on
 .option method=gear reltol=1e-4
 
 .control
-* save the pin's node, the rails and every gate terminal judged
-save v(x1.node0) v(VDD) v(PAD0) v(VCORE) v(OUT) v(x1.bus) i(Vclamp) i(Vsupi)
+* save the pin, the rails, the clamp's current and every net of the IP's MOS devices
+* The stress reader (scripts/stress.py) takes the devices from the flattened netlist and fails on a
+* net that is not saved here.
+save v(PAD0) v(vddc) v(rc_gate) i(Vclamp) i(Vsupi) v(VDD) v(VCORE) v(OUT) v(x1.bus)
 foreach k 0 1 2 3
-  save v(x1.node$k) v(x1.on$k) v(x1.onb$k) v(x1.xs{$k}.mid) v(x1.xs{$k}.sh) v(SW$k)
+  save v(PAD$k) v(SW$k) v(x1.node$k) v(x1.on$k) v(x1.onb$k) v(x1.xs{$k}.mid) v(x1.xs{$k}.sh)
   save v(x1.xl{$k}.inb) v(x1.xl{$k}.a) v(x1.xl{$k}.b) v(x1.xl{$k}.x) v(x1.xl{$k}.xb)
 end
-save v(x1.xb.xcore.dnp) v(x1.xb.xcore.dnm) v(x1.xb.xcore.dpp) v(x1.xb.xcore.dpm)
-save v(x1.xb.xcore.tn) v(x1.xb.xcore.tp)
-tran 0.1n 0.6u 0.09u
-
-* take NODE0 against the IP's own VSS pin, the bench ground
-let min_v = vecmin(v(x1.node0))
-let rail_rise_v = vecmax(v(VDD)) - $&vsup_v
-* take the absolute peaks (NODE0's lowest) and the currents (clamp into VSS, supply out of the bench)
-let node_peak_v = vecmin(v(x1.node0))
-let vdd_peak_v = vecmax(v(VDD))
-let clamp_peak_ma = vecmax(abs(i(Vclamp))) * 1e3
-let supply_peak_ma = vecmax(i(Vsupi)) * 1e3
-let supply_min_ma = vecmin(i(Vsupi)) * 1e3
-
-* find the worst gate-oxide voltage: |Vg - Vd|, |Vg - Vs|, |Vg - Vb| of each device
-* A vector named as a define's parameter (such as d above) takes the argument's place: keep the
-* parameters' names apart.
-define mx(mx_a, mx_b) (mx_a + mx_b + abs(mx_a - mx_b)) / 2
-define gox(ox_g, ox_d, ox_s, ox_b) vecmax(mx(mx(abs(ox_g - ox_d), abs(ox_g - ox_s)), abs(ox_g - ox_b)))
-let ox_tsw = 0
-let ox_lvsh = 0
-foreach k 0 1 2 3
-  * T-switch: TG1, TG2, shunt and its skew inverter (gate, drain, source, body)
-  let ox_tsw = mx(ox_tsw, gox(v(x1.on$k), v(x1.node$k), v(x1.xs{$k}.mid), 0))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.onb$k), v(x1.node$k), v(x1.xs{$k}.mid), v(VDD)))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.on$k), v(x1.xs{$k}.mid), v(x1.bus), 0))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.onb$k), v(x1.xs{$k}.mid), v(x1.bus), v(VDD)))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.xs{$k}.sh), v(x1.xs{$k}.mid), 0, 0))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.on$k), v(x1.xs{$k}.sh), 0, 0))
-  let ox_tsw = mx(ox_tsw, gox(v(x1.on$k), v(x1.xs{$k}.sh), v(VDD), v(VDD)))
-  * level shifter: input inverter, latch, drivers, VCORE detector
-  let ox_lvsh = mx(ox_lvsh, gox(v(SW$k), v(x1.xl{$k}.inb), v(VCORE), v(VCORE)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(SW$k), v(x1.xl{$k}.inb), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(SW$k), v(x1.xl{$k}.a), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.inb), v(x1.xl{$k}.b), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.b), v(x1.xl{$k}.a), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.a), v(x1.xl{$k}.b), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.b), v(x1.onb$k), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.b), v(x1.onb$k), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.a), v(x1.on$k), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.a), v(x1.on$k), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(VCORE), v(x1.xl{$k}.x), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.xb), v(x1.xl{$k}.x), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(VCORE), v(x1.xl{$k}.x), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.x), v(x1.xl{$k}.xb), v(VDD), v(VDD)))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.x), v(x1.xl{$k}.xb), 0, 0))
-  let ox_lvsh = mx(ox_lvsh, gox(v(x1.xl{$k}.x), v(x1.xl{$k}.b), 0, 0))
+foreach n vbn vbnc vbnf vbnp vbp vbpc x ia ib
+  save v(x1.xb.$n)
 end
-* buffer input pairs: INP is BUS, INM is OUT
-let ox_in = gox(v(x1.bus), v(x1.xb.xcore.dnp), v(x1.xb.xcore.tn), 0)
-let ox_in = mx(ox_in, gox(v(OUT), v(x1.xb.xcore.dnm), v(x1.xb.xcore.tn), 0))
-let ox_in = mx(ox_in, gox(v(x1.bus), v(x1.xb.xcore.dpp), v(x1.xb.xcore.tp), v(x1.xb.xcore.tp)))
-let ox_in = mx(ox_in, gox(v(OUT), v(x1.xb.xcore.dpm), v(x1.xb.xcore.tp), v(x1.xb.xcore.tp)))
-let oxide_v = mx(mx(ox_tsw, ox_lvsh), ox_in)
-let oxide_tsw_v = ox_tsw
-let oxide_lvsh_v = ox_lvsh
-let oxide_in_v = ox_in
-print min_v
-print rail_rise_v
-print node_peak_v
-print vdd_peak_v
-print clamp_peak_ma
-print supply_peak_ma
-print supply_min_ma
-print oxide_v
-print oxide_tsw_v
-print oxide_lvsh_v
-print oxide_in_v
+foreach n n2 nf1 ns qp su
+  save v(x1.xb.xbias.$n)
+end
+foreach n cla clb dan dap dbn dbp dnm dnp dpm dpp ga gb ra1 ra2 rb1 rb2 tn tnc tp tpc
+  save v(x1.xb.xcore.$n)
+end
+foreach n ma mb yb
+  save v(x1.xb.xfold.$n)
+end
+foreach n g nl op pb pbf pcg pm xz
+  save v(x1.xb.xout.$n)
+end
+
+* take the transit time out of the clamp gate's antenna diode
+* With it, ngspice chatters at the diode's forward/reverse boundary (-3 n Vt, -78 mV) while the
+* gate sits near 0 V, and the run takes 10 fs steps. The diode (0.31 um^2, reverse-biased) stores
+* under a femtocoulomb at its nanoamperes even forward; the log prints the gate's lowest voltage.
+altermod darea tt=0
+
+* run 0.6 us from the operating point, at most 10000 steps
+* Steps of up to 5 ns give the figures of 0.1 ns steps within 0.1 mV (tt) in a quarter the time.
+* The step count, not the seconds, bounds the run (about 800 steps at each corner): a run that
+* stops short gives no figure.
+stop after 10000
+tran 5n 0.6u 0.09u
+let tend_s = time[length(time) - 1]
+if tend_s < 0.5999e-6
+  echo "Error: hbm_src_neg: the transient stopped at $&tend_s s, short of 0.6 us (step limit)"
+else
+  * write the waveforms and the flattened netlist for the stress reader
+  write stress.raw
+  listing e > stress.net
+  * take NODE0 against the IP's own VSS pin, the bench ground
+  let min_v = vecmin(v(x1.node0))
+  let rail_rise_v = vecmax(v(VDD)) - $&vsup_v
+  * take the peaks and the currents (clamp into VSS, supply out of the bench)
+  let vdd_peak_v = vecmax(v(VDD))
+  let vdd_low_v = vecmin(v(VDD))
+  let clamp_peak_ma = vecmax(abs(i(Vclamp))) * 1e3
+  let supply_min_ma = vecmin(i(Vsupi)) * 1e3
+  print min_v
+  print rail_rise_v
+  print vdd_peak_v
+  print vdd_low_v
+  print clamp_peak_ma
+  print supply_min_ma
+  let gate_min_v = vecmin(v(rc_gate))
+  echo "clamp gate's lowest voltage (antenna diode forward below about -0.5 V): $&gate_min_v V"
+end
 .endc
 .end

@@ -2,9 +2,9 @@
 .subckt zebin_tsw NODE BUS ON ONB VDD VSS
 
 * rate every device for the zap
-* A pin's zap or VDD's (about 7.5 V, unpowered) stands across the off channel's devices. BVDSS
-* and gate oxide are rated at L >= 0.6 um (SG13G2 Process Specification), so no device here is
-* shorter (architecture, "Budgets", HBM; design review R41).
+* A pin's zap (NODE up to 6.4 V) or VDD's (5.5 V) stands across the off channel's devices (hbm_pos,
+* unpowered). BVDSS and gate oxide are rated at L >= 0.6 um (SG13G2 Process Specification), so no
+* device here is shorter (architecture, "Budgets", HBM; design review R41).
 
 * pass the pin to MID
 * Closed, TG1 + TG2 is 2.0 kOhm at mid-rail at tt (0.95-3.3 kOhm over 0..VDD), 2.7 kOhm at ff and

@@ -9,7 +9,9 @@ a temporary folder, reads the "name = value" lines and compares them with the kn
 must-fail case passes only if the guarded figures are absent, the run failed (non-zero exit or an
 ngspice error line) and the deck's message is in the log. A case that cannot run fails, and so does
 one whose built input (the scan bench's co-simulation model, from `make rtl`) is missing.
-The deck's lines are not altered, the .control section least of all. signoff is not involved.
+The deck's lines are not altered, the .control section least of all. signoff is not involved, but
+a case may name its bench's post (the line in signoff/zebin.toml), which runs after a clean ngspice
+run with SIGNOFF_DIR set to the run's folder; its figures join the deck's.
 
 A case that shows a fault of its deck stays in as a listed miss ("miss": the fault): it is run,
 printed as MISS and listed, and fails the run once it passes (the listing must then go).
@@ -293,49 +295,69 @@ def vcore_case(name, a, b, g, about, stub="vcore_pins.sp"):
     return case
 
 
-def hbm_stiff_case(name, deck, f1, f2, r, trp, about, stub="hbm_forced.sp"):
-    """benches/hbm_pos.sp or hbm_neg.sp (the supply through its pad and bond wire) on
-    tests/cases/hbm_forced.sp, every oxide node at 0 V, the rail clamp open."""
-    pos = deck == "hbm_pos"
-    params = dict(rel=1 if pos else 0, fb=-VDD / 2 if pos else VDD / 2, f1=f1, f2=f2, r=r, trp=trp,
-                  ota=0, otb=0, otc=0)
-    case = dict(name=name, deck=deck, stubs=[stub, "hbm_clamp_open.sp"], about=about,
-                params=params, no_io=True)
-    fig = "over_v" if pos else "min_v"
-    if stub != "hbm_forced.sp":
-        case["fail"] = ([fig], r"x1\.node0")
-    else:
-        case["expect"] = {fig: (max(f1, f2) if pos else min(f1, f2), 0.002, "abs"),
-                          "rail_rise_v": (r, 0.002, "abs")}
-    return case
+HBM_CLAMP_OHM = 1000 + 1            # the clamp stub behind the bench's 1 Ohm pad and bond wire
+HBM_POST = None
 
 
-def hbm_case(name, deck, f1, f2, r, trp, ot, about, stub="hbm_forced.sp"):
-    """benches/hbm_src_pos.sp or hbm_src_neg.sp on tests/cases/hbm_forced.sp. ot: the peaks (V) of
-    T-switch 1's MID, level shifter 2's B and the buffer's DNP, every other judged node at 0 V;
-    each is above any gate-to-terminal voltage of the rails and NODE0, so it is its group's worst.
-    The rail clamp stub is 1 kOhm; the bench's supply diode (is 1 mA) sinks its saturation current
-    while the rail stands r above the supply."""
-    pos = deck == "hbm_src_pos"
-    params = dict(rel=1 if pos else 0, fb=-VDD / 2 if pos else VDD / 2, f1=f1, f2=f2, r=r, trp=trp,
-                  ota=ot[0], otb=ot[1], otc=ot[2])
+def hbm_post(deck):
+    """The post command that signoff/zebin.toml gives the bench: the test runs that very line."""
+    import tomllib
+    global HBM_POST
+    if HBM_POST is None:
+        with open(os.path.join(ROOT, "signoff", "zebin.toml"), "rb") as f:
+            HBM_POST = {b["name"]: b.get("post") for b in tomllib.load(f).get("bench", [])}
+    return HBM_POST[deck]
+
+
+def hbm_case(name, deck, about, f1, f2, r, trp, vb, vb2, vg, vov, rn=-0.3, ll=0.45e-6,
+             stub="hbm_forced.sp", hid=0, fast=0):
+    """An HBM bench on tests/cases/hbm_forced.sp with the rail clamp a 1 kOhm resistor, then the
+    bench's post (the stress reader). The unpowered zaps (hbm_pos, hbm_neg) hold the rail at 0 V
+    plus its triangle, the powered ones (hbm_src_*) at VDD. Two short devices (l {ll}) see vb at
+    300 ns and vb2 at 150 ns across drain and source (gate at 0 V); the T-switches' 0.6 um devices
+    see NODEk; the n pair's device has its gate vov above source and drain, and its gate at vg
+    above its body at 200 ns."""
+    pos, powered = deck.endswith("pos"), deck.startswith("hbm_src")
+    vdd0 = VDD if powered else 0.0
+    fb = -1.0 if pos else 0.5
+    params = dict(rel=1 if pos else 0, fb=fb, f1=f1, f2=f2, r=r, rn=rn, trp=trp, vdd0=vdd0,
+                  vb=vb, vb2=vb2, vg=vg, vov=vov, ll=ll, hid=hid, fast=fast)
     case = dict(name=name, deck=deck, stubs=[stub, "hbm_clamp_stub.sp"], about=about,
-                params=params, no_io=True)
+                params=params, no_io=True, post=hbm_post(deck))
     fig = "over_v" if pos else "min_v"
+    figures = [fig, "vdd_peak_v", "clamp_peak_ma", "vds_v", "oxide_v"]
     if stub != "hbm_forced.sp":
-        case["fail"] = ([fig, "node_peak_v", "oxide_v"], r"x1\.node0")
+        # The rail's figures need no NODE0 and are printed; the ngspice error voids the run.
+        case["fail"] = ([fig, "node_peak_v", "vds_v", "oxide_v"], r"x1\.node0")
         return case
-    rise = lambda t: r if abs(trp - t) < 1e-9 else 0.0
-    peak = (max(VDD + f1 + rise(150e-9), VDD + f2 + rise(300e-9)) if pos else min(f1, f2))
-    tsw, lvsh, buf = ot[0], ot[1], abs(ot[2])
-    case["expect"] = {fig: (max(f1, f2) if pos else min(f1, f2), 0.002, "abs"),
-                      "rail_rise_v": (r, 0.002, "abs"), "node_peak_v": (peak, 0.002, "abs"),
-                      "vdd_peak_v": (VDD + r, 0.002, "abs"),
-                      "clamp_peak_ma": ((VDD + r) / 1e3 * 1e3, 0.002, "rel"),
-                      "supply_min_ma": (-1.0, 0.01, "abs"),
-                      "oxide_tsw_v": (tsw, 0.002, "abs"), "oxide_lvsh_v": (lvsh, 0.002, "abs"),
-                      "oxide_in_v": (buf, 0.002, "abs"),
-                      "oxide_v": (max(tsw, lvsh, buf), 0.002, "abs")}
+    if fast:
+        case["fail"] = (figures, f"Error: {deck}: the transient stopped at .* short of")
+        return case
+    if hid:
+        case["fail"] = (["vds_v", "oxide_v"], r"nets not saved by the run: x1\.hid")
+        return case
+    rail = lambda t: vdd0 + (r if abs(trp - t) < 1e-9 else 0.0)
+    node = ([vdd0 + fb, rail(150e-9) + f1, rail(300e-9) + f2] if pos else [fb, f1, f2])
+    vdd_hi, vdd_lo = vdd0 + max(r, 0.0), vdd0 + min(rn, 0.0)
+    exp = {fig: (max(f1, f2) if pos else min(f1, f2), 0.002, "abs"),
+           "vdd_peak_v": (vdd_hi, 0.002, "abs"),
+           "clamp_peak_ma": (max(abs(vdd_hi), abs(vdd_lo)) / HBM_CLAMP_OHM * 1e3, 0.003, "rel")}
+    if pos:
+        exp["node_peak_v"] = (max(node), 0.002, "abs")
+    else:
+        exp["vdd_low_v"] = (vdd_lo, 0.002, "abs")
+    if powered:
+        # The rail's triangle charges the board's 100 nF a few tenths of a volt over the supply,
+        # and the supply diode (is 1 mA) then sinks its whole saturation current.
+        exp["rail_rise_v"] = (vdd_hi - VDD, 0.002, "abs")
+        exp["supply_min_ma"] = (-1.0, 0.01, "abs")
+    else:
+        exp["vdd_over_supply_v"] = (vdd_hi - VDD, 0.002, "abs")
+    # the reader: short devices only for vds_v; gate-to-body of the n pair only while off
+    exp["vds_v"] = (max(vb, vb2) if ll < 0.6e-6 else 0.0, 0.003, "abs")
+    pair = vov if vov >= 1.0 else max(vg, vov)
+    exp["oxide_v"] = (max(vb, vb2, max(abs(x) for x in node), pair), 0.003, "abs")
+    case["expect"] = exp
     return case
 
 
@@ -494,34 +516,43 @@ CASES = [
                "absent: pin 1 1 nA; present: pin 0 draws -3 nA; ON0 peaks 0.7 V"),
     vcore_case("vcore_no_gates", (0.5, 1.0, 0.2, 0.1), (-3.0, 0.1, 2.5, 0.2), (0.7, 0.1, 0, 0),
                "the gates x1.onK missing: no figure", stub="vcore_nogates.sp"),
-    hbm_stiff_case("hbm_pos_early", "hbm_pos", 0.8, 0.5, 0.4, 300e-9,
-                   "NODE0 - VDD peaks 0.8 V at 150 ns and 0.5 V at 300 ns, where VDD rises 0.4 V"),
-    hbm_stiff_case("hbm_pos_late", "hbm_pos", 0.45, 0.7, 0.35, 150e-9,
-                   "NODE0 - VDD peaks 0.45 V at 150 ns, where VDD rises 0.35 V, and 0.7 V at 300 ns"),
-    hbm_stiff_case("hbm_pos_no_node", "hbm_pos", 0.8, 0.5, 0.4, 300e-9,
-                   "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
-    hbm_stiff_case("hbm_neg_early", "hbm_neg", -0.75, -0.4, 0.3, 150e-9,
-                   "NODE0 dips to -0.75 V at 150 ns, where VDD rises 0.3 V, and to -0.4 V at 300 ns"),
-    hbm_stiff_case("hbm_neg_late", "hbm_neg", -0.3, -0.65, 0.5, 300e-9,
-                   "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V"),
-    hbm_stiff_case("hbm_neg_no_node", "hbm_neg", -0.75, -0.4, 0.3, 150e-9,
-                   "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
-    hbm_case("hbm_src_pos_early", "hbm_src_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
-             "NODE0 - VDD peaks 0.8 V at 150 ns and 0.5 V at 300 ns, where VDD rises 0.4 V; "
-             "oxide: T-switch 6.0 V worst"),
-    hbm_case("hbm_src_pos_late", "hbm_src_pos", 0.45, 0.7, 0.35, 150e-9, (5.0, 6.5, -5.5),
-             "NODE0 - VDD peaks 0.45 V at 150 ns, where VDD rises 0.35 V, and 0.7 V at 300 ns; "
-             "oxide: level shifter 6.5 V worst"),
-    hbm_case("hbm_src_pos_no_node", "hbm_src_pos", 0.8, 0.5, 0.4, 300e-9, (6.0, 5.0, -5.5),
-             "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
-    hbm_case("hbm_src_neg_early", "hbm_src_neg", -0.75, -0.4, 0.3, 150e-9, (5.0, 5.5, 7.0),
-             "NODE0 dips to -0.75 V at 150 ns, where VDD rises 0.3 V, and to -0.4 V at 300 ns; "
-             "oxide: buffer input 7.0 V worst (DNP above its gate)"),
-    hbm_case("hbm_src_neg_late", "hbm_src_neg", -0.3, -0.65, 0.5, 300e-9, (6.2, 5.5, -5.0),
-             "NODE0 dips to -0.3 V at 150 ns and to -0.65 V at 300 ns, where VDD rises 0.5 V; "
-             "oxide: T-switch 6.2 V worst"),
-    hbm_case("hbm_src_neg_no_node", "hbm_src_neg", -0.75, -0.4, 0.3, 150e-9, (6.0, 5.0, -5.5),
-             "x1.node0 missing: no figure", stub="hbm_nonode.sp"),
+    hbm_case("hbm_pos_short_late", "hbm_pos", "unpowered: rail up 5.0 V at 300 ns, NODE0 - VDD 0.8 V "
+             "at 150 ns and 0.5 V at 300 ns; short devices 5.2 V (300 ns) and 4.1 V; the 0.6 um "
+             "switch sees 5.5 V and is left out of vds_v; the n pair on (gate 1.5 V past its "
+             "channel), so its 7.0 V to the body is not judged",
+             0.8, 0.5, 5.0, 300e-9, 5.2, 4.1, 7.0, 1.5),
+    hbm_case("hbm_pos_short_early", "hbm_pos", "unpowered: rail up 4.5 V at 150 ns; short devices "
+             "4.1 V (300 ns) and 5.3 V (150 ns); the n pair off (gate 0.8 V past its channel), "
+             "so its gate-to-body 7.0 V is the worst oxide",
+             0.45, 0.7, 4.5, 150e-9, 4.1, 5.3, 7.0, 0.8),
+    hbm_case("hbm_pos_rated", "hbm_pos", "every device at 0.6 um or longer: vds_v 0",
+             0.8, 0.5, 5.0, 300e-9, 5.2, 4.1, 7.0, 1.5, ll=0.6e-6),
+    hbm_case("hbm_pos_no_node", "hbm_pos", "x1.node0 missing: no figure",
+             0.8, 0.5, 5.0, 300e-9, 5.2, 4.1, 7.0, 1.5, stub="hbm_nonode.sp"),
+    hbm_case("hbm_pos_unsaved_net", "hbm_pos", "a device on a net that the bench does not save: "
+             "no stress figure", 0.8, 0.5, 5.0, 300e-9, 5.2, 4.1, 7.0, 1.5, hid=1),
+    hbm_case("hbm_pos_step_limit", "hbm_pos", "a 20 GHz source needs over 10000 steps: the run "
+             "stops short of 2 us, no figure", 0.8, 0.5, 5.0, 300e-9, 5.2, 4.1, 7.0, 1.5, fast=1),
+    hbm_case("hbm_neg_early", "hbm_neg", "unpowered: NODE0 dips to -0.75 V at 150 ns and -0.4 V "
+             "at 300 ns; rail up 0.2 V at 150 ns, down 0.3 V at 400 ns; short devices 2.5 V and "
+             "3.1 V (150 ns)", -0.75, -0.4, 0.2, 150e-9, 2.5, 3.1, 1.6, 0.6),
+    hbm_case("hbm_neg_late", "hbm_neg", "unpowered: NODE0 dips to -0.3 V at 150 ns and -0.65 V "
+             "at 300 ns; short devices 3.4 V (300 ns) and 1.2 V; n pair on at 1.2 V, gate 4.0 V",
+             -0.3, -0.65, 0.5, 300e-9, 3.4, 1.2, 4.0, 1.2),
+    hbm_case("hbm_neg_no_node", "hbm_neg", "x1.node0 missing: no figure",
+             -0.75, -0.4, 0.2, 150e-9, 2.5, 3.1, 1.6, 0.6, stub="hbm_nonode.sp"),
+    hbm_case("hbm_src_pos_early", "hbm_src_pos", "powered: NODE0 - VDD peaks 0.8 V at 150 ns and "
+             "0.5 V at 300 ns, where VDD rises 1.5 V", 0.8, 0.5, 1.5, 300e-9, 4.4, 3.9, 6.0, 0.5),
+    hbm_case("hbm_src_pos_late", "hbm_src_pos", "powered: NODE0 - VDD peaks 0.45 V at 150 ns, where "
+             "VDD rises 2.0 V, and 0.7 V at 300 ns", 0.45, 0.7, 2.0, 150e-9, 3.0, 4.6, 5.0, 1.3),
+    hbm_case("hbm_src_pos_no_node", "hbm_src_pos", "x1.node0 missing: no figure",
+             0.8, 0.5, 1.5, 300e-9, 4.4, 3.9, 6.0, 0.5, stub="hbm_nonode.sp"),
+    hbm_case("hbm_src_neg_early", "hbm_src_neg", "powered: NODE0 dips to -0.75 V at 150 ns, where "
+             "VDD rises 1.5 V, and to -0.4 V at 300 ns", -0.75, -0.4, 1.5, 150e-9, 4.4, 3.9, 6.0, 0.5),
+    hbm_case("hbm_src_neg_late", "hbm_src_neg", "powered: NODE0 dips to -0.3 V at 150 ns and to "
+             "-0.65 V at 300 ns, where VDD rises 2.0 V", -0.3, -0.65, 2.0, 300e-9, 3.0, 4.6, 5.0, 1.3),
+    hbm_case("hbm_src_neg_no_node", "hbm_src_neg", "x1.node0 missing: no figure",
+             -0.75, -0.4, 1.5, 150e-9, 4.4, 3.9, 6.0, 0.5, stub="hbm_nonode.sp"),
     xtalk_case("xtalk_in_phase", 1e-4, 0.0, "OUT takes 1e-4 of pin 1 in phase: -80.4 dB, 95.4 uVpp behind the pin's 10 kOhm and 5 pF"),
     xtalk_case("xtalk_lagging", 2e-5, 6e-5, "2e-5 in phase and 6e-5 through a 1 MHz pole "
                "(3e-5 (1 - j)), 1 mV drift over the window, 30 uV at 3 MHz: -85.09 dB behind the pin's pole",
@@ -660,10 +691,17 @@ def run(case, keep):
         env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, timeout=TIMEOUT_S,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log = p.stdout
+        log, rc = p.stdout, p.returncode
+        # run the bench's post in the run's folder, as signoff does after a clean run
+        if case.get("post") and rc == 0 and not any(ERROR.match(l) for l in log.splitlines()):
+            q = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", case["post"]], cwd=ROOT,
+                               env=dict(env, SIGNOFF_DIR=work), timeout=TIMEOUT_S,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            log += f"* (test) post: {case['post']} (exit {q.returncode})\n" + q.stdout
+            rc = rc or q.returncode
         with open(os.path.join(work, "run.log"), "w") as f:
             f.write(log)
-        return p.returncode, log, work
+        return rc, log, work
     finally:
         if not keep:
             shutil.rmtree(work, ignore_errors=True)
