@@ -4,8 +4,9 @@
 * rate every device for the zap
 * An unpowered 1 kV HBM zap lifts VDD to about 5.5 V with VCORE at 0 V (hbm_pos, the kit's rail
 * clamp at 0.6 A). The HV NMOS's BVDSS is 5.3 V minimum at L = 0.45 um, and BVDSS and gate oxide
-* are rated at L >= 0.6 um (SG13G2 Process Specification), so no device here is shorter. Each width was scaled from its 0.45 um first cut
-* to keep W/L, and with it every ratio and race (architecture, "Budgets", HBM; design review R41).
+* are rated at L >= 0.6 um (SG13G2 Process Specification), so no device here is shorter. Each
+* width was scaled from its 0.45 um first cut to keep W/L, and with it every ratio and race
+* (architecture, "Budgets", HBM; design review R41).
 * The longer NMOS's higher threshold raises the latch's trip on IN from 0.82 to 0.87 V at ss,
 * -40 C, 3.6 V: 0.21 V under VCORE's 1.08 V.
 

@@ -1,15 +1,0 @@
-* ZEBIN test stub: the kit's rail clamp cells, open
-
-* Test stubs of the kit's rail clamp cells that the HBM benches place (test inputs; ideal elements
-* on purpose), with the kit's ports: each open (1 GOhm), since hbm_forced.sp holds the rail itself.
-* They stand in for the kit's IO library, which the test leaves out for these cases: its clamp is
-* thousands of time steps of PSP devices that the known answer does not need.
-.subckt sg13g2_Clamp_N43N43D4R iovss iovdd pad gate
-R1 pad iovss 1G
-.ends sg13g2_Clamp_N43N43D4R
-.subckt sg13g2_RCClampResistor pin1 pin2
-R1 pin1 pin2 1G
-.ends sg13g2_RCClampResistor
-.subckt sg13g2_RCClampInverter supply ground in out
-R1 out ground 1G
-.ends sg13g2_RCClampInverter
