@@ -499,3 +499,33 @@ before the CI run that the README names).
 With the slew read over 20-60 %, none brought ff under 9 %: tanh in place of the clamp gave 8.9 % at
 ff and 7.7 % at ss; weight floors from 0.01 to 0.1, squared and tail-only weights, and a free GBW in
 the step fit all gave 9.5-9.7 % at ff. None is in the model (run: the replica above).
+
+## 2026-12-25 hbm_pos: the unpowered zap had no result at tt after 30 min (stalled at 10.45 ns in 10 fs steps)
+Cause: the antenna diode on the kit clamp's gate (dantenna, model darea, with a transit time of
+0.7 us, series resistance and breakdown) chatters at ngspice's forward/reverse boundary (-3 n Vt,
+-78 mV) while the gate sits near 0 V; the clamp cell alone, its gate to ground through 1 kOhm,
+stalls the same way, and without the diode, or without its tt, bv or rs, it runs. This is very
+likely the cause of the earlier notes' hbm_pos at tt after 19 min and hbm_src_pos at ff. Fix:
+`altermod darea tt=0` before the transient in each benches/hbm_*.sp (a bench part's model: no IP
+device uses darea); the clamp gate's lowest voltage is -26 uV to -18 mV, never near forward, where
+the transit time would act. hbm_pos takes 11.0 s at tt and hbm_src_pos 9.0 s at ff (run: `signoff
+sim signoff/zebin.toml hbm_pos --corner tt`).
+
+## 2026-12-25 hbm_oxide_pos: 6.37 / 6.40 / 6.11 V in the unpowered zap against the 3.3 V rating
+Cause: the kit's rail clamp holds VDD at 5.5 V at 0.6 A (about 0.6 V of it across the bench's 1 Ohm
+pad path), and NODE0 sits 0.8 V above that while every gate of an unpowered part rests near 0 V.
+Fix: none inside the IP. Trial runs outside CI (a configuration kept under build/): without the
+1 Ohm pad path 5.78 V at tt; four of the kit's clamps with the IP's VDD on them directly 3.21 /
+3.39 / 2.98 V; eight at ss 3.16 V, then limited by zebin_bias XS3, whose gate lags VDD at the
+pulse's edge. The row stays in signoff/pending with these figures.
+
+## 2026-12-25 hbm_vds_pos, hbm_vds_neg: 7.5 V across L = 0.45 um NMOS, which no model shows
+The powered zap with a half-triggered clamp put 7.5 V across the off level shifters' drivers (XN2,
+XNX, XNR) and the off T-switches' XN4 for about 500 ns, against the kit's minimum BVDSS of 5.3 V at
+L = 0.45 um; the transistor models have no snapback, so the run was silent. Cause: the first cut took
+the kit's minimum length for digital-like devices on the VDD rail. Fix: every device of zebin_lvsh
+and zebin_tsw and the output driver XO1 at L = 0.6 um, W scaled to keep W/L, racing devices
+lengthened together; scripts/stress.py reads every MOS device of the IP: no device is shorter than
+0.6 um, and the largest Vds of any length is 6.37 V on the ESD NMOS XE0.XN1 (1 um), whose job it is
+(run: `signoff sim signoff/zebin.toml hbm_pos --corner tt`). bbm after the change: 17.2 ns at tt,
+shunt margin 1.28 ns least at the corners and 0.945 ns at the crossings (fs was 0.668 ns).
