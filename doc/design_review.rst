@@ -3,7 +3,9 @@ ZEBIN design review
 
 The findings of the design review of the architecture (R1-R12), of the second design review
 (cases 1-3), of the review of the first cut (R13-R19), of the review of the signed-off circuit
-(R20-R33) and of the review of the plan beyond the specification (P2, P5), with what answers each. Figures are those
+(R20-R33), of the review of the plan beyond the specification (P2, P5) and of the review after the
+hand-over repairs (R34, R35, R40-R42, R45, R46, and Q4, Q5 of the review of their repairs), with what
+answers each. Figures are those
 of the CI run named in the README's results unless a row names another run; "schematic" and
 "extracted" say which netlist made them.
 
@@ -274,3 +276,79 @@ of the CI run named in the README's results unless a row names another run; "sch
        handover and offset are DC, settle and xtalk take steps of at most 5 ns (doc/failures.md);
        no sample count cut. The CI run on 31319ab took 1,005 s in all, signoff/zebin.toml 825 s
      - the CI log's bench-time report; README, CI budget
+   * - R34
+     - model_settling 64.8 % at ff: the model held the selection cells' drain pole as a state while
+       the step fit's three equal poles held it too; it rang near 9 MHz after the slew (overshoot
+       14-33 mV against the transistors' 0.02-8.9 mV)
+     - serious
+     - model/zebin.sv is the follower of the architecture's "The model", one line an equation: the
+       pin's RC through Ron(v), the logistic hand-over, the side's offset, slew-limited current into
+       CC, a zero and K equal poles by side, no other state; 24 parameters, each printed by the
+       model bench; the step fit weighted at the 0.5 mV band's scale, K fitted from 1 to 6, slew
+       read over 20-80 % of the swing (doc/failures.md)
+     - row model_settling at every corner; the bench prints each step's model and transistor
+       settling times and the 20 mV steps' overshoot
+   * - R35
+     - THD at ss and ff mixed tt's slew and poles with that corner's gm and hand-over
+     - minor
+     - the thd bench fits the whole model at each corner; `make thd-mismatch` and the model's
+       records rerun (doc/model_records.md)
+     - row thd (stretch); `make thd-mismatch`
+   * - R40
+     - The locked HBM rows were read with a 1 Ohm ideal supply; the powered clamp bench started
+       with the clamp's RC timer charged, so the clamp half-triggered
+     - serious
+     - hbm_pos and hbm_neg zap the unpowered part: every node from 0 V (uic), VDD held by the kit's
+       rail clamp alone through its pad path (1 Ohm, 2 nH), a 2 us window limited by step count,
+       every corner; hbm_src_pos and hbm_src_neg keep a supply that cannot sink, with the board's
+       100 nF on VDD, and have rows of their own; the ff powered run finishes (the clamp's antenna
+       diode stall, doc/failures.md)
+     - rows hbm_high, hbm_low, hbm_powered_high, hbm_powered_low
+   * - R41
+     - 7.5 V across L = 0.45 um NMOS (the off level shifters' drivers, the off T-switches' skew
+       inverter) against the kit's 5.3 V minimum BVDSS; silent in a model without snapback
+     - serious
+     - every device of zebin_lvsh and zebin_tsw, and the output driver XO1, at the rated 0.6 um
+       with W/L kept, racing devices lengthened together; scripts/stress.py reads every MOS device
+       of the IP from the flattened netlist: none is shorter than 0.6 um, and the largest Vds of
+       any length (printed, vds_all_v) is the ESD NMOS's
+     - rows hbm_vds_pos, hbm_vds_neg; bbm; row shunt_margin
+   * - R42
+     - The oxide rows judged gate-to-body of conducting devices and left out the ESD devices
+     - serious
+     - scripts/stress.py reads gate-to-source and gate-to-drain of every device, ESD devices
+       included, and gate-to-body while the channel is off (the gate less than 1.0 V past its
+       channel side); the rows read the unpowered zaps at every corner. Negative: met. Positive:
+       unmet, about 6.4 V, while the kit's rail clamp holds VDD at 5.5 V at 0.6 A; the pending row
+       gives the figures, the worst device and what would meet the rating (a rail clamp four to
+       eight times the kit cell's)
+     - rows hbm_oxide_pos (signoff/pending), hbm_oxide_neg
+   * - R45
+     - No planted fault touched start-up: without its start-up device the reference stayed off
+       and startup gave no figure, which a fault run takes for a crash
+     - moderate
+     - a planted patch leaves XS3 out; startup gives the window after the ramp (25 us), a lower
+       bound that fails the row, when the reference stays off (its test case holds that answer)
+     - fault circuit_no_startup, caught by row startup
+   * - R46
+     - Comments that the operating point contradicts (XO1's gm/ID, XCA's current, the clamps'
+       drop at ss); two empty files at the project's root
+     - minor
+     - `make op` prints each device's gm/ID and each cell's losing drain under its winner; the
+       comments of XO1, XCA, XMB1, XFS, XO2, XWA9 and the clamps' drop now give its figures; the
+       files removed
+     - `make op`; reading
+   * - Q4
+     - Lengthening the level shifters and T-switches moves the skew inverter against the drivers,
+       and the shunt's order was judged only at the crossings (0.668 ns at fs)
+     - moderate
+     - the racing devices lengthened together (XN4 with TG1 and the drivers); a shunt_margin row
+       at the three corners; the crossings' bbm rerun (least 0.945 ns, fs)
+     - row shunt_margin; `make crossings` (doc/crossings.md)
+   * - Q5
+     - The oxide and Vds figures were asked of the unpowered zap while only the powered benches
+       computed them; one Vds row would have spanned two benches
+     - moderate
+     - hbm_pos and hbm_neg print oxide_v, vds_v and vds_all_v through scripts/stress.py, each worst
+       device named in the run's log; one Vds row a polarity
+     - rows hbm_vds_pos, hbm_vds_neg, hbm_oxide_pos, hbm_oxide_neg
