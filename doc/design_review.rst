@@ -107,7 +107,7 @@ of the CI run named in the README's results unless a row names another run; "sch
      - Fold cascodes' gate set the p drains from NMOS thresholds: p pair out of saturation at
        cm = 0.1 V, ff; 8 of the 9.8 % ripple
      - serious
-     - VBNP from a |Vtp| replica: p drains about 0.13 V inside saturation at every corner;
+     - VBNP from a \|Vtp\| replica: p drains about 0.13 V inside saturation at every corner;
        NMOS unit sinks at half the overdrive (doc/failures.md)
      - rows gm_ripple (8.5 % at ff, schematic), gm_ripple_schematic, core_gm_ripple
    * - R14
