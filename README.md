@@ -175,7 +175,11 @@ on 9be3d67's circuit, 77 runs in 16 min on 3 cores, zebin_core extracted and the
 schematic, without mismatch: every row held except supply_current, 301 uA at ff, 3.0 V, 85 C, a row
 that the specification sets at typical only. The least margins there: gm ripple 9.49 % and phase
 margin 61.7 deg (ff), settling 495 ns (ss, 3.0 V, 85 C), HBM 0.91 V above VDD (ss, -40 C, bcs),
-shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA.
+shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA. After the
+level shifters and T-switches went to the rated 0.6 um, bbm alone was rerun at the seven crossings
+(`python3 scripts/crossings.py --benches bbm --merge`, schematic, merged into doc/crossings.md with
+the run named there): every crossing met, break before make 15.7 ns least (ss, 3.0 V, 85 C) and the
+shunt's margin 0.945 ns least (fs).
 
 The model's long records (doc/model_records.md) are make targets outside CI.
 
@@ -241,12 +245,12 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 | psrr | The buffer with its own reference, closed as a follower into 5 pF, INP at the common mode cm through 10 kOhm; VDD carries the AC. Void unless the reference started and OUT is within 20 mV of the source. | `psrr_1khz_db`, `psrr_1mhz_db` (dB): VDD's ripple over OUT's at 1 kHz and 1 MHz. |
 | leak | The whole circuit at 85 C and 3.6 V at every corner, channels 1-3 off, each pin with the kit's pad model. Pin 0 climbs from 0 V to VDD in 36 steps with channel 0 off, then descends with it on (4 us holds, 100 ns edges); the other pins at VDD/2. | `max_na` (nA): the largest \|current\| into the circuit's PAD0 port over the last quarter of every hold of both runs; the primary diodes are outside the figure. `off_na`, `on_na` (nA): each run alone. The run is void unless channel 0 was off in the first run and on in the second. |
 | idd | The whole circuit, channel 0 on. Pin 0 at 0.2 V, VDD/2 and VDD-0.2 V, 5 us each; the other pins at VDD/2. | `i_ua` (uA): the worst of the mean VDD currents over the last 1 us of each level. `i1_ua`, `i2_ua`, `i3_ua` (uA): each level. `icore_ua` (uA): the worst VCORE current, which feeds the level shifters' input side. |
-| startup | The whole circuit; VDD and VCORE ramp up over 1 us or 100 us, and channel 0 turns on with VCORE. All pins at VDD/2. | `t_us` (us): the last time \|OUT - final\| exceeds 0.5 mV, from the ramp's end (0 if OUT was already within the band; final: OUT 25 us after the ramp's end). `vbn_v` (V): the reference's NMOS gate voltage at the end. |
+| startup | The whole circuit; VDD and VCORE ramp up over 1 us or 100 us, and channel 0 turns on with VCORE. All pins at VDD/2. | `t_us` (us): the last time \|OUT - final\| exceeds 0.5 mV, from the ramp's end (0 if OUT was already within the band; final: OUT 25 us after the ramp's end; the whole 25 us window, a lower bound that fails the row, if the reference did not start). `vbn_v` (V): the reference's NMOS gate voltage at the end. |
 | vcore_off | The whole circuit, each pin with the kit's pad model. VDD ramps over 20 us; VCORE stays at 0 V until 100 us, then ramps over 10 us; no channel is requested. Pins 0 and 2 at 0.2 V, pins 1 and 3 at VDD-0.2 V, so two channels closed together would pass about 140 uA. | `max_na` (nA): the largest \|current\| into any PAD port over 50-100 us (VCORE absent) and 160-200 us (VCORE present). `absent_na`, `present_na` (nA): each window. `on_max_v` (V): the highest T-switch gate voltage over the whole run, ramps included. |
-| hbm_pos | The whole circuit, powered and settled, channel 0 on. VDD through 1 Ohm and 5 nH (the supply's pad, bond wire and board), held by the kit's rail clamp; VSS is the bench ground. Each pin at VDD/2 with the kit's bond pad and primary diodes. 100 pF charged to +1 kV discharges at 100 ns through 1.5 kOhm and 7.5 uH into pin 0. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `rail_rise_v` (V): the peak rise of VDD over its nominal during the pulse. |
-| hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `rail_rise_v` (V): as for hbm_pos. |
-| hbm_src_pos | As hbm_pos, but VDD fed from a supply that cannot sink (a bench diode that passes at most 1 mA backwards), then the supply's 1 Ohm and 5 nH, so the pulse's charge leaves through the kit's rail clamp; reltol 1e-3. | `oxide_v` (V): the largest gate-to-terminal voltage over the T-switches, the level shifters and the buffer's input pairs during the pulse (`oxide_tsw_v`, `oxide_lvsh_v`, `oxide_in_v`: each group). `over_v`, `rail_rise_v` (V): as for hbm_pos. `node_peak_v`, `vdd_peak_v` (V): absolute peaks. `clamp_peak_ma`, `supply_peak_ma`, `supply_min_ma` (mA): the rail clamp's and the supply's currents. |
-| hbm_src_neg | As hbm_src_pos, charged to -1 kV. | `oxide_v` (V) and the group figures as for hbm_src_pos; `min_v` (V): as for hbm_neg; the peaks and currents as for hbm_src_pos. |
+| hbm_pos | The whole circuit unpowered, as an HBM test zaps it: VDD, VCORE, the selects and the pins start at 0 V and every node from zero (uic, no operating point). VDD has no source; the kit's rail clamp (sg13g2_Clamp_N43N43D4R with its RC trigger) holds it through 1 Ohm and 2 nH, its pad, ring metal and bond wire. Each pin with the kit's bond pad and primary diodes through 10 kOhm to 0 V. 100 pF charged to +1 kV discharges at 10 ns through 1.5 kOhm and 7.5 uH into pin 0; 2 us, at most 10000 steps (void if it stops short). Post: scripts/stress.py reads every MOS device of the IP from the flattened netlist and the saved nets. | `over_v` (V): the peak of the node after the secondary clamp above the circuit's own VDD pin. `node_peak_v`, `vdd_peak_v` (V): absolute peaks; `vdd_over_supply_v` (V): VDD's peak over the corner's supply. `clamp_peak_ma` (mA): the rail clamp's current. `vds_v` (V): the largest \|Vd - Vs\| of any device shorter than 0.6 um (0 where none is; the log says so); `vds_all_v` (V): the same over every device. `oxide_v` (V): the largest \|Vg - Vs\| or \|Vg - Vd\| of any device, and \|Vg - Vb\| while its channel is off (gate less than 1.0 V past its channel side). Each worst device is named in the log. |
+| hbm_neg | As hbm_pos, charged to -1 kV. | `min_v` (V): the lowest voltage of the node after the secondary clamp against the circuit's own VSS pin. `vdd_peak_v`, `vdd_low_v`, `vdd_over_supply_v`, `clamp_peak_ma`, `vds_v`, `vds_all_v`, `oxide_v`: as for hbm_pos. |
+| hbm_src_pos | The powered part: VDD fed from a supply that cannot sink (a bench diode that passes at most 1 mA backwards), the supply's 1 Ohm and 5 nH, the board's 100 nF on VDD, the kit's rail clamp as in hbm_pos; channel 0 on, pins at VDD/2; started from its operating point; the same pulse, step limit and post. | `over_v`, `node_peak_v`, `vdd_peak_v`, `clamp_peak_ma`, `vds_v`, `vds_all_v`, `oxide_v`: as for hbm_pos; `rail_rise_v` (V): VDD's rise over the supply; `supply_min_ma` (mA): the supply's least current. |
+| hbm_src_neg | As hbm_src_pos, charged to -1 kV. | `min_v` (V): as for hbm_neg; the rest as for hbm_src_pos. |
 | xtalk | The whole circuit, channel 0 on from 2 us, each pin with the kit's pad model and 5 pF of pad, package and board. All pins at VDD/2; off pin 1 adds a 1 Vpp, 1 MHz sine from 5 us. | `db` (dB): OUT's 1 MHz amplitude over the pin 1 source's, from a least-squares fit of DC, drift, sine and cosine over 20-40 us. `src_vpp` (V): the source's fitted peak-to-peak, 1 V when the fit is right. `out_uvpp` (uV): OUT's 1 MHz peak-to-peak. The run is void unless channel 0 is on and channel 1 off through the window. |
 | vcore_brownout | The whole circuit, channel 0 on, pin 0 at 0.2 V and the others at VDD-0.2 V. VDD and VCORE come up; at 60 us VCORE and SW0 fall to 0 V in 1 us (the logic's outputs live on VCORE); VCORE returns at 100 us with SW0 low (logic in reset), and SW0 asks for channel 0 again at 130 us. | `t_us` (us): from the start of VCORE's fall to channel 0's T-switch gate falling through VDD/2. `vcore_at_off` (V): VCORE at that moment. The run is void unless the channel was on at 58 us, off at 125 us and on at 139 us. |
 | bbm | Two channels, each a pin through zebin_esd into a zebin_tsw driven by its zebin_lvsh; BUS tied and loaded with 0.5 pF plus the 20 fF wire estimate. SW0/SW1 are 0/VCORE with 0.2 ns edges through 1 kOhm, timed as the logic does: one dead clock of 20 ns, channel 0 to 1 and back. | `bbm_ns` (ns): least time from the old channel's ON falling through VDD/2 to the new one's rising through VDD/2, both directions (`bbm_a_ns`, `bbm_b_ns`). `shunt_margin_ns` (ns): the lesser of the closing channel's shunt opening before its TG1 PMOS conducts and the opening channel's shunt closing after its TG1 NMOS opened. The run is void if a channel never switched. |
@@ -260,7 +264,7 @@ buffer prints no figure if the reference did not start (VBN below 0.5 V).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/zebin.toml | models | every locked row of the specification, the project's rows, the model, the logic's bench, reset test and flow, and four planted faults (the Miller capacitor bypassing the nulling resistor, caught by phase_margin; the Miller capacitor drawn at half its size, caught by the model bench's model_gbw; rdy kept high after a changed request, caught by logic_bench; the reference resistor at two thirds of its squares, caught by supply_current); zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
+| signoff/zebin.toml | models | every locked row of the specification, the project's rows, the model, the logic's bench, reset test and flow, and five planted faults (the Miller capacitor bypassing the nulling resistor, caught by phase_margin; the Miller capacitor drawn at half its size, caught by the model bench's model_gbw; rdy kept high after a changed request, caught by logic_bench; the reference resistor at two thirds of its squares, caught by supply_current; the reference's start-up device left out, caught by startup); zebin_core from its extracted layout (capacitance), the other blocks from their schematics |
 | signoff/zebin_schematic.toml | models | offset sigma and gm ripple on the schematic of every block |
 | signoff/zebin_core.toml | analog | zebin_core alone: DRC, LVS, extraction, gm ripple on the extracted core, the planted layout fault (every tap row drawn short, so PMOS fingers lie beyond 20 um of an n-well tie: caught by DRC, LU.a) |
 | crossings/zebin_crossings.toml | models, outside CI | each block's shortest bench at the crossing corners (make crossings, doc/crossings.md) |
@@ -325,4 +329,5 @@ behind the datasheet's curves and draws them.
   crossings), the layout picture
 - scripts/: the co-simulation build, the RTL lint, the logic's Icarus runs, the flow's figures, the
   rule check, the n-wells' junctions and the matched nets' capacitance of the extracted core, the
-  crossings run, the bench-time report, the datasheet's curves
+  crossings run, the bench-time report, the datasheet's curves, the HBM benches' device stress
+  reader (stress.py)
