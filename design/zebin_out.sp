@@ -15,8 +15,10 @@ XF VDD X G VSS sg13_hv_nmos w=20u l=1u ng=2           $ gm ~0.3 mS: its noise en
 XFS G NL VSS VSS sg13_hv_nmos w=40u l=5u ng=4         $ 4 units, 20.8 uA at tt: follower pole far above p2
 
 * drive OUT from G
-* OUT rises as X falls (sign chain, design review R1).
-XO1 OUT G VSS VSS sg13_hv_nmos w=72u l=0.6u ng=6      $ 53 uA at gm/ID 16 (tt): p2 = gm/CL ~28 MHz; L rated for a zap
+* OUT rises as X falls (sign chain, design review R1). XO1 keeps L = 0.5 um, under the rated 0.6 um:
+* OUT, its drain, peaks at 3.1 V in the unpowered zap and 3.9 V in the powered one (hbm_pos,
+* hbm_src_pos at ff), under the 5.3 V BVDSS that rows hbm_vds_pos and hbm_vds_neg hold it to.
+XO1 OUT G VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6      $ 53 uA at gm/ID 16-17 (tt): p2 = gm/CL ~28 MHz
 
 * bias the source's mirror
 * Wide-swing cascode, the mirror image of a cascoded sink: the diode is taken at the cascode's drain

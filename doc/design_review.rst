@@ -308,10 +308,11 @@ of the CI run named in the README's results unless a row names another run; "sch
      - 7.5 V across L = 0.45 um NMOS (the off level shifters' drivers, the off T-switches' skew
        inverter) against the kit's 5.3 V minimum BVDSS; silent in a model without snapback
      - serious
-     - every device of zebin_lvsh and zebin_tsw, and the output driver XO1, at the rated 0.6 um
-       with W/L kept, racing devices lengthened together; scripts/stress.py reads every MOS device
-       of the IP from the flattened netlist: none is shorter than 0.6 um, and the largest Vds of
-       any length (printed, vds_all_v) is the ESD NMOS's
+     - every device of zebin_lvsh and zebin_tsw at the rated 0.6 um with W/L kept, racing devices
+       lengthened together; scripts/stress.py reads every MOS device of the IP from the flattened
+       netlist: the one device left shorter, the output driver XO1 (0.5 um), sees at most 3.07 V,
+       since OUT does not follow VDD in a zap, and the largest Vds of any length (printed,
+       vds_all_v) is the ESD NMOS's
      - rows hbm_vds_pos, hbm_vds_neg; bbm; row shunt_margin
    * - R42
      - The oxide rows judged gate-to-body of conducting devices and left out the ESD devices

@@ -524,8 +524,23 @@ The powered zap with a half-triggered clamp put 7.5 V across the off level shift
 XNX, XNR) and the off T-switches' XN4 for about 500 ns, against the kit's minimum BVDSS of 5.3 V at
 L = 0.45 um; the transistor models have no snapback, so the run was silent. Cause: the first cut took
 the kit's minimum length for digital-like devices on the VDD rail. Fix: every device of zebin_lvsh
-and zebin_tsw and the output driver XO1 at L = 0.6 um, W scaled to keep W/L, racing devices
-lengthened together; scripts/stress.py reads every MOS device of the IP: no device is shorter than
-0.6 um, and the largest Vds of any length is 6.37 V on the ESD NMOS XE0.XN1 (1 um), whose job it is
-(run: `signoff sim signoff/zebin.toml hbm_pos --corner tt`). bbm after the change: 17.2 ns at tt,
+and zebin_tsw at L = 0.6 um, W scaled to keep W/L, racing devices lengthened together;
+scripts/stress.py reads every MOS device of the IP: the one device left under 0.6 um, the output
+driver XO1 (0.5 um), sees at most 3.07 V (ff; OUT, its drain, does not follow VDD in the unpowered
+zap), and the largest Vds of any length is 6.37 V on the ESD NMOS XE0.XN1 (1 um), whose job it is
+(run: `signoff sim signoff/zebin.toml hbm_pos --corner tt,ss_3v0_m40,ff_3v6_85`). bbm after the change: 17.2 ns at tt,
 shunt margin 1.28 ns least at the corners and 0.945 ns at the crossings (fs was 0.668 ns).
+
+## 2026-12-25 model bench: model_settling 16.06 % at ff after XO1 went to 0.6 um
+The output driver XO1 was lengthened from 0.5 to 0.6 um (W 60 to 72 um) with the switches, before
+the zap had been read on it; the clean-clone CI run on 3a422d7 then gave model_settling 4.46 / 5.68
+/ 16.06 % (tt / ss / ff). Cause: at ff the transistors' steps 3 and 4 end on a ring of about 0.5 mV,
+the band's own size, so a 0.6 deg change of phase margin (61.9 to 61.2 deg) moved their settling
+times from 238.7 and 259.4 ns to 261.8 and 214.3 ns while the model's stayed at 220 and 248 ns.
+Slew read over 10-90, 20-90, 20-70, 30-80 and 40-90 %, a tanh limiter, a fixed pole count of 2 to
+6, and the loop fitted on the 0.5 V steps instead of the 20 mV ones all gave 15.3-40 % at ff (an
+offline refit of the CI run's block data, Icarus for the model). Fix: the zap read on XO1 first:
+OUT peaks at 3.07 V in the unpowered zap and 3.91 V in the powered one (ff), under the 5.3 V BVDSS,
+so XO1 does not see VDD's peak and stays at 0.5 um, held by the rows hbm_vds_pos and hbm_vds_neg;
+model_settling 7.54 % at ff again, phase margin 61.9 deg (run: `signoff sim signoff/zebin.toml model
+--corner ff_3v6_85`). The ff figure stays sensitive to the last ring's height against the band.
