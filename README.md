@@ -68,15 +68,14 @@ Offset sign everywhere: vos = OUT minus the pin's source.
 
 ## Results
 
-Made by the CI run `.ci/run` (`make test`) on a clean clone of commit 31319ab on 2026-12-24, with
-../shared beside it and an empty HOME: exit 0 in 1,005 s (16.8 min) on 8 cores; signoff/zebin.toml
-took 825 s, signoff/zebin_schematic.toml 50 s, signoff/zebin_core.toml 77 s, and each configuration's
+Made by the CI run `.ci/run` (`make test`) on a clean clone of commit ac4b5cf on 2026-12-25, with
+../shared beside it and an empty HOME: exit 0 in 1,072 s (17.9 min) on 8 cores; signoff/zebin.toml
+took 890 s, signoff/zebin_schematic.toml 47 s, signoff/zebin_core.toml 77 s, and each configuration's
 lock check passed against the locked limits. signoff/zebin.toml **SIGNOFF OPEN**: every row met
-except those listed in signoff/pending (model_settling, noise, hbm_oxide_pos, hbm_oxide_neg), the
-four planted faults caught; signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml
-**SIGNOFF PASS** (DRC zero, LVS matched, the planted layout fault caught). Only SIGNOFF PASS is
-signed off. Every row's figure equals, to the digit printed, that of the CI run on 9be3d67 (the same
-circuit; exit 0 in 1,512 s), which the datasheet and the records name.
+except those listed in signoff/pending (noise, hbm_oxide_pos), the five planted faults caught;
+signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml **SIGNOFF PASS** (DRC zero,
+LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. The commits after
+ac4b5cf change documents only.
 
 In signoff/zebin.toml the input stage is its **extracted** layout (capacitance only, with its
 n-wells' junctions added) and every other block its **schematic**; signoff's table calls such a row
@@ -113,9 +112,8 @@ five common modes; and the follower's 0.5 V steps each way and 20 mV steps on ea
 the K poles of each side are fitted to its 20 mV step, each point weighted by 1/(|1 - y| + 0.025),
 0.025 being the 0.5 mV band over the 20 mV step; K is the count from 1 to 6 of least weighted error
 over both sides. The slew rates are each step's mean slope from 20 % to 80 % of its swing. The
-figures below come from `signoff sim signoff/zebin.toml model --corner CORNER`, one corner a run, on
-the working tree of 2026-12-25 on top of 6c1100f (model; its block runs on the extracted core and
-schematic blocks), not from CI:
+figures below are the model bench's in the CI run on ac4b5cf (model; its block runs on the extracted
+core and the other blocks' schematics):
 
 | Parameter (model name, printed name) | tt | ss | ff |
 |---|---|---|---|
@@ -161,6 +159,11 @@ the whole circuit on transistors):
 | Overshoot of the 20 mV step, n side (mV) (trn_ov_mv, mdn_ov_mv) | 0.37 / 0 | 0.01 / 0 | 1.62 / 0.93 |
 | Settling error against transistors, model_settling (%) (err_pct) | 4.49 | 5.86 | 7.54 |
 
+At ff the transistors' steps 3 and 4 end on a ring about as high as the 0.5 mV band (step 3 rings
+0.46 mV past its final value), so their settling times move by tens of nanoseconds with a fraction
+of a degree of phase margin: with the output driver at 0.6 um (61.2 deg against 61.9) the same
+bench read 261.8 and 214.3 ns for them and 16.06 % in all (doc/failures.md).
+
 The drawn core: 209.6 um x 286.6 um (area 60,056 um^2 by signoff), 2.94 pF of extracted wiring; the
 project's own rule check on it (scripts/rules.py, same CI run) finds no LU.b violation (worst N+
 point 14.3 um from a substrate tie) and no wide-metal spacing violation (least space beside a wide
@@ -191,39 +194,41 @@ the rows that each bench serves. signoff/zebin.toml:
 
 | Bench | Seconds (runs) | Rows |
 |---|---|---|
-| handover | 812.8 (90 runs) | handover_offset, handover_step |
-| gm | 754.4 (13 runs) | gm_ripple, gm_ripple_mismatch |
-| scan | 508.1 (4 runs) | function_tt, function, break_before_make, function_rails_ss |
-| settle | 373.4 (9 runs) | settling, settling_handover, settling_near_handover, settling_near_handover_mismatch |
-| model | 354.1 (3 runs) | model_settling, model_gbw |
-| thd | 324.8 (3 runs) | thd |
-| hbm_src_neg | 162.8 (3 runs) | hbm_oxide_neg |
-| offset | 162.5 (93 runs) | offset_sigma, offset_nominal |
-| startup | 147.1 (6 runs) | startup |
-| hbm_neg | 146.5 (3 runs) | hbm_low |
-| leak | 136.1 (3 runs) | leakage |
-| hbm_pos | 126.7 (3 runs) | hbm_high |
-| hbm_src_pos | 109.0 (2 runs) | hbm_oxide_pos |
-| bbm | 107.9 (10 runs) | break_before_make_mismatch |
-| xtalk | 104.7 (3 runs) | crosstalk |
-| ctrl_bench | 87.1 (1 run) | logic_bench |
-| flow | 60.0 (1 run) | flow_violations, flow_slack_slow, flow_slack_fast |
-| vcore_brownout | 38.8 (3 runs) | vcore_brownout |
-| vcore_off | 27.1 (3 runs) | vcore_absent |
-| noise | 16.9 (3 runs) | noise |
-| idd | 13.1 (1 run) | supply_current |
-| psrr | 12.6 (9 runs) | psrr_1khz, psrr_1mhz |
-| pm | 11.7 (9 runs) | phase_margin |
+| handover | 872.0 (90 runs) | handover_offset, handover_step |
+| gm | 740.4 (13 runs) | gm_ripple, gm_ripple_mismatch |
+| scan | 544.1 (4 runs) | function_tt, function, break_before_make, function_rails_ss |
+| settle | 352.3 (9 runs) | settling, settling_handover, settling_near_handover, settling_near_handover_mismatch |
+| model | 338.8 (3 runs) | model_settling, model_gbw |
+| thd | 311.1 (3 runs) | thd |
+| offset | 189.8 (93 runs) | offset_sigma, offset_nominal |
+| startup | 157.4 (6 runs) | startup |
+| bbm | 136.0 (13 runs) | break_before_make_mismatch, shunt_margin |
+| leak | 133.6 (3 runs) | leakage |
+| xtalk | 120.3 (3 runs) | crosstalk |
+| hbm_src_neg | 97.1 (3 runs) | hbm_powered_low |
+| hbm_src_pos | 87.1 (3 runs) | hbm_powered_high |
+| flow | 57.1 (1 run) | flow_violations, flow_slack_slow, flow_slack_fast |
+| vcore_brownout | 38.1 (3 runs) | vcore_brownout |
+| vcore_off | 29.6 (3 runs) | vcore_absent |
+| hbm_pos | 29.3 (3 runs) | hbm_high, hbm_oxide_pos, hbm_vds_pos |
+| hbm_neg | 27.8 (3 runs) | hbm_low, hbm_oxide_neg, hbm_vds_neg |
+| noise | 15.6 (3 runs) | noise |
+| ctrl_bench | 14.5 (1 run) | logic_bench |
+| psrr | 11.6 (9 runs) | psrr_1khz, psrr_1mhz |
+| pm | 11.0 (9 runs) | phase_margin |
+| idd | 10.4 (1 run) | supply_current |
 | ctrl_reset | 0.0 (1 run) | logic_reset |
 
-signoff/zebin_schematic.toml: offset 136.2 s (90 runs), gm 85.7 s (3 runs), for
-offset_sigma_schematic and gm_ripple_schematic. signoff/zebin_core.toml: gm 174.7 s (3 runs) for
+signoff/zebin_schematic.toml: offset 106.1 s (90 runs), gm 86.4 s (3 runs), for
+offset_sigma_schematic and gm_ripple_schematic. signoff/zebin_core.toml: gm 166.6 s (3 runs) for
 core_gm_ripple of the drawn core alone (its own configuration re-runs the gm sweep on the extracted
-core). The four planted faults took 221 s of signoff/zebin.toml's 825 s wall time. signoff/zebin.toml's
-bench seconds sum to 4,598 s against its spec check's 604 s of wall time: 7.6 runs at a time on
-average. The two long benches, handover and gm, are the first to slim when a bench is added:
-handover runs 30 samples at each corner for two rows, gm its sweep on 10 mismatch samples besides
-the three corners.
+core). The five planted faults took 304 s of signoff/zebin.toml's 890 s wall time. signoff/zebin.toml's
+bench seconds sum to 4,325 s against its spec check's 586 s of wall time: 7.4 runs at a time on
+average. Against the run on 31319ab the four HBM benches went from 546 to 241 s (the unpowered zap
+runs in about 10 s; the powered ones lost their stall on the kit clamp's antenna diode), and the
+start-up fault and shunt_margin added 83 s of wall time. The two long benches, handover and gm, are
+the first to slim when a bench is added: handover runs 30 samples at each corner for two rows, gm
+its sweep on 10 mismatch samples besides the three corners.
 
 ## Benches
 
