@@ -222,13 +222,13 @@ the rows that each bench serves. signoff/zebin.toml:
 signoff/zebin_schematic.toml: offset 106.1 s (90 runs), gm 86.4 s (3 runs), for
 offset_sigma_schematic and gm_ripple_schematic. signoff/zebin_core.toml: gm 166.6 s (3 runs) for
 core_gm_ripple of the drawn core alone (its own configuration re-runs the gm sweep on the extracted
-core). The five planted faults took 304 s of signoff/zebin.toml's 890 s wall time. signoff/zebin.toml's
-bench seconds sum to 4,325 s against its spec check's 586 s of wall time: 7.4 runs at a time on
-average. Against the run on 31319ab the four HBM benches went from 546 to 241 s (the unpowered zap
-runs in about 10 s; the powered ones lost their stall on the kit clamp's antenna diode), and the
-start-up fault took the faults from 221 to 304 s of wall time. The two long benches, handover and gm, are
-the first to slim when a bench is added: handover runs 30 samples at each corner for two rows, gm
-its sweep on 10 mismatch samples besides the three corners.
+core). The five planted faults took 304 s of signoff/zebin.toml's 890 s wall time.
+signoff/zebin.toml's bench seconds sum to 4,325 s against its spec check's 586 s of wall time: 7.4
+runs at a time on average. Against the run on 31319ab the four HBM benches went from 546 to 241 s
+(the unpowered zap runs in about 10 s; the powered ones lost their stall on the kit clamp's antenna
+diode), and the start-up fault took the faults from 221 to 304 s of wall time. The two long benches,
+handover and gm, are the first to slim when a bench is added: handover runs 30 samples at each
+corner for two rows, gm its sweep on 10 mismatch samples besides the three corners.
 
 ## Benches
 

@@ -61,14 +61,13 @@ specification sets at typical only (the record "ZEBIN crossings", made by `make 
 
 ## Results
 
-Every figure is from the CI run (`make test`) on commit 9be3d67 unless its row says otherwise, and is
+Every figure is from the CI run (`make test`) on commit ac4b5cf unless its row says otherwise, and is
 the worst over the corners and common modes of its row. "Extracted core" means zebin_core from its
 extracted layout (capacitance only, with its n-wells' junctions) and every other block from its
 schematic; "schematic" means every block from its schematic. Range is the lowest to the highest
 value over the row's corners, common modes or samples, in the Value's unit. The printed name is the row's
 name in signoff's output and in signoff/pending. Rows marked unmet miss their limit and stand in
-signoff/pending with their reasons. The CI run on 31319ab, the same circuit, printed every figure
-here again to the last digit shown.
+signoff/pending with their reasons.
 
 | Row (printed name) | Limit | Value | Where | Range | Netlist |
 |---|---|---|---|---|---|
@@ -92,21 +91,26 @@ here again to the last digit shown.
 | Supply rejection at 1 MHz, three cm (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | 35.1 to 53.3 | extracted core |
 | Pad leakage, channel off and on (leakage) | <= 5 nA | 2.36 nA | ff, 85 C, 3.6 V | 0.19 to 2.36 | extracted core |
 | Pin current with VCORE absent (vcore_absent) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core |
-| Channel open after VCORE is lost (VCORE falls in 1 us) (vcore_brownout) | <= 10 us | 0.83 us | ff | 0.71 to 0.83 | extracted core |
+| Channel open after VCORE is lost (VCORE falls in 1 us) (vcore_brownout) | <= 10 us | 0.84 us | ff | 0.74 to 0.84 | extracted core |
 | Supply current at typical, worst cm (supply_current) | <= 250 uA | 236 uA | tt | tt only | extracted core |
-| HBM +1 kV: node above VDD (supply through its pad and bond wire) (hbm_high) | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core |
-| HBM -1 kV: node below VSS (hbm_low) | >= -1.0 V | -0.76 V | ss | -0.76 to -0.68 | extracted core |
-| HBM +1 kV, supply that cannot sink: worst gate-oxide voltage (unmet; ff not run) (hbm_oxide_pos) | <= 3.3 V | 8.16 V | tt (8.05 V ss) | 8.05 to 8.16 | extracted core |
-| HBM -1 kV, supply that cannot sink: worst gate-oxide voltage (unmet) (hbm_oxide_neg) | <= 3.3 V | 4.27 V | ff (4.02 V tt, 3.76 V ss) | 3.76 to 4.27 | extracted core |
+| HBM +1 kV into the unpowered part, VDD held by the kit's rail clamp alone: node above VDD (hbm_high) | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core |
+| HBM -1 kV into the unpowered part: node below VSS (hbm_low) | >= -1.0 V | -0.77 V | ss | -0.77 to -0.69 | extracted core |
+| HBM +1 kV into the powered part (supply that cannot sink, 100 nF on VDD): node above VDD (hbm_powered_high) | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core |
+| HBM -1 kV into the powered part: node below VSS (hbm_powered_low) | >= -1.0 V | -0.76 V | ss | -0.76 to -0.68 | extracted core |
+| HBM +1 kV, unpowered: worst gate-oxide voltage of any device (unmet) (hbm_oxide_pos) | <= 3.3 V | 6.40 V | ss (6.37 V tt, 6.11 V ff) | 6.11 to 6.40 | extracted core |
+| HBM -1 kV, unpowered: worst gate-oxide voltage of any device (hbm_oxide_neg) | <= 3.3 V | 0.77 V | ss | 0.69 to 0.77 | extracted core |
+| HBM +1 kV, unpowered: largest drain-source voltage of a device under 0.6 um (hbm_vds_pos) | <= 5.3 V | 3.07 V (XO1) | ff | 1.11 to 3.07 | extracted core |
+| HBM -1 kV, unpowered: largest drain-source voltage of a device under 0.6 um (hbm_vds_neg) | <= 5.3 V | 0.007 V | ff | 0.006 to 0.007 | extracted core |
 | Whole circuit scanned by the logic, error at rdy (function_tt) | <= 0.8 mV | 0.081 mV | tt | tt only | extracted core |
 | Whole circuit scanned by the logic, error at rdy, every corner (function) | <= 0.8 mV | 0.144 mV | ss | 0.081 to 0.144 | extracted core |
 | Scan with rail pins at ss, -40 C, 3.6 V (function_rails_ss) | <= 0.8 mV | 0.145 mV | ss, 3.6 V | one corner | extracted core |
-| Break-before-make gap in the scan (break_before_make) | >= 1 ns | 17.4 ns | ss | 17.4 to 18.1 | extracted core |
-| Break-before-make gap, 10 mismatch samples (break_before_make_mismatch) | >= 1 ns | 18.06 ns | tt, sample 4 | 18.06 to 18.11 | schematic (level shifters and switches alone) |
+| Break-before-make gap in the scan (break_before_make) | >= 1 ns | 16.2 ns | ss | 16.2 to 17.4 | extracted core |
+| Break-before-make gap, 10 mismatch samples (break_before_make_mismatch) | >= 1 ns | 17.21 ns | tt, sample 4 | 17.21 to 17.29 | schematic (level shifters and switches alone) |
+| Shunt order: least of TG1 opening to the shunt closing and the shunt opening to TG1 closing (shunt_margin) | >= 0 ns | 1.28 ns | ff | 1.28 to 1.39 | schematic (level shifters and switches alone) |
 | Start-up after a 1 us or 100 us supply ramp (startup) | <= 10 us | 2.68 us | ss, 1 us ramp | 0 to 2.68 | extracted core |
 | Stretch: crosstalk, off pin 1 Vpp 1 MHz (crosstalk) | <= -66 dB | -90.4 dB | ss | -90.41 to -90.40 | extracted core, estimated route coupling |
-| Model against transistors, settling (model_settling) | <= 15 % | 7.54 % | ff (4.49 % tt, 5.86 % ss) | 4.49 to 7.54 | model, fitted from extracted-core block runs; `signoff sim` on the working tree of 2026-12-25 on top of 6c1100f, not CI (the model by its equations) |
-| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -84.1 dB | ss (-95.7 dB tt) | -98.3 (ff) to -84.1 | model, each corner's whole fit from extracted-core block runs; `signoff sim` on the working tree of 2026-12-25 on top of 6c1100f, not CI |
+| Model against transistors, settling (model_settling) | <= 15 % | 7.54 % | ff (4.49 % tt, 5.86 % ss) | 4.49 to 7.54 | model, fitted from extracted-core block runs |
+| Stretch: THD, 2 Vpp 10 kHz at VDD/2 (thd) | <= -60 dB | -84.1 dB | ss (-95.7 dB tt) | -98.3 (ff) to -84.1 | model, each corner's whole fit from extracted-core block runs |
 | Logic: failures of its self-checking bench (logic_bench) | 0 | 0 | Icarus, the model at tt | - | RTL with the model |
 | Logic: unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | - | RTL |
 | Logic flow: routing violations (flow_violations) | 0 | 0 | stock OpenROAD flow, 50 MHz | - | routed logic |
@@ -118,17 +122,19 @@ routes inside the IP (two hand-entered capacitors until the top level is drawn a
 in the package, the bond wires and the board is outside it and adds to it.
 
 Other figures of the same run, with no row: the loop's unity-gain frequency is 4.8 to 6.4 MHz, and
-the input stage's gm is 126.1 uS on average at tt. The model bench's slew block reads 2.7 to 3.1 V/us
-at tt and 2.2 to 2.5 V/us at ss (20 % to 80 % of a 0.5 V swing; the model bench on the working tree
-of 2026-12-25 on top of 6c1100f). Over 10 mismatch samples at tt, the model's THD is -60.3 dB at
-worst (sample 4) and -74.9 dB at the median (`make thd-mismatch` on the same working tree,
-doc/model_records.md). The supply current at the other corners, 312 uA at ff (3.6 V,
-85 C) and 176 uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd` outside CI on
-the same commit, extracted core. The model is a unity-gain follower written as its equations (the
-pin's RC through Ron(v); gm, offset, slew and a zero with K equal poles for each side of the
-hand-over); its parameters at each corner (Ron's law, input capacitance, gm and offset of each side,
-hand-over, slew each way, CC, zero, poles and their count) are printed by the model bench beside its
-figure, and the README's results list them.
+the input stage's gm is 126.1 uS on average at tt. The model bench's slew block reads 2.7 to 3.1
+V/us at tt and 2.2 to 2.5 V/us at ss (20 % to 80 % of a 0.5 V swing; the same run's model bench).
+Over 10 mismatch samples at tt, the model's THD is -60.3 dB at worst (sample 4) and -74.9 dB at the
+median (`make thd-mismatch` on ac4b5cf, doc/model_records.md). In the unpowered +1 kV zap the kit's
+rail clamp holds VDD at 5.52 to 5.54 V while it carries about 0.6 A, and the largest drain-source
+voltage of any device is 6.37 V, on the ESD NMOS (hbm_pos at tt, its log); the oxide row's analysis
+is in signoff/pending. The supply current at the other corners, 312 uA at ff (3.6 V, 85 C) and 176
+uA at ss (3.0 V, -40 C), comes from `signoff sim signoff/zebin.toml idd` outside CI on 9be3d67,
+extracted core, whose bias and output stage are those of ac4b5cf. The model is a unity-gain follower
+written as its equations (the pin's RC through Ron(v); gm, offset, slew and a zero with K equal
+poles for each side of the hand-over); its parameters at each corner (Ron's law, input capacitance,
+gm and offset of each side, hand-over, slew each way, CC, zero, poles and their count) are printed
+by the model bench beside its figure, and the README's results list them.
 
 ## Curves
 

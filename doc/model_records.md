@@ -17,11 +17,11 @@ corner (default tt).
 | Same run: 2nd, 3rd, 4th and 5th harmonics | tt | -97.4, -108.4, -103.4, -108.2 dBc | from the model | as above |
 
 The block runs and the fit came from the thd bench at tt (`signoff sim signoff/zebin.toml thd
---corner tt`, the first step of both make targets, extracted core), on the working tree of
-2026-12-25 on top of 6c1100f; its THD was -95.7 dB over four cycles. The second steps, `python3
-model/records.py linearity` and `spectrum` on that run's folder, took 27 s and 145 s of Icarus
-on one core each. Both make targets run the same two commands with the run folder build/model/tt;
-these runs kept theirs under build/model_w/. The offset range is the two sides' fitted offsets
+--corner tt`, the first step of both make targets, extracted core), on commit ac4b5cf; its THD was
+-95.7 dB over four cycles. The second steps, `python3 model/records.py linearity` and `spectrum` on
+that run's folder, took 19 s and 147 s of Icarus on one core each (`make model-linearity`, then `make
+model-spectrum`, run folder build/model/tt). A run of the same targets on the working tree before
+that commit, whose signal path was the same, printed the same figures to the digits shown. The offset range is the two sides' fitted offsets
 (-3.51 and -3.53 uV) and nothing else: the model has no finite DC gain. The 64-cycle THD equals
 the thd bench's 4-cycle figure (-95.71 dB) to the printed digit: the model reaches its periodic state
 within the first cycle, so each further cycle repeats the first; the long record confirms this rather
@@ -30,7 +30,7 @@ than adding resolution.
 ## THD at each corner
 
 The thd bench at each corner, each from that corner's whole fit (`signoff sim signoff/zebin.toml
-thd --corner CORNER`, extracted core, the working tree of 2026-12-25 on top of 6c1100f): -95.7 dB at
+thd --corner CORNER`, extracted core, the model bench's thd runs of the CI run on ac4b5cf): -95.7 dB at
 tt, -84.1 dB at ss and -98.3 dB at ff. At ss the two pairs' gm differ most (121.8 against 115.8 uS),
 so the loop's delay steps by about 2 ns where the sine crosses the hand-over; that step, some 0.12 mV
 at 10 kHz, sets the figure.
@@ -40,9 +40,10 @@ at 10 kHz, sets the figure.
 `make thd-mismatch` runs the thd bench at tt on 10 fixed-seed mismatch samples (`signoff sim
 signoff/zebin.toml thd --corner tt --samples 10 -j 2`), each sample's model fitted from its own
 block runs (its offsets either side of the hand-over, its slew and its zero and poles among them),
-then prints one table (`python3 model/records.py mismatch`). Run on the working tree of 2026-12-25
-on top of 6c1100f, extracted core, 2 ngspice runs at a time, the run folder under build/model_w/
-instead of build/thd_mismatch; every sample printed its THD, each sample's command took 92 to 101 s.
+then prints one table (`python3 model/records.py mismatch`). Run as `make thd-mismatch MM_JOBS=4`
+on commit ac4b5cf, extracted core, 4 ngspice runs at a time; every sample printed its THD, each
+sample's command took 88 to 94 s. An earlier run on the working tree before that commit, 2 at a
+time, printed the same table.
 
 | Sample | THD (dB) | Offset 0.1 V below the hand-over (uV) | 0.1 V above (uV) | Step (uV) |
 |---|---|---|---|---|
@@ -76,7 +77,7 @@ the hand-over's changes of offset, gm and of the zero and poles. The slew limit 
 10 kHz sine (0.063 V/us against 2.2 V/us or more), and the model has no other nonlinearity.
 
 The model's settling agrees with the transistors' on time, not on every detail of the waveform (the
-model bench, the working tree of 2026-12-25 on top of 6c1100f, extracted core): the four settle
+model bench in the CI run on ac4b5cf, extracted core): the four settle
 steps end within 4.5 % at tt, 5.9 % at ss and 7.5 % at ff. The model leaves the slew more abruptly
 than the transistors, whose first stage eases off over the last 100 to 150 mV, so at ff it finishes
 the step down on the n side 18 ns early and the steps up on the p side 18 ns late. The selection's
