@@ -6,6 +6,8 @@ Sources: commit 9be3d67 with the working tree's changes; design/, benches/, sign
 
 Merged (bbm): these benches' table rows, lines and failures come from `python3 scripts/crossings.py --benches bbm --merge -j 2 --out build/len_w/crossings` on 2026-12-25 01:48, 7 runs in 1 min, commit de9c021 with the working tree's changes; design/, benches/, signoff/ and crossings/ digest dda263b401d9 at the start and dda263b401d9 at the end. Every other line is from the run above, on the sources that it names.
 
+Merged (hbm_pos, hbm_neg): these benches' table rows, lines and failures come from `python3 scripts/crossings.py --benches hbm_pos,hbm_neg --merge -j 4 --out build/lead/crossings` on 2026-12-25 03:56, 14 runs in 2 min, commit 4312c02 with the working tree's changes; design/, benches/, signoff/ and crossings/ digest 00deca007cad at the start and 00deca007cad at the end. Every other line is from the run above, on the sources that it names.
+
 ## Crossings
 
 | Crossing | Process | VDD (V) | Temp (C) | res | cap | VCORE (V) |
@@ -31,8 +33,8 @@ Each cell: the bench's main figures as signoff printed them (several values: one
 | settle (buffer) | t_ns 495.33 (met) | t_ns 381.54 (met) | t_ns 375.65 (met) | t_ns 436.75 (met) | t_ns 439.43 (met) | t_ns 493.85 (met) | t_ns 388.38 (met) |
 | startup (reference) | t_us 1.9543 / 0 (met) | t_us 1.3815 / 0 (met) | t_us 2.3642 / 0 (met) | t_us 2.2171 / 0 (met) | t_us 2.2794 / 0 (met) | t_us 1.6385 / 0 (met) | t_us 2.3992 / 0 (met) |
 | leak (esd + tsw) | max_na 0.18678 (met) | max_na 2.3577 (met) | max_na 2.3577 (met) | max_na 1.0659 (met) | max_na 0.22245 (met) | max_na 2.3532 (met) | max_na 0.18675 (met) |
-| hbm_pos (esd) | over_v 0.75912 (met) | over_v 0.86381 (met) | over_v 0.76149 (met) | over_v 0.85893 (met) | over_v 0.88365 (met) | over_v 0.7406 (met) | over_v 0.90647 (met) |
-| hbm_neg (esd) | min_v -0.69925 (met) | min_v -0.71713 (met) | min_v -0.67859 (met) | min_v -0.75613 (met) | min_v -0.72297 (met) | min_v -0.65259 (met) | min_v -0.78348 (met) |
+| hbm_pos (esd) | over_v 0.75552 (met, missed) | over_v 0.85982 (met, missed) | over_v 0.75559 (met, missed) | over_v 0.86025 (met, missed) | over_v 0.8838 (met, missed) | over_v 0.74239 (met, missed) | over_v 0.90463 (met, missed) |
+| hbm_neg (esd) | min_v -0.70476 (met) | min_v -0.72583 (met) | min_v -0.68711 (met) | min_v -0.76414 (met) | min_v -0.73146 (met) | min_v -0.661 (met) | min_v -0.79137 (met) |
 | vcore_off (level shifter) | max_na 0.069783 (met) | max_na 0.046431 (met) | max_na 0.66589 (met) | max_na 0.035421 (met) | max_na 0.00040263 (met) | max_na 1.5393 (met) | max_na 5.659e-05 (met) |
 | bbm (level shifter + tsw) | bbm_ns 15.746; shunt_margin_ns 2.012 (met) | bbm_ns 17.913; shunt_margin_ns 1.124 (met) | bbm_ns 17.026; shunt_margin_ns 1.684 (met) | bbm_ns 17.382; shunt_margin_ns 1.007 (met) | bbm_ns 17.122; shunt_margin_ns 0.945 (met) | bbm_ns 17.498; shunt_margin_ns 1.282 (met) | bbm_ns 16.334; shunt_margin_ns 1.385 (met) |
 | offset (whole path, nominal) | vos_mv -0.00043169 / -0.0010566 / -0.0015776 (met) | vos_mv -0.0014314 / -0.0022524 / -0.0024614 (met) | vos_mv 0.0040611 / -0.0037317 / -0.0044972 (met) | vos_mv -0.0030633 / -0.0037414 / -0.0039294 (met) | vos_mv -0.0042258 / -0.0044205 / -0.0045056 (met) | vos_mv 0.012613 / -0.008095 / -0.0090545 (met) | vos_mv 8.8236e-06 / -0.00015708 / -0.0003817 (met) |
@@ -42,6 +44,20 @@ Each cell: the bench's main figures as signoff printed them (several values: one
 
 - x_ff_3v0_85, idd: row missed (signoff exit 1)
   - `row supply_current, missed on the schematic: 301.321 uA (at most 250) at x_ff_3v0_85`
+- x_ss_3v0_85, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 7.06309 V (at most 3.3) at x_ss_3v0_85`
+- x_ff_3v0_m40, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 5.40005 V (at most 3.3) at x_ff_3v0_m40`
+- x_ff_3v0_85, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 6.11068 V (at most 3.3) at x_ff_3v0_85`
+- x_sf_3v6_m40, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 6.10533 V (at most 3.3) at x_sf_3v6_m40`
+- x_fs_3v6_m40, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 5.702 V (at most 3.3) at x_fs_3v6_m40`
+- x_ff_rcwcs, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 6.27953 V (at most 3.3) at x_ff_rcwcs`
+- x_ss_rcbcs, hbm_pos: row missed (signoff exit 1)
+  - `row hbm_oxide_pos, missed on the schematic: 6.4168 V (at most 3.3) at x_ss_rcbcs`
 
 ## Signoff's lines
 
@@ -65,10 +81,14 @@ startup x_ss_3v0_85 ramp_us=100: vbn_v=0.82742, ofin=1.5, tlast=7.797e-05, t_us=
 row startup, met on the schematic: 1.95433 us (at most 10) at x_ss_3v0_85 ramp_us=1; 2 values from 0 to 1.9543
 leak x_ss_3v0_85 temp=85 vdd=3.6: max_na=0.18678, off_na=0.12044, on_na=0.18678
 row leakage, met on the schematic: 0.1867794 nA (at most 5) at x_ss_3v0_85 temp=85 vdd=3.6
-hbm_pos x_ss_3v0_85: over_v=0.75912, rail_rise_v=0.75117
-row hbm_high, met on the schematic: 0.7591248 V (at most 1) at x_ss_3v0_85
-hbm_neg x_ss_3v0_85: min_v=-0.69925, rail_rise_v=0.016324
-row hbm_low, met on the schematic: -0.6992485 V (at least -1) at x_ss_3v0_85
+hbm_pos x_ss_3v0_85: over_v=0.75552, node_peak_v=7.0631, vdd_peak_v=6.3076, vdd_over_supply_v=3.3076, clamp_peak_ma=572.58, vds_v=1.9072, vds_all_v=7.0631, oxide_v=7.0631
+row hbm_high, met on the schematic: 0.7555228 V (at most 1) at x_ss_3v0_85
+row hbm_oxide_pos, missed on the schematic: 7.06309 V (at most 3.3) at x_ss_3v0_85
+row hbm_vds_pos, met on the schematic: 1.90718 V (at most 5.3) at x_ss_3v0_85
+hbm_neg x_ss_3v0_85: min_v=-0.70476, vdd_peak_v=6.936e-15, vdd_low_v=-0.052312, vdd_over_supply_v=-3, clamp_peak_ma=0.083263, vds_v=0.0057193, vds_all_v=0.70476, oxide_v=0.70476
+row hbm_low, met on the schematic: -0.7047617 V (at least -1) at x_ss_3v0_85
+row hbm_oxide_neg, met on the schematic: 0.704762 V (at most 3.3) at x_ss_3v0_85
+row hbm_vds_neg, met on the schematic: 0.00571928 V (at most 5.3) at x_ss_3v0_85
 vcore_off x_ss_3v0_85: max_na=0.069783, absent_na=0.069783, present_na=0.069783, on_max_v=0.23892
 row vcore_absent, met on the schematic: 0.06978302 nA (at most 5) at x_ss_3v0_85
 bbm x_ss_3v0_85: a0_pre=3, a1_pre=5.5344e-09, a0_post=5.9719e-09, a1_post=3, b0_pre=5.5343e-09, b1_pre=3, b0_post=3, b1_post=5.3627e-09, a_off=5.0053e-06, a_on=5.0211e-06, a_onb_new=5.0231e-06, a_sh_new=5.0211e-06, a_on_old=5.0056e-06, a_sh_old=5.0085e-06, b_off=7.0052e-06, b_on=7.0211e-06, b_onb_new=7.0231e-06, b_sh_new=7.0211e-06, b_on_old=7.0054e-06, b_sh_old=7.0083e-06, bbm_ns=15.746, bbm_a_ns=15.746, bbm_b_ns=15.901, shunt_open_ns=2.012, shunt_close_ns=2.832, shunt_margin_ns=2.012
@@ -101,10 +121,14 @@ startup x_ff_3v0_m40 ramp_us=100: vbn_v=0.79444, ofin=1.5, tlast=6.9731e-05, t_u
 row startup, met on the schematic: 1.3815 us (at most 10) at x_ff_3v0_m40 ramp_us=1; 2 values from 0 to 1.3815
 leak x_ff_3v0_m40 temp=85 vdd=3.6: max_na=2.3577, off_na=2.1741, on_na=2.3577
 row leakage, met on the schematic: 2.357721 nA (at most 5) at x_ff_3v0_m40 temp=85 vdd=3.6
-hbm_pos x_ff_3v0_m40: over_v=0.86381, rail_rise_v=0.75432
-row hbm_high, met on the schematic: 0.863812 V (at most 1) at x_ff_3v0_m40
-hbm_neg x_ff_3v0_m40: min_v=-0.71713, rail_rise_v=0.018645
-row hbm_low, met on the schematic: -0.7171268 V (at least -1) at x_ff_3v0_m40
+hbm_pos x_ff_3v0_m40: over_v=0.85982, node_peak_v=5.3853, vdd_peak_v=4.6057, vdd_over_supply_v=1.6057, clamp_peak_ma=597.79, vds_v=2.1278, vds_all_v=5.3853, oxide_v=5.4001
+row hbm_high, met on the schematic: 0.8598198 V (at most 1) at x_ff_3v0_m40
+row hbm_oxide_pos, missed on the schematic: 5.40005 V (at most 3.3) at x_ff_3v0_m40
+row hbm_vds_pos, met on the schematic: 2.12779 V (at most 5.3) at x_ff_3v0_m40
+hbm_neg x_ff_3v0_m40: min_v=-0.72583, vdd_peak_v=1.0271e-15, vdd_low_v=-0.056898, vdd_over_supply_v=-3, clamp_peak_ma=0.093121, vds_v=0.0075431, vds_all_v=0.72583, oxide_v=0.72583
+row hbm_low, met on the schematic: -0.725833 V (at least -1) at x_ff_3v0_m40
+row hbm_oxide_neg, met on the schematic: 0.725833 V (at most 3.3) at x_ff_3v0_m40
+row hbm_vds_neg, met on the schematic: 0.00754307 V (at most 5.3) at x_ff_3v0_m40
 vcore_off x_ff_3v0_m40: max_na=0.046431, absent_na=0.046431, present_na=0.046431, on_max_v=0.26466
 row vcore_absent, met on the schematic: 0.04643149 nA (at most 5) at x_ff_3v0_m40
 bbm x_ff_3v0_m40: a0_pre=3, a1_pre=1.3817e-09, a0_post=1.3878e-09, a1_post=3, b0_pre=1.3817e-09, b1_pre=3, b0_post=3, b1_post=1.3794e-09, a_off=5.0026e-06, a_on=5.0205e-06, a_onb_new=5.0216e-06, a_sh_new=5.0205e-06, a_on_old=5.0028e-06, a_sh_old=5.0044e-06, b_off=7.0025e-06, b_on=7.0205e-06, b_onb_new=7.0216e-06, b_sh_new=7.0205e-06, b_on_old=7.0027e-06, b_sh_old=7.0042e-06, bbm_ns=17.913, bbm_a_ns=17.913, bbm_b_ns=18, shunt_open_ns=1.124, shunt_close_ns=1.583, shunt_margin_ns=1.124
@@ -137,10 +161,14 @@ startup x_ff_3v0_85 ramp_us=100: vbn_v=0.76438, ofin=1.5, tlast=7.2891e-05, t_us
 row startup, met on the schematic: 2.36421 us (at most 10) at x_ff_3v0_85 ramp_us=1; 2 values from 0 to 2.3642
 leak x_ff_3v0_85 temp=85 vdd=3.6: max_na=2.3577, off_na=2.1741, on_na=2.3577
 row leakage, met on the schematic: 2.357721 nA (at most 5) at x_ff_3v0_85 temp=85 vdd=3.6
-hbm_pos x_ff_3v0_85: over_v=0.76149, rail_rise_v=0.7437
-row hbm_high, met on the schematic: 0.761486 V (at most 1) at x_ff_3v0_85
-hbm_neg x_ff_3v0_85: min_v=-0.67859, rail_rise_v=0.01782
-row hbm_low, met on the schematic: -0.6785904 V (at least -1) at x_ff_3v0_85
+hbm_pos x_ff_3v0_85: over_v=0.75559, node_peak_v=6.082, vdd_peak_v=5.523, vdd_over_supply_v=2.523, clamp_peak_ma=595.67, vds_v=3.0695, vds_all_v=6.082, oxide_v=6.1107
+row hbm_high, met on the schematic: 0.7555924 V (at most 1) at x_ff_3v0_85
+row hbm_oxide_pos, missed on the schematic: 6.11068 V (at most 3.3) at x_ff_3v0_85
+row hbm_vds_pos, met on the schematic: 3.06953 V (at most 5.3) at x_ff_3v0_85
+hbm_neg x_ff_3v0_85: min_v=-0.68711, vdd_peak_v=0, vdd_low_v=-0.056717, vdd_over_supply_v=-3, clamp_peak_ma=0.082806, vds_v=0.006828, vds_all_v=0.68711, oxide_v=0.68711
+row hbm_low, met on the schematic: -0.6871104 V (at least -1) at x_ff_3v0_85
+row hbm_oxide_neg, met on the schematic: 0.68711 V (at most 3.3) at x_ff_3v0_85
+row hbm_vds_neg, met on the schematic: 0.00682802 V (at most 5.3) at x_ff_3v0_85
 vcore_off x_ff_3v0_85: max_na=0.66589, absent_na=0.66589, present_na=0.66589, on_max_v=0.17923
 row vcore_absent, met on the schematic: 0.6658943 nA (at most 5) at x_ff_3v0_85
 bbm x_ff_3v0_85: a0_pre=3, a1_pre=4.8966e-08, a0_post=4.8984e-08, a1_post=3, b0_pre=4.8966e-08, b1_pre=3, b0_post=3, b1_post=4.896e-08, a_off=5.0036e-06, a_on=5.0206e-06, a_onb_new=5.0223e-06, a_sh_new=5.0206e-06, a_on_old=5.0039e-06, a_sh_old=5.0062e-06, b_off=7.0034e-06, b_on=7.0206e-06, b_onb_new=7.0223e-06, b_sh_new=7.0206e-06, b_on_old=7.0037e-06, b_sh_old=7.006e-06, bbm_ns=17.026, bbm_a_ns=17.026, bbm_b_ns=17.147, shunt_open_ns=1.684, shunt_close_ns=2.253, shunt_margin_ns=1.684
@@ -173,10 +201,14 @@ startup x_sf_3v6_m40 ramp_us=100: vbn_v=0.86096, ofin=1.8, tlast=7.6417e-05, t_u
 row startup, met on the schematic: 2.21712 us (at most 10) at x_sf_3v6_m40 ramp_us=1; 2 values from 0 to 2.2171
 leak x_sf_3v6_m40 temp=85 vdd=3.6: max_na=1.0659, off_na=0.99588, on_na=1.0659
 row leakage, met on the schematic: 1.065877 nA (at most 5) at x_sf_3v6_m40 temp=85 vdd=3.6
-hbm_pos x_sf_3v6_m40: over_v=0.85893, rail_rise_v=0.75304
-row hbm_high, met on the schematic: 0.8589304 V (at most 1) at x_sf_3v6_m40
-hbm_neg x_sf_3v6_m40: min_v=-0.75613, rail_rise_v=0.018991
-row hbm_low, met on the schematic: -0.7561286 V (at least -1) at x_sf_3v6_m40
+hbm_pos x_sf_3v6_m40: over_v=0.86025, node_peak_v=6.1053, vdd_peak_v=5.2451, vdd_over_supply_v=1.6451, clamp_peak_ma=598.4, vds_v=1.6082, vds_all_v=6.1053, oxide_v=6.1053
+row hbm_high, met on the schematic: 0.8602515 V (at most 1) at x_sf_3v6_m40
+row hbm_oxide_pos, missed on the schematic: 6.10533 V (at most 3.3) at x_sf_3v6_m40
+row hbm_vds_pos, met on the schematic: 1.60818 V (at most 5.3) at x_sf_3v6_m40
+hbm_neg x_sf_3v6_m40: min_v=-0.76414, vdd_peak_v=0, vdd_low_v=-0.053272, vdd_over_supply_v=-3.6, clamp_peak_ma=0.094435, vds_v=0.0066334, vds_all_v=0.76414, oxide_v=0.76414
+row hbm_low, met on the schematic: -0.7641435 V (at least -1) at x_sf_3v6_m40
+row hbm_oxide_neg, met on the schematic: 0.764143 V (at most 3.3) at x_sf_3v6_m40
+row hbm_vds_neg, met on the schematic: 0.00663336 V (at most 5.3) at x_sf_3v6_m40
 vcore_off x_sf_3v6_m40: max_na=0.035421, absent_na=0.035421, present_na=0.035421, on_max_v=0.29725
 row vcore_absent, met on the schematic: 0.03542147 nA (at most 5) at x_sf_3v6_m40
 bbm x_sf_3v6_m40: a0_pre=3.6, a1_pre=1.0584e-09, a0_post=1.0878e-09, a1_post=3.6, b0_pre=1.0584e-09, b1_pre=3.6, b0_post=3.6, b1_post=1.0436e-09, a_off=5.0036e-06, a_on=5.021e-06, a_onb_new=5.022e-06, a_sh_new=5.021e-06, a_on_old=5.0038e-06, a_sh_old=5.005e-06, b_off=7.0035e-06, b_on=7.021e-06, b_onb_new=7.022e-06, b_sh_new=7.021e-06, b_on_old=7.0037e-06, b_sh_old=7.0049e-06, bbm_ns=17.382, bbm_a_ns=17.382, bbm_b_ns=17.474, shunt_open_ns=1.007, shunt_close_ns=1.193, shunt_margin_ns=1.007
@@ -209,10 +241,14 @@ startup x_fs_3v6_m40 ramp_us=100: vbn_v=0.80739, ofin=1.8, tlast=6.6235e-05, t_u
 row startup, met on the schematic: 2.27939 us (at most 10) at x_fs_3v6_m40 ramp_us=1; 2 values from 0 to 2.2794
 leak x_fs_3v6_m40 temp=85 vdd=3.6: max_na=0.22245, off_na=0.20747, on_na=0.22245
 row leakage, met on the schematic: 0.2224477 nA (at most 5) at x_fs_3v6_m40 temp=85 vdd=3.6
-hbm_pos x_fs_3v6_m40: over_v=0.88365, rail_rise_v=0.75534
-row hbm_high, met on the schematic: 0.8836547 V (at most 1) at x_fs_3v6_m40
-hbm_neg x_fs_3v6_m40: min_v=-0.72297, rail_rise_v=0.019168
-row hbm_low, met on the schematic: -0.7229733 V (at least -1) at x_fs_3v6_m40
+hbm_pos x_fs_3v6_m40: over_v=0.8838, node_peak_v=5.702, vdd_peak_v=4.8182, vdd_over_supply_v=1.2182, clamp_peak_ma=600.83, vds_v=1.4967, vds_all_v=5.702, oxide_v=5.702
+row hbm_high, met on the schematic: 0.8837952 V (at most 1) at x_fs_3v6_m40
+row hbm_oxide_pos, missed on the schematic: 5.702 V (at most 3.3) at x_fs_3v6_m40
+row hbm_vds_pos, met on the schematic: 1.4967 V (at most 5.3) at x_fs_3v6_m40
+hbm_neg x_fs_3v6_m40: min_v=-0.73146, vdd_peak_v=3.5232e-15, vdd_low_v=-0.054807, vdd_over_supply_v=-3.6, clamp_peak_ma=0.091971, vds_v=0.0067889, vds_all_v=0.73146, oxide_v=0.73146
+row hbm_low, met on the schematic: -0.7314568 V (at least -1) at x_fs_3v6_m40
+row hbm_oxide_neg, met on the schematic: 0.731457 V (at most 3.3) at x_fs_3v6_m40
+row hbm_vds_neg, met on the schematic: 0.00678888 V (at most 5.3) at x_fs_3v6_m40
 vcore_off x_fs_3v6_m40: max_na=0.00040263, absent_na=0.00040263, present_na=0.00040263, on_max_v=0.30206
 row vcore_absent, met on the schematic: 0.000402633 nA (at most 5) at x_fs_3v6_m40
 bbm x_fs_3v6_m40: a0_pre=3.6, a1_pre=1.724e-11, a0_post=4.8487e-11, a1_post=3.6, b0_pre=1.7232e-11, b1_pre=3.6, b0_post=3.6, b1_post=4.107e-12, a_off=5.0037e-06, a_on=5.0208e-06, a_onb_new=5.0217e-06, a_sh_new=5.0208e-06, a_on_old=5.0039e-06, a_sh_old=5.0051e-06, b_off=7.0036e-06, b_on=7.0208e-06, b_onb_new=7.0217e-06, b_sh_new=7.0208e-06, b_on_old=7.0038e-06, b_sh_old=7.005e-06, bbm_ns=17.122, bbm_a_ns=17.122, bbm_b_ns=17.216, shunt_open_ns=0.945, shunt_close_ns=1.231, shunt_margin_ns=0.945
@@ -245,10 +281,14 @@ startup x_ff_rcwcs ramp_us=100: vbn_v=0.72509, ofin=1.8, tlast=5.8416e-05, t_us=
 row startup, met on the schematic: 1.63848 us (at most 10) at x_ff_rcwcs ramp_us=1; 2 values from 0 to 1.6385
 leak x_ff_rcwcs temp=85 vdd=3.6: max_na=2.3532, off_na=2.1741, on_na=2.3532
 row leakage, met on the schematic: 2.353177 nA (at most 5) at x_ff_rcwcs temp=85 vdd=3.6
-hbm_pos x_ff_rcwcs: over_v=0.7406, rail_rise_v=0.74049
-row hbm_high, met on the schematic: 0.7406023 V (at most 1) at x_ff_rcwcs
-hbm_neg x_ff_rcwcs: min_v=-0.65259, rail_rise_v=0.017944
-row hbm_low, met on the schematic: -0.6525869 V (at least -1) at x_ff_rcwcs
+hbm_pos x_ff_rcwcs: over_v=0.74239, node_peak_v=6.2795, vdd_peak_v=5.5371, vdd_over_supply_v=1.9371, clamp_peak_ma=598.04, vds_v=1.8218, vds_all_v=6.2795, oxide_v=6.2795
+row hbm_high, met on the schematic: 0.7423871 V (at most 1) at x_ff_rcwcs
+row hbm_oxide_pos, missed on the schematic: 6.27953 V (at most 3.3) at x_ff_rcwcs
+row hbm_vds_pos, met on the schematic: 1.82182 V (at most 5.3) at x_ff_rcwcs
+hbm_neg x_ff_rcwcs: min_v=-0.661, vdd_peak_v=0, vdd_low_v=-0.055203, vdd_over_supply_v=-3.6, clamp_peak_ma=0.080413, vds_v=0.0055835, vds_all_v=0.661, oxide_v=0.661
+row hbm_low, met on the schematic: -0.6610013 V (at least -1) at x_ff_rcwcs
+row hbm_oxide_neg, met on the schematic: 0.661001 V (at most 3.3) at x_ff_rcwcs
+row hbm_vds_neg, met on the schematic: 0.00558346 V (at most 5.3) at x_ff_rcwcs
 vcore_off x_ff_rcwcs: max_na=1.5393, absent_na=1.5393, present_na=1.5393, on_max_v=0.18088
 row vcore_absent, met on the schematic: 1.539253 nA (at most 5) at x_ff_rcwcs
 bbm x_ff_rcwcs: a0_pre=3.6, a1_pre=7.2931e-08, a0_post=7.3115e-08, a1_post=3.6, b0_pre=7.2931e-08, b1_pre=3.6, b0_post=3.6, b1_post=7.2826e-08, a_off=5.0031e-06, a_on=5.0206e-06, a_onb_new=5.0219e-06, a_sh_new=5.0206e-06, a_on_old=5.0034e-06, a_sh_old=5.005e-06, b_off=7.003e-06, b_on=7.0206e-06, b_onb_new=7.0219e-06, b_sh_new=7.0206e-06, b_on_old=7.0032e-06, b_sh_old=7.0048e-06, bbm_ns=17.498, bbm_a_ns=17.498, bbm_b_ns=17.604, shunt_open_ns=1.282, shunt_close_ns=1.571, shunt_margin_ns=1.282
@@ -281,10 +321,14 @@ startup x_ss_rcbcs ramp_us=100: vbn_v=0.90104, ofin=1.5, tlast=7.8467e-05, t_us=
 row startup, met on the schematic: 2.39921 us (at most 10) at x_ss_rcbcs ramp_us=1; 2 values from 0 to 2.3992
 leak x_ss_rcbcs temp=85 vdd=3.6: max_na=0.18675, off_na=0.12044, on_na=0.18675
 row leakage, met on the schematic: 0.1867487 nA (at most 5) at x_ss_rcbcs temp=85 vdd=3.6
-hbm_pos x_ss_rcbcs: over_v=0.90647, rail_rise_v=0.75996
-row hbm_high, met on the schematic: 0.906467 V (at most 1) at x_ss_rcbcs
-hbm_neg x_ss_rcbcs: min_v=-0.78348, rail_rise_v=0.018958
-row hbm_low, met on the schematic: -0.7834776 V (at least -1) at x_ss_rcbcs
+hbm_pos x_ss_rcbcs: over_v=0.90463, node_peak_v=6.4168, vdd_peak_v=5.5122, vdd_over_supply_v=2.5122, clamp_peak_ma=597.76, vds_v=2.3152, vds_all_v=6.4168, oxide_v=6.4168
+row hbm_high, met on the schematic: 0.9046251 V (at most 1) at x_ss_rcbcs
+row hbm_oxide_pos, missed on the schematic: 6.4168 V (at most 3.3) at x_ss_rcbcs
+row hbm_vds_pos, met on the schematic: 2.31518 V (at most 5.3) at x_ss_rcbcs
+hbm_neg x_ss_rcbcs: min_v=-0.79137, vdd_peak_v=8.3411e-16, vdd_low_v=-0.05477, vdd_over_supply_v=-3, clamp_peak_ma=0.096615, vds_v=0.0076182, vds_all_v=0.79137, oxide_v=0.79137
+row hbm_low, met on the schematic: -0.7913733 V (at least -1) at x_ss_rcbcs
+row hbm_oxide_neg, met on the schematic: 0.791373 V (at most 3.3) at x_ss_rcbcs
+row hbm_vds_neg, met on the schematic: 0.00761816 V (at most 5.3) at x_ss_rcbcs
 vcore_off x_ss_rcbcs: max_na=5.659e-05, absent_na=5.6586e-05, present_na=5.659e-05, on_max_v=0.32393
 row vcore_absent, met on the schematic: 5.659015e-05 nA (at most 5) at x_ss_rcbcs
 bbm x_ss_rcbcs: a0_pre=3, a1_pre=3.8476e-12, a0_post=1.6308e-11, a1_post=3, b0_pre=3.8504e-12, b1_pre=3, b0_post=3, b1_post=2.1152e-13, a_off=5.0047e-06, a_on=5.021e-06, a_onb_new=5.0224e-06, a_sh_new=5.021e-06, a_on_old=5.0049e-06, a_sh_old=5.0069e-06, b_off=7.0045e-06, b_on=7.021e-06, b_onb_new=7.0224e-06, b_sh_new=7.021e-06, b_on_old=7.0047e-06, b_sh_old=7.0067e-06, bbm_ns=16.334, bbm_a_ns=16.334, bbm_b_ns=16.451, shunt_open_ns=1.385, shunt_close_ns=1.995, shunt_margin_ns=1.385
