@@ -179,10 +179,11 @@ schematic, without mismatch: every row held except supply_current, 301 uA at ff,
 that the specification sets at typical only. The least margins there: gm ripple 9.49 % and phase
 margin 61.7 deg (ff), settling 495 ns (ss, 3.0 V, 85 C), HBM 0.91 V above VDD (ss, -40 C, bcs),
 shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA. After the
-level shifters and T-switches went to the rated 0.6 um, bbm alone was rerun at the seven crossings
-(`python3 scripts/crossings.py --benches bbm --merge`, schematic, merged into doc/crossings.md with
-the run named there): every crossing met, break before make 15.7 ns least (ss, 3.0 V, 85 C) and the
-shunt's margin 0.945 ns least (fs).
+level shifters and T-switches went to the rated 0.6 um and the HBM benches to the unpowered zap,
+bbm, hbm_pos and hbm_neg were rerun at the seven crossings (`python3 scripts/crossings.py --benches
+bbm,hbm_pos,hbm_neg --merge`, merged into doc/crossings.md with the run named there): break before
+make 15.7 ns least (ss, 3.0 V, 85 C), the shunt's margin 0.945 ns least (fs), hbm_high 0.90 V and
+hbm_low -0.79 V at worst; the gate-oxide row, unmet at the corners, reads 5.40 to 7.06 V there.
 
 The model's long records (doc/model_records.md) are make targets outside CI.
 
