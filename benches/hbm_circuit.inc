@@ -57,3 +57,22 @@ x1 PAD0 PAD1 PAD2 PAD3 SW0 SW1 SW2 SW3 OUT VDD 0 VCORE zebin
 XCL OUT 0 cap_cmim w=57.7u l=57.7u
 .include $ROOT/design/zebin_buf.sp
 .include $ROOT/design/zebin.sp
+
+* save the pin, the rails, the clamp's current and every net of the IP's MOS devices
+* The stress reader (scripts/stress.py) takes the devices from the flattened netlist and fails on a
+* net that is not saved here.
+.save v(vddc) v(rc_gate) i(Vclamp) v(VDD) v(VCORE) v(OUT) v(x1.bus)
+.save v(PAD0) v(SW0) v(x1.node0) v(x1.on0) v(x1.onb0) v(x1.xs0.mid) v(x1.xs0.sh)
+.save v(x1.xl0.inb) v(x1.xl0.a) v(x1.xl0.b) v(x1.xl0.x) v(x1.xl0.xb)
+.save v(PAD1) v(SW1) v(x1.node1) v(x1.on1) v(x1.onb1) v(x1.xs1.mid) v(x1.xs1.sh)
+.save v(x1.xl1.inb) v(x1.xl1.a) v(x1.xl1.b) v(x1.xl1.x) v(x1.xl1.xb)
+.save v(PAD2) v(SW2) v(x1.node2) v(x1.on2) v(x1.onb2) v(x1.xs2.mid) v(x1.xs2.sh)
+.save v(x1.xl2.inb) v(x1.xl2.a) v(x1.xl2.b) v(x1.xl2.x) v(x1.xl2.xb)
+.save v(PAD3) v(SW3) v(x1.node3) v(x1.on3) v(x1.onb3) v(x1.xs3.mid) v(x1.xs3.sh)
+.save v(x1.xl3.inb) v(x1.xl3.a) v(x1.xl3.b) v(x1.xl3.x) v(x1.xl3.xb)
+.save v(x1.xb.vbn) v(x1.xb.vbnc) v(x1.xb.vbnf) v(x1.xb.vbnp) v(x1.xb.vbp) v(x1.xb.vbpc) v(x1.xb.x) v(x1.xb.ia) v(x1.xb.ib)
+.save v(x1.xb.xbias.n2) v(x1.xb.xbias.nf1) v(x1.xb.xbias.ns) v(x1.xb.xbias.qp) v(x1.xb.xbias.su)
+.save v(x1.xb.xcore.cla) v(x1.xb.xcore.clb) v(x1.xb.xcore.dan) v(x1.xb.xcore.dap) v(x1.xb.xcore.dbn) v(x1.xb.xcore.dbp) v(x1.xb.xcore.dnm) v(x1.xb.xcore.dnp) v(x1.xb.xcore.dpm) v(x1.xb.xcore.dpp)
+.save v(x1.xb.xcore.ga) v(x1.xb.xcore.gb) v(x1.xb.xcore.ra1) v(x1.xb.xcore.ra2) v(x1.xb.xcore.rb1) v(x1.xb.xcore.rb2) v(x1.xb.xcore.tn) v(x1.xb.xcore.tnc) v(x1.xb.xcore.tp) v(x1.xb.xcore.tpc)
+.save v(x1.xb.xfold.ma) v(x1.xb.xfold.mb) v(x1.xb.xfold.yb)
+.save v(x1.xb.xout.g) v(x1.xb.xout.nl) v(x1.xb.xout.op) v(x1.xb.xout.pb) v(x1.xb.xout.pbf) v(x1.xb.xout.pcg) v(x1.xb.xout.pm) v(x1.xb.xout.xz)

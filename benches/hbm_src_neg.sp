@@ -12,30 +12,6 @@ ZEBIN hbm_src_neg: -1 kV HBM into pin 0 of the powered part, channel 0 on
 .option method=gear reltol=1e-4
 
 .control
-* save the pin, the rails, the clamp's current and every net of the IP's MOS devices
-* The stress reader (scripts/stress.py) takes the devices from the flattened netlist and fails on a
-* net that is not saved here.
-save v(PAD0) v(vddc) v(rc_gate) i(Vclamp) i(Vsupi) v(VDD) v(VCORE) v(OUT) v(x1.bus)
-foreach k 0 1 2 3
-  save v(PAD$k) v(SW$k) v(x1.node$k) v(x1.on$k) v(x1.onb$k) v(x1.xs{$k}.mid) v(x1.xs{$k}.sh)
-  save v(x1.xl{$k}.inb) v(x1.xl{$k}.a) v(x1.xl{$k}.b) v(x1.xl{$k}.x) v(x1.xl{$k}.xb)
-end
-foreach n vbn vbnc vbnf vbnp vbp vbpc x ia ib
-  save v(x1.xb.$n)
-end
-foreach n n2 nf1 ns qp su
-  save v(x1.xb.xbias.$n)
-end
-foreach n cla clb dan dap dbn dbp dnm dnp dpm dpp ga gb ra1 ra2 rb1 rb2 tn tnc tp tpc
-  save v(x1.xb.xcore.$n)
-end
-foreach n ma mb yb
-  save v(x1.xb.xfold.$n)
-end
-foreach n g nl op pb pbf pcg pm xz
-  save v(x1.xb.xout.$n)
-end
-
 * take the transit time out of the clamp gate's antenna diode
 * With it, ngspice chatters at the diode's forward/reverse boundary (-3 n Vt, -78 mV) while the
 * gate sits near 0 V, and the run takes 10 fs steps. The diode (0.31 um^2, reverse-biased) stores

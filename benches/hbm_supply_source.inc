@@ -28,3 +28,6 @@ Lsup vsupl VDD 5n
 * Without it the operating point failed at ss ("timestep too small", node vdd); the pulse's figure
 * does not depend on it, and a reference that did not start would still clamp.
 .nodeset v(x1.xb.xbias.n2)=0.75 v(x1.xb.vbn)=0.9
+
+* save the supply's current for the stress reader's run
+.save i(Vsupi)
