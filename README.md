@@ -75,8 +75,9 @@ lock check passed against the locked limits. signoff/zebin.toml **SIGNOFF OPEN**
 except those listed in signoff/pending (noise, hbm_oxide_pos), the five planted faults caught;
 signoff/zebin_schematic.toml **SIGNOFF PASS**; signoff/zebin_core.toml **SIGNOFF PASS** (DRC zero,
 LVS matched, the planted layout fault caught). Only SIGNOFF PASS is signed off. The commits after
-ac4b5cf change documents only; the same CI run on f96fb45 (exit 0 in 1,060 s) printed every row's
-figure again to the digit.
+ac4b5cf change documents and the HBM decks' lists of saved nets only; the same CI run on f96fb45
+(exit 0 in 1,060 s) and on 34a37ec (exit 0 in 1,174 s) printed every row's figure again to the
+digit.
 
 In signoff/zebin.toml the input stage is its **extracted** layout (capacitance only, with its
 n-wells' junctions added) and every other block its **schematic**; signoff's table calls such a row
