@@ -175,17 +175,18 @@ project's script measures every point and every pair (tests/test_rules.py holds 
 `make caps` (same run) prints each matched pair's extracted capacitance: every pair matched to
 ground and to each other, and three cross-couplings outside 10 % or 0.5 fF (signoff/pending).
 
-`make crossings` (doc/crossings.md) ran each block's shortest bench at the seven crossing corners
-on 9be3d67's circuit, 77 runs in 16 min on 3 cores, zebin_core extracted and the other blocks
+`make crossings` (doc/crossings.md) ran each block's shortest bench at the seven crossing corners on
+9be3d67's circuit, 77 runs in 16 min on 3 cores, zebin_core extracted and the other blocks
 schematic, without mismatch: every row held except supply_current, 301 uA at ff, 3.0 V, 85 C, a row
 that the specification sets at typical only. The least margins there: gm ripple 9.49 % and phase
 margin 61.7 deg (ff), settling 495 ns (ss, 3.0 V, 85 C), HBM 0.91 V above VDD (ss, -40 C, bcs),
-shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA. After the
-level shifters and T-switches went to the rated 0.6 um and the HBM benches to the unpowered zap,
-bbm, hbm_pos and hbm_neg were rerun at the seven crossings (`python3 scripts/crossings.py --benches
-bbm,hbm_pos,hbm_neg --merge`, merged into doc/crossings.md with the run named there): break before
-make 15.7 ns least (ss, 3.0 V, 85 C), the shunt's margin 0.945 ns least (fs), hbm_high 0.90 V and
-hbm_low -0.79 V at worst; the gate-oxide row, unmet at the corners, reads 5.40 to 7.06 V there.
+shunt-before-make 0.67 ns (fs, 3.6 V, -40 C), pin current with VCORE absent 1.54 nA (pins at 0.2 V
+and VDD-0.2 V; larger with a pin at 0 V). After the level shifters and T-switches went to the rated
+0.6 um and the HBM benches to the unpowered zap, bbm, hbm_pos and hbm_neg were rerun at the seven
+crossings (`python3 scripts/crossings.py --benches bbm,hbm_pos,hbm_neg --merge`, merged into
+doc/crossings.md with the run named there): break before make 15.7 ns least (ss, 3.0 V, 85 C), the
+shunt's margin 0.945 ns least (fs), hbm_high 0.90 V and hbm_low -0.79 V at worst; the gate-oxide
+row, unmet at the corners, reads 5.40 to 7.06 V there.
 
 The model's long records (doc/model_records.md) are make targets outside CI.
 

@@ -9,7 +9,8 @@ of complementary differential pairs whose currents pass a maximum-current select
 (after Eltawil and Soliman, "A Low-Voltage Low-Power Rail-to-Rail Constant gm Transconductance
 Amplifier", sections II.A-II.C), so its gm moves by at most 9 % from 0.1 V to VDD-0.1 V. A small
 synchronous block, zebin_ctrl, selects the channel with a break before make and tells you when the
-output has settled.
+output has settled. A change onto a pin near the hand-over (about VDD-0.95 V) can still be outside
+the 0.5 mV band at rdy on some parts at the slow corner and 85 C.
 
 ZEBIN has no trim: every offset figure on this page is untrimmed. All devices are sg13_hv MOS, the
 resistors rppd and the capacitors cap_cmim. The input stage, zebin_core, is drawn; every other block
@@ -44,9 +45,9 @@ Offset sign everywhere: offset = OUT minus the pin's source.
 ## Default conditions
 
 Unless a row says otherwise: VDD 3.3 V and VCORE 1.2 V, 27 C, process tt; the pin driven from 10
-kOhm with 10 ns edges; OUT loaded by 5 pF (a 57.7 um square cap_cmim); the other pins at VDD/2, each
-through 10 kOhm; the three test common modes 0.2 V, VDD/2 and VDD-0.2 V; clk 50 MHz. Figures hold at
-three corners:
+kOhm with 10 ns edges, each pin loaded by 5 pF (cap_cmim) of pad, package and board; OUT loaded by 5
+pF (a 57.7 um square cap_cmim); the other pins at VDD/2, each through 10 kOhm; the three test common
+modes 0.2 V, VDD/2 and VDD-0.2 V; clk 50 MHz. Figures hold at three corners:
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors | VCORE |
 |---|---|---|---|---|---|
@@ -82,15 +83,15 @@ signoff/pending with their reasons.
 | gm ripple, each of 10 mismatch samples (gm_ripple_mismatch) | <= 15 % | 9.83 % | tt, sample 6 | 3.54 to 9.83 | extracted core |
 | Settling of 0.5 V steps to 0.5 mV (settling) | <= 1000 ns | 504 ns | ss | 374 to 504 | extracted core |
 | Settling across the hand-over, VDD-0.7 V to VDD-1.2 V (settling_handover) | <= 1000 ns | 479 ns | ss | 366 to 479 | extracted core |
-| Settling of steps that end 20 and 50 mV past each cell's hand-over, both ways (settling_near_handover) | <= 1000 ns | 859 ns | ss (440 ns tt) | 440 to 859 | extracted core |
-| The same, 6 mismatch samples at ss (settling_near_handover_mismatch) | <= 1000 ns | 935 ns | ss, sample 6 | 679 to 935 | extracted core |
+| Settling of steps that end 20 and 50 mV past each cell's hand-over, both ways, with 5 pF on the pin; with the pad's own capacitance alone, a 0.5 V step down to 20 mV below the hand-over takes over 1000 ns at ss (settling_near_handover) | <= 1000 ns | 859 ns | ss (440 ns tt) | 440 to 859 | extracted core |
+| The same, 6 mismatch samples at ss, with 5 pF on the pin; with the pad's own capacitance alone, a 0.5 V step down to 20 mV below the hand-over takes over 1000 ns at ss (settling_near_handover_mismatch) | <= 1000 ns | 935 ns | ss, sample 6 | 679 to 935 | extracted core |
 | Phase margin into 5 pF, three cm (phase_margin) | >= 55 deg | 61.9 deg | ff, cm VDD-0.2 V | 61.9 to 81.1 | extracted core |
 | Loop gain-bandwidth, from the model bench's block run (model_gbw) | 3.7 to 9 MHz | 4.17 MHz | ss (4.76 MHz tt, 5.67 MHz ff) | 4.17 to 5.67 | extracted core |
 | Output noise, 1 Hz to 10 times the closed-loop bandwidth, worst cm (unmet) (noise) | <= 120 uV rms | 179 uV rms | ff (157 tt, 134 ss) | 134 to 179 | extracted core |
-| Supply rejection at 1 kHz, three cm (psrr_1khz) | >= 60 dB | 96.2 dB | ff, cm VDD-0.2 V | 96.2 to 106.2 | extracted core |
-| Supply rejection at 1 MHz, three cm (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | 35.1 to 53.3 | extracted core |
+| Supply rejection at 1 kHz, three cm, zebin_buf alone, INP from 10 kOhm (psrr_1khz) | >= 60 dB | 96.2 dB | ff, cm VDD-0.2 V | 96.2 to 106.2 | extracted core |
+| Supply rejection at 1 MHz, three cm, zebin_buf alone, INP from 10 kOhm (psrr_1mhz) | >= 30 dB | 35.1 dB | ff, cm VDD-0.2 V | 35.1 to 53.3 | extracted core |
 | Pad leakage, channel off and on (leakage) | <= 5 nA | 2.36 nA | ff, 85 C, 3.6 V | 0.19 to 2.36 | extracted core |
-| Pin current with VCORE absent (vcore_absent) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core |
+| Pin current with VCORE absent (pins at 0.2 V and VDD-0.2 V; larger with a pin at 0 V) (vcore_absent) | <= 5 nA | 1.54 nA | ff | 0.00006 to 1.54 | extracted core |
 | Channel open after VCORE is lost (VCORE falls in 1 us) (vcore_brownout) | <= 10 us | 0.84 us | ff | 0.74 to 0.84 | extracted core |
 | Supply current at typical, worst cm (supply_current) | <= 250 uA | 236 uA | tt | tt only | extracted core |
 | HBM +1 kV into the unpowered part, VDD held by the kit's rail clamp alone: node above VDD (hbm_high) | <= 1.0 V | 0.88 V | ss | 0.76 to 0.88 | extracted core |
@@ -164,7 +165,8 @@ step crosses the input stage's hand-over.
 
 The same runs as the settling error, |OUT - final| against time, with the 0.5 mV band dashed: every
 one of these steps is inside the band by 504 ns. The steps that end just past a cell's hand-over
-(not drawn) take up to 859 ns at ss.
+(not drawn) take up to 859 ns at ss with 5 pF on the pin; with the pad's own capacitance alone, a
+0.5 V step down to 20 mV below the hand-over takes over 1000 ns at ss.
 
 ![Loop gain](curve_loop.png)
 
@@ -180,9 +182,11 @@ modes (make curves, run build/curves/noise: `signoff sim signoff/zebin.toml nois
 
 ![Supply rejection](curve_psrr.png)
 
-VDD's ripple over OUT's against frequency, the follower into 5 pF: the three common modes at tt, and
-each other corner at its common mode of least rejection at 1 MHz (make curves, run build/curves/psrr:
-`signoff sim signoff/zebin.toml psrr`).
+VDD's ripple over OUT's against frequency, zebin_buf alone, INP from 10 kOhm, the follower into 5
+pF: the three common modes at tt, and each other corner at its common mode of least rejection at 1
+MHz (make curves, run build/curves/psrr: `signoff sim signoff/zebin.toml psrr`). Through a pin, VDD
+also couples onto the pin's node through zebin_esd's PMOS clamps, and the rejection at 1 MHz falls
+below 30 dB at cm VDD-0.2 V at ff.
 
 ![Leakage against pin voltage](curve_leak.png)
 
@@ -223,10 +227,10 @@ its worst corner; it is in mV and in LSB at 3.3 V. Every figure is from the CI r
 | Output noise, rms (the row is unmet) | random | 179 uV | ff, extracted core | 0.179 | 0.22 |
 | Random terms, RSS at 1 sigma | | | | 1.87 | 2.32 |
 | Random terms, RSS at 3 sigma | | | | 5.60 | 6.95 |
-| Settling error at rdy (scan, every corner) | systematic | 0.144 mV | ss, extracted core | 0.144 | 0.18 |
+| Settling error at rdy (scan, every corner; the nominal circuit, at the scan's pins) | systematic | 0.144 mV | ss, extracted core | 0.144 | 0.18 |
 | Leakage through the 10 kOhm source | systematic | 2.36 nA x 10 kOhm | ff, 85 C, 3.6 V | 0.024 | 0.03 |
 | Crosstalk from an off pin, 1 Vpp at 1 MHz | systematic | -90.4 dB: 30 uVpp | ss | 0.015 (peak) | 0.02 |
-| Supply ripple, 10 mVpp at 1 MHz | systematic | 35.1 dB: 0.18 mVpp | ff, cm VDD-0.2 V | 0.088 (peak) | 0.11 |
+| Supply ripple, 10 mVpp at 1 MHz (the buffer alone; larger through a pin) | systematic | 35.1 dB: 0.18 mVpp | ff, cm VDD-0.2 V | 0.088 (peak) | 0.11 |
 | Systematic terms, added | | | | 0.271 | 0.34 |
 | **Total at 1 sigma** | | | | **2.14** | **2.65** |
 | **Total at 3 sigma** | | | | **5.87** | **7.29** |
