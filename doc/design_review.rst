@@ -1,13 +1,12 @@
 ZEBIN design review
 ===================
 
-The findings of the design review of the architecture (R1-R12), of the second design review
-(cases 1-3), of the review of the first cut (R13-R19), of the review of the signed-off circuit
-(R20-R33), of the review of the plan beyond the specification (P2, P5) and of the review after the
-hand-over repairs (R34, R35, R40-R42, R45, R46, and Q4, Q5 of the review of their repairs), with what
-answers each. Figures are those
-of the CI run named in the README's results unless a row names another run; "schematic" and
-"extracted" say which netlist made them.
+The findings of the design review of the architecture (R1-R12), of the second design review (cases
+1-3), of the review of the first cut (R13-R19), of the review of the signed-off circuit (R20-R33),
+of the review of the plan beyond the specification (P2, P5), of the review after the hand-over
+repairs (R34, R35, R40-R42, R45, R46, and Q4, Q5 of the review of their repairs), and of the reading
+of the datasheet (D1), with what answers each. Figures are those of the CI run named in the README's
+results unless a row names another run; "schematic" and "extracted" say which netlist made them.
 
 .. list-table::
    :header-rows: 1
@@ -353,3 +352,9 @@ of the CI run named in the README's results unless a row names another run; "sch
      - hbm_pos and hbm_neg print oxide_v, vds_v and vds_all_v through scripts/stress.py, each worst
        device named in the run's log; one Vds row a polarity
      - rows hbm_vds_pos, hbm_vds_neg, hbm_oxide_pos, hbm_oxide_neg
+   * - D1
+     - Four datasheet figures held only under conditions they did not name
+     - moderate
+     - each names its own: 5 pF on each pin, zebin_buf alone, the nominal circuit at the scan's pins,
+       pins at 0.2 V and VDD-0.2 V
+     - reading the benches
